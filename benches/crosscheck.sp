@@ -1,0 +1,41 @@
+* Crosscheck bench (nodebridge/crosscheck.py fills in the dollar fields).
+* Cell $cell, corner $corner, analysis $analysis.
+* Independent second measurement: DC figures from .op with the input held
+* at one state per run; timing from a PWL transient exported with wrdata.
+.lib cornerMOSlv.lib $mos
+.lib cornerHBT.lib $hbt
+.lib cornerRES.lib $res
+.temp $temp
+.include dut.sp
+
+VCC vcc 0 DC $vcc
+
+* Ideal differential input: high = CML supply, low = supply - swing.
+VA a 0 $va
+VAN an 0 $van
+
+* Bias line: ideal tail current into a diode-connected nmos of the tail
+* device's size.
+IBIAS vcc vbn DC $itail
+XMB vbn vbn 0 0 sg13_lv_nmos w=$mos_w l=$mos_l ng=$mos_ng
+
+* DUT; its VSS lead runs through a 0 V source that measures the tail current.
+VMEAS vss_dut 0 DC 0
+XDUT $dut_nets $cell
+
+* One identical stage as the load of the DUT outputs.
+VLOADSS vss_load 0 DC 0
+XLOAD $load_nets $cell
+
+* Start guess for the held input state.
+.nodeset $nodeset
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+$command
+wrdata $outfile $vectors
+quit
+.endc
+.end

@@ -1,0 +1,76 @@
+"""Stage: the kit's DRC (run_drc.py --no_density, main and extra rule sets).
+
+The verdict is read from the report database, never from the exit code
+alone: no report, an unreadable report, a report without the main and the
+extra rule sets, or a tool crash is a failure, not a zero."""
+import os
+import subprocess
+from pathlib import Path
+
+import klayout.rdb as rdb
+
+from .spec import kit_dir
+
+TIMEOUT_S = 1800
+# One rule of each rule set, to prove that both ran (names from the
+# SG13G2 Layout Rules: M1.b in section 5.16, M2.b (Mn.b) in section 5.17).
+MUST_HAVE = ("M1.b", "M2.b")
+LOG_MARKS = ("Running IHP-SG13G2 main checks", "Completed running Sg13g2_maximal checks")
+
+
+class DRCError(RuntimeError):
+    pass
+
+
+def run(gds, top, run_dir):
+    """Run the kit DRC on gds/top in a fresh run_dir; return its report path."""
+    run_dir = Path(run_dir)
+    if run_dir.exists() and any(run_dir.iterdir()):
+        raise DRCError(f"{run_dir}: run folder not empty (old reports would be read)")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if not Path(gds).is_file():
+        raise DRCError(f"{gds}: no layout")
+    script = kit_dir() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    py = os.environ.get("PYTHON_EXE") or "python3"
+    cmd = [py, str(script), f"--path={Path(gds).resolve()}", f"--topcell={top}",
+           f"--run_dir={run_dir.resolve()}", "--no_density", "--mp=1"]
+    log = run_dir / "drc_stdout.txt"
+    try:
+        with open(log, "w") as f:
+            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise DRCError(f"DRC of {top} timed out after {TIMEOUT_S} s") from None
+    if p.returncode not in (0, 1):
+        raise DRCError(f"DRC of {top} crashed (exit {p.returncode}); see {log}")
+    return run_dir
+
+
+def read_report(run_dir, top):
+    """Count violations per rule in the run's report; raise if it is missing or incomplete."""
+    run_dir = Path(run_dir)
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    if len(reports) != 1:
+        raise DRCError(f"{run_dir}: expected one *_full.lyrdb report, found {len(reports)}")
+    text = "".join(p.read_text(errors="replace") for p in run_dir.glob("*.txt")) + \
+        "".join(p.read_text(errors="replace") for p in run_dir.glob("drc_run_*.log"))
+    for mark in LOG_MARKS:
+        if mark not in text:
+            raise DRCError(f"{run_dir}: the DRC log lacks '{mark}' (a rule set did not run)")
+    db = rdb.ReportDatabase("")
+    try:
+        db.load(str(reports[0]))
+    except Exception as e:  # klayout raises RuntimeError on a garbled file
+        raise DRCError(f"{reports[0]}: unreadable report ({e})") from None
+    if db.top_cell_name != top:
+        raise DRCError(f"{reports[0]}: report is for {db.top_cell_name!r}, not {top!r}")
+    cats = {c.name(): c.num_items() for c in db.each_category()}
+    for rule in MUST_HAVE:
+        if rule not in cats:
+            raise DRCError(f"{reports[0]}: rule {rule} missing from the report")
+    return {k: v for k, v in cats.items() if v}
+
+
+def check(gds, top, run_dir):
+    """Run and read: {rule: count} of violations (empty when clean)."""
+    run(gds, top, run_dir)
+    return read_report(run_dir, top)

@@ -1,0 +1,274 @@
+"""Read and check the spec files (spec/*.toml) and cell descriptions.
+
+Every quantity in a spec file is a string "<number> <unit>".  The loader
+returns plain dicts with numbers converted: lengths in um, voltages in V,
+currents in A, temperatures in degrees C.  Any bad input raises SpecError
+naming the file and the key; nothing is written by this module.
+"""
+import math
+import os
+import re
+import tomllib
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parent.parent
+
+# unit -> (kind, factor to the base unit of that kind)
+UNITS = {
+    "um": ("length", 1.0),
+    "V": ("voltage", 1.0), "mV": ("voltage", 1e-3),
+    "A": ("current", 1.0), "mA": ("current", 1e-3), "uA": ("current", 1e-6),
+    "C": ("temperature", 1.0),
+}
+
+
+class SpecError(Exception):
+    def __init__(self, file, key, msg):
+        super().__init__(f"{file}: key '{key}': {msg}")
+        self.file, self.key = str(file), key
+
+
+def quantity(text, kind, file, key):
+    """'7.56 um' -> 7.56 for kind 'length'; raises SpecError on a wrong unit or form."""
+    if not isinstance(text, str):
+        raise SpecError(file, key, f"expected a string '<number> <unit>' ({kind}), got {text!r}")
+    m = re.fullmatch(r"\s*([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*", text)
+    if not m:
+        raise SpecError(file, key, f"cannot read {text!r} as '<number> <unit>'")
+    unit = m.group(2)
+    if unit not in UNITS or UNITS[unit][0] != kind:
+        want = ", ".join(u for u, (k, _) in UNITS.items() if k == kind)
+        raise SpecError(file, key, f"wrong unit {unit!r} in {text!r}: a {kind} takes {want}")
+    return float(m.group(1)) * UNITS[unit][1]
+
+
+def get(tree, dotted, file):
+    node = tree
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise SpecError(file, dotted, "missing")
+        node = node[part]
+    return node
+
+
+def on_grid(value, grid, file, key):
+    n = value / grid
+    if abs(n - round(n)) > 1e-6:
+        raise SpecError(file, key, f"{value} um is off the {grid} um grid")
+
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(path, "-", "file missing")
+    try:
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+    except tomllib.TOMLDecodeError as e:
+        raise SpecError(path, "-", f"not valid TOML: {e}") from None
+    kit = data.get("kit")
+    if kit is None:
+        raise SpecError(path, "kit", "missing")
+    if kit != KIT:
+        raise SpecError(path, "kit", f"unknown kit {kit!r}: node-bridge draws for {KIT} only")
+    return data
+
+
+def kit_dir():
+    """The kit folder under $PDK_ROOT; raises if it is not there."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpecError("environment", "PDK_ROOT", "not set")
+    d = Path(root) / KIT
+    if not d.is_dir():
+        raise SpecError("environment", "PDK_ROOT", f"no {KIT} under {root}")
+    return d
+
+
+def load_slice(path):
+    raw = read_toml(path)
+    L = lambda k: quantity(get(raw, k, path), "length", path, k)
+    grid = L("slice.mfg_grid")
+    out = {"kit": raw["kit"]}
+    s = {k: L("slice." + k) for k in ("height", "row_height", "width_grid", "mfg_grid")}
+    for k, v in s.items():
+        if v <= 0:
+            raise SpecError(path, "slice." + k, "must be positive")
+        on_grid(v, grid, path, "slice." + k)
+    if abs(s["height"] - 2 * s["row_height"]) > 1e-9:
+        raise SpecError(path, "slice.height", "must be two rows (2 x slice.row_height)")
+    s["column_orientation"] = get(raw, "slice.column_orientation", path)
+    if s["column_orientation"] not in ("MX", "R0"):
+        raise SpecError(path, "slice.column_orientation", "must be MX or R0")
+    out["slice"] = s
+    rails = get(raw, "rails", path)
+    if not isinstance(rails, list) or not rails:
+        raise SpecError(path, "rails", "must be a list of [[rails]] tables")
+    out["rails"] = []
+    for i, r in enumerate(rails):
+        key = f"rails[{i}]"
+        rail = {"net": get(r, "net", path), "layer": get(r, "layer", path)}
+        for q in ("y", "width"):
+            rail[q] = quantity(get(r, q, path), "length", path, f"{key}.{q}")
+            on_grid(rail[q], grid, path, f"{key}.{q}")
+        if not 0 <= rail["y"] <= s["height"]:
+            raise SpecError(path, f"{key}.y", "outside the slice")
+        out["rails"].append(rail)
+    out["tracks"] = {}
+    for name, t in get(raw, "tracks", path).items():
+        key = f"tracks.{name}"
+        tr = {"net": get(t, "net", path), "layer": get(t, "layer", path)}
+        for q in ("y", "width"):
+            tr[q] = quantity(get(t, q, path), "length", path, f"{key}.{q}")
+            on_grid(tr[q], grid, path, f"{key}.{q}")
+        if not 0 < tr["y"] < s["height"]:
+            raise SpecError(path, f"{key}.y", "outside the slice")
+        out["tracks"][name] = tr
+    pins = {"layer": get(raw, "pins.layer", path)}
+    for q in ("width", "min_length"):
+        pins[q] = L("pins." + q)
+        on_grid(pins[q], grid, path, "pins." + q)
+    out["pins"] = pins
+    out["edges"] = {k: L("edges." + k) for k in get(raw, "edges", path)}
+    for k, v in out["edges"].items():
+        on_grid(v, grid, path, "edges." + k)
+    out["taps"] = {k: get(raw, "taps." + k, path) for k in ("cell", "ptap1", "ntap1")}
+    return out
+
+
+def load_supply(path):
+    raw = read_toml(path)
+    V = lambda k: quantity(get(raw, k, path), "voltage", path, k)
+    out = {"kit": raw["kit"], "nets": {k: get(raw, "nets." + k, path) for k in ("cml", "cmos", "ground")}}
+    out["cml"] = {
+        "stack_headroom": V("cml.stack_headroom"),
+        "tail_current": quantity(get(raw, "cml.tail_current", path), "current", path, "cml.tail_current"),
+        "swing": V("cml.swing"),
+        "steer_temp": quantity(get(raw, "cml.steer_temp", path), "temperature", path, "cml.steer_temp"),
+    }
+    out["limits"] = {k: V("limits." + k) for k in ("bvceo", "mos_lv_max", "vbc_max")}
+    out["corners"] = {}
+    for name, c in get(raw, "corners", path).items():
+        key = f"corners.{name}"
+        corner = {k: get(c, k, path) for k in ("mos", "hbt", "res", "ci")}
+        corner["temp"] = quantity(get(c, "temp", path), "temperature", path, key + ".temp")
+        for k in ("cml_supply", "cmos_supply"):
+            corner[k] = quantity(get(c, k, path), "voltage", path, f"{key}.{k}")
+        out["corners"][name] = corner
+    for k in ("typical", "slow"):
+        if k not in out["corners"]:
+            raise SpecError(path, f"corners.{k}", "missing")
+    # A CML supply above the CMOS one, with room for one stacked level.
+    for name, c in out["corners"].items():
+        need = out["cml"]["stack_headroom"] + out["cml"]["swing"]
+        if c["cml_supply"] < need:
+            raise SpecError(path, f"corners.{name}.cml_supply", f"{c['cml_supply']} V leaves no headroom (needs {need:.2f} V)")
+    return out
+
+
+def load_bounds(path):
+    raw = read_toml(path)
+    out = {}
+    for model, params in raw.items():
+        if model == "kit":
+            continue
+        out[model] = {}
+        for p, pair in params.items():
+            key = f"{model}.{p}"
+            if not (isinstance(pair, list) and len(pair) == 2):
+                raise SpecError(path, key, "must be [min, max]")
+            if all(isinstance(v, int) for v in pair):
+                lo, hi = pair
+            else:
+                lo, hi = (quantity(v, "length", path, key) for v in pair)
+            if lo > hi:
+                raise SpecError(path, key, "min above max")
+            out[model][p] = (lo, hi)
+    return out
+
+
+def load_spec(spec_dir=None):
+    """All three spec files, checked.  Raises SpecError."""
+    d = Path(spec_dir) if spec_dir else ROOT / "spec"
+    spec = {
+        "slice": load_slice(d / "slice.toml"),
+        "supply": load_supply(d / "supply.toml"),
+        "bounds": load_bounds(d / "bounds.toml"),
+    }
+    rail_nets = {r["net"] for r in spec["slice"]["rails"]}
+    for k, net in spec["supply"]["nets"].items():
+        if net not in rail_nets:
+            raise SpecError(d / "supply.toml", f"nets.{k}", f"{net!r} is not a rail of slice.toml")
+    return spec
+
+
+DEVICE_TERMINALS = {
+    "npn13G2": ("C", "B", "E"),
+    "rppd": ("P", "N"),
+    "rsil": ("P", "N"),
+    "sg13_lv_nmos": ("D", "G", "S"),
+    "sg13_lv_pmos": ("D", "G", "S"),
+    "ptap1": ("T",),
+    "ntap1": ("T",),
+}
+
+
+def load_cell(name, spec, cells_dir=None):
+    """A cell description cells/<name>/cell.toml, sizes checked against bounds.toml."""
+    path = (Path(cells_dir) if cells_dir else ROOT / "cells") / name / "cell.toml"
+    if not path.is_file():
+        raise SpecError(path, "-", "file missing")
+    with open(path, "rb") as f:
+        raw = tomllib.load(f)
+    grid = spec["slice"]["slice"]["mfg_grid"]
+    cell = {k: get(raw, k, path) for k in ("name", "kind", "ports")}
+    for k in ("inputs", "outputs"):
+        cell[k] = raw.get(k, [])
+    cell["function"] = raw.get("function", {})
+    if cell["kind"] == "cml":
+        for k in ("inputs", "outputs", "function", "bias"):
+            get(raw, k, path)
+    cell["internal"] = raw.get("internal", [])
+    cell["bias"] = raw.get("bias")
+    cell["path"] = path
+    if cell["name"] != name:
+        raise SpecError(path, "name", f"{cell['name']!r} differs from the folder name {name!r}")
+    cell["devices"] = {}
+    for dev, d in get(raw, "devices", path).items():
+        key = f"devices.{dev}"
+        model = get(d, "model", path)
+        if model not in DEVICE_TERMINALS:
+            raise SpecError(path, key + ".model", f"unknown device {model!r}")
+        nets = get(d, "nets", path)
+        if set(nets) != set(DEVICE_TERMINALS[model]):
+            raise SpecError(path, key + ".nets", f"{model} takes terminals {DEVICE_TERMINALS[model]}")
+        out = {"model": model, "nets": dict(nets)}
+        bounds = spec["bounds"].get(model, {})
+        for p, v in d.items():
+            if p in ("model", "nets"):
+                continue
+            if isinstance(v, str):
+                v = quantity(v, "length", path, f"{key}.{p}")
+                on_grid(v, grid, path, f"{key}.{p}")
+            if p in bounds:
+                lo, hi = bounds[p]
+                if not lo <= v <= hi:
+                    raise SpecError(path, f"{key}.{p}", f"{v} outside its bounds [{lo}, {hi}] of bounds.toml")
+            out[p] = v
+        missing = [p for p in bounds if p not in out]
+        if missing:
+            raise SpecError(path, f"{key}.{missing[0]}", "missing")
+        cell["devices"][dev] = out
+    nets = {n for d in cell["devices"].values() for n in d["nets"].values()}
+    for p in cell["ports"]:
+        if p not in nets:
+            raise SpecError(path, "ports", f"port {p!r} reaches no device")
+    return cell
+
+
+def steering_limit(temp_c):
+    """ln(99) kT/q at temp_c: the differential swing that steers 99 % of the tail current."""
+    k = 1.380649e-23      # J/K, exact (SI 2019)
+    q = 1.602176634e-19   # C, exact (SI 2019)
+    return math.log(99.0) * k * (temp_c + 273.15) / q

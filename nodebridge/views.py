@@ -1,0 +1,237 @@
+"""Stage: views of a drawn cell: LEF (CLASS BLOCK), Verilog with specify,
+and the datasheet.  All come from the drawing's recorded shapes and the
+run's figures, never typed by hand."""
+import re
+
+import klayout.db as db
+
+from .layers import LAYERS
+
+LEF_LAYERS = ("Metal1", "Metal2", "Metal3")
+DBU = 0.001
+
+
+def _fmt(v):
+    return f"{v:.3f}".rstrip("0").rstrip(".") if v != int(v) else f"{int(v)}"
+
+
+def pin_use(port, cell, spec):
+    nets = spec["supply"]["nets"]
+    if port == nets["ground"]:
+        return "INOUT", "GROUND"
+    if port in (nets["cml"], nets["cmos"]):
+        return "INOUT", "POWER"
+    if port == cell.get("bias"):
+        return "INPUT", "ANALOG"
+    if port in cell["inputs"]:
+        return "INPUT", "SIGNAL"
+    if port in cell["outputs"]:
+        return "OUTPUT", "SIGNAL"
+    raise ValueError(f"{cell['name']}: port {port} has no direction")
+
+
+def obstructions(d):
+    """Per LEF layer: every drawn shape of the cell (PCells included) less the pin shapes."""
+    out = {}
+    ly = d.layout
+    for layer in LEF_LAYERS:
+        li = ly.find_layer(*LAYERS[layer])
+        if li is None:
+            continue
+        region = db.Region(d.cell.begin_shapes_rec(li)).merged()
+        for boxes in d.pins.values():
+            for pl, box in boxes:
+                if pl == layer:
+                    region -= db.Region(box.to_itype(DBU))
+        rects = sorted((b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU)
+                       for b in (p.bbox() for p in region.decompose_trapezoids_to_region().each()))
+        if rects:
+            out[layer] = rects
+    return out
+
+
+def lef(d, cell, spec):
+    lines = [f"MACRO {d.name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {d.name} 0 0 ;",
+             f"  SIZE {_fmt(d.width)} BY {_fmt(d.height)} ;", "  SYMMETRY X ;"]
+    for port in cell["ports"]:
+        direction, use = pin_use(port, cell, spec)
+        shapes = d.pins.get(port)
+        if not shapes:
+            raise ValueError(f"{d.name}: port {port} has no pin shape")
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use in ("POWER", "GROUND"):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for layer, b in sorted(shapes, key=lambda s: (s[0], s[1].left, s[1].bottom)):
+            lines += [f"      LAYER {layer} ;",
+                      f"        RECT {_fmt(b.left)} {_fmt(b.bottom)} {_fmt(b.right)} {_fmt(b.top)} ;"]
+        lines += ["    END", f"  END {port}"]
+    lines.append("  OBS")
+    for layer, rects in obstructions(d).items():
+        lines.append(f"    LAYER {layer} ;")
+        lines += [f"      RECT {' '.join(_fmt(v) for v in r)} ;" for r in rects]
+    lines += ["  END", f"END {d.name}"]
+    g = spec["slice"]["slice"]
+    site = [f"SITE nb_slice", "  CLASS CORE ;", "  SYMMETRY X ;",
+            f"  SIZE {_fmt(g['width_grid'])} BY {_fmt(g['height'])} ;", "END nb_slice", ""]
+    head = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    return "\n".join(head + site + lines + ["", "END LIBRARY", ""])
+
+
+def read_lef_pins(text):
+    """{pin: [(layer, (x1, y1, x2, y2)), ...]} from a LEF macro; raises on a malformed PIN."""
+    pins = {}
+    for m in re.finditer(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", text, re.S | re.M):
+        layer, rects = None, []
+        for line in m.group(2).splitlines():
+            t = line.split()
+            if t[:1] == ["LAYER"]:
+                layer = t[1]
+            elif t[:1] == ["RECT"]:
+                if layer is None or len(t) != 6:
+                    raise ValueError(f"pin {m.group(1)}: malformed RECT line {line.strip()!r}")
+                rects.append((layer, tuple(float(v) for v in t[1:5])))
+        if not rects:
+            raise ValueError(f"pin {m.group(1)} has no RECT")
+        pins[m.group(1)] = rects
+    if not pins:
+        raise ValueError("no PIN in the LEF")
+    return pins
+
+
+def check_lef_pins(lef_text, gds, top, ports):
+    """Each LEF pin rectangle must lie on drawn metal of its layer that carries
+    the pin's own label.  Returns a list of faults (empty when all sit right)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ValueError(f"{gds}: no cell {top}")
+    pins = read_lef_pins(lef_text)
+    faults = [f"port {p} missing from the LEF" for p in ports if p not in pins]
+    for pin, rects in pins.items():
+        for layer, (x1, y1, x2, y2) in rects:
+            li = ly.find_layer(*LAYERS[layer])
+            lt = ly.find_layer(*LAYERS[layer + ".text"])
+            box = db.Box(round(x1 / DBU), round(y1 / DBU), round(x2 / DBU), round(y2 / DBU))
+            metal = db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+            if not (db.Region(box) - metal).is_empty():
+                faults.append(f"pin {pin}: {layer} rect {x1} {y1} {x2} {y2} is not on drawn {layer}")
+                continue
+            texts = db.Texts(cell.begin_shapes_rec(lt)) if lt is not None else db.Texts()
+            own = metal.interacting(db.Region(box))
+            named = [t.string for t in texts.each() if own.interacting(db.Region(t.bbox().enlarged(1))).count()]
+            if pin not in named:
+                faults.append(f"pin {pin}: {layer} rect {x1} {y1} {x2} {y2} lies on metal labelled {named}")
+    return faults
+
+
+def verilog(cell, figures, date):
+    """Behavioural model with specify delays (typical corner) from the run's figures."""
+    f = figures["typical"]
+    r, fa = f["tpd_rise_s"] * 1e12, f["tpd_fall_s"] * 1e12
+    a, an = cell["inputs"]
+    y, yn = cell["outputs"]
+    ports = cell["ports"]
+    inouts = [p for p in ports if p not in cell["inputs"] + cell["outputs"]]
+    return "\n".join([
+        f"// {cell['name']}: CML buffer, {y} follows {a} ({yn} its complement).",
+        f"// Written by nodebridge.views from the datasheet figures of the run of {date};",
+        "// specify delays: typical corner, differential zero crossing to zero crossing.",
+        "`timescale 1ps/1fs",
+        f"module {cell['name']} ({', '.join(ports)});",
+        f"  input {a}, {an};",
+        f"  output {y}, {yn};",
+        f"  inout {', '.join(inouts)};",
+        f"  // a differential input with both legs equal is undefined",
+        f"  assign {y} = ({a} ^ {an}) ? {a} : 1'bx;",
+        f"  assign {yn} = ({a} ^ {an}) ? {an} : 1'bx;",
+        "  specify",
+        f"    ({a} +=> {y}) = ({r:.2f}, {fa:.2f});",
+        f"    ({an} -=> {y}) = ({r:.2f}, {fa:.2f});",
+        f"    ({a} -=> {yn}) = ({r:.2f}, {fa:.2f});",
+        f"    ({an} +=> {yn}) = ({r:.2f}, {fa:.2f});",
+        "  endspecify",
+        "endmodule",
+        "",
+    ])
+
+
+# datasheet rows: (key, label, unit, scale, worst over devices?)
+ROWS = [
+    ("swing_min_V", "differential swing at the load's input, least of both states", "mV", 1e3),
+    ("itail_A", "tail current (mean of both states)", "uA", 1e6),
+    ("power_W", "power from the CML supply", "mW", 1e3),
+    ("tpd_rise_s", "delay, output rising (diff. zero crossing to zero crossing)", "ps", 1e12),
+    ("tpd_fall_s", "delay, output falling", "ps", 1e12),
+    ("trise_s", "differential output rise, 20-80 %", "ps", 1e12),
+    ("tfall_s", "differential output fall, 80-20 %", "ps", 1e12),
+    ("vbc_max_V", "greatest VBC, any HBT of DUT and load, any state", "V", 1),
+    ("vce_max_V", "greatest VCE, any HBT, any time", "V", 1),
+    ("mos_max_V", "greatest tail-nmos terminal-pair voltage", "V", 1),
+]
+
+
+def headline(fig):
+    """The datasheet's figures of one corner from the bench's figure dict."""
+    out = {k: fig[k] for k in ("swing_min_V", "itail_A", "power_W", "tpd_rise_s", "tpd_fall_s",
+                               "trise_s", "tfall_s")}
+    out["vbc_max_V"] = max(fig["vbc_V"].values())
+    out["vce_max_V"] = max(fig["vce_V"].values())
+    out["mos_max_V"] = max(fig["mos_v_V"].values())
+    return out
+
+
+def datasheet(cell, spec, results):
+    corners = list(results["figures"])
+    date = results["date"]
+    sup = spec["supply"]
+    lines = [f"# {cell['name']} datasheet", "",
+             f"Written by `{results['command']}` on {date} (nodebridge.views); every figure below comes from that run.",
+             "Post-layout: klayout-pex 2.5D coupling capacitance only (no wire resistance in HBT cells).",
+             "", f"Area: {results['width_um']:.2f} um x {results['height_um']:.2f} um = {results['area_um2']:.2f} um2.", "",
+             "| figure | unit | " + " | ".join(corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
+    heads = {c: headline(results["figures"][c]) for c in corners}
+    for key, label, unit, scale in ROWS:
+        lines.append(f"| {label} | {unit} | " + " | ".join(f"{heads[c][key] * scale:.4g}" for c in corners) + " |")
+    lines += ["", "Runs:", ""]
+    for c in corners:
+        k = sup["corners"][c]
+        lines.append(f"- {c}: `{results['command']}`, corner {c} ({k['mos']}, {k['hbt']}, {k['res']}, "
+                     f"{k['temp']:g} C, CML supply {k['cml_supply']:g} V), {date}")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def read_datasheet(text):
+    """{corner: {key: value in SI}} from a datasheet; raises on a row it cannot read."""
+    rows = [l for l in text.splitlines() if l.startswith("|")]
+    if len(rows) < 3:
+        raise ValueError("datasheet has no figure table")
+    corners = [c.strip() for c in rows[0].strip("|").split("|")][2:]
+    by_label = {label: (key, scale) for key, label, unit, scale in ROWS}
+    out = {c: {} for c in corners}
+    for row in rows[2:]:
+        cells = [c.strip() for c in row.strip("|").split("|")]
+        if cells[0] not in by_label:
+            raise ValueError(f"datasheet row not understood: {row!r}")
+        key, scale = by_label[cells[0]]
+        for c, v in zip(corners, cells[2:]):
+            out[c][key] = float(v) / scale
+    for c in corners:
+        missing = [k for k, *_ in ROWS if k not in out[c]]
+        if missing:
+            raise ValueError(f"datasheet lacks {missing} for {c}")
+    return out
+
+
+def write_all(d, cell, spec, results, out):
+    files = {
+        f"{d.name}.lef": lef(d, cell, spec),
+        f"{d.name}.v": verilog(cell, results["figures"], results["date"]),
+        "datasheet.md": datasheet(cell, spec, results),
+    }
+    for name, text in files.items():
+        (out / name).write_text(text)
+    return sorted(files)

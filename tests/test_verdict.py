@@ -1,0 +1,212 @@
+"""Verdict over CML bench figures and the strict parser of ngspice results.
+
+No ngspice here: the figures are made up around the limits of the spec.
+"""
+import math
+
+import pytest
+
+from nodebridge import sim, verdict
+
+SPEC = sim.read_spec(sim.REPO)
+LIMITS = SPEC["limits"]
+VBC_MAX = sim.quantity(LIMITS["vbc_max"], "V")
+BVCEO = sim.quantity(LIMITS["bvceo"], "V")
+MOS_MAX = sim.quantity(LIMITS["mos_lv_max"], "V")
+STEER = verdict.steering_limit(sim.quantity(SPEC["cml"]["steer_temp"], "C"))
+FUNCTION = {"Y": "A", "YN": "!A"}
+DEVICES = ["dut.Q1", "dut.Q2", "load.Q1", "load.Q2"]
+STATES = ["A=1", "A=0"]
+MV = 1e-3
+
+
+def figure(swing=0.30, vbc=0.30, vce=0.90, mos=1.10, worst_key=None):
+    """A passing figure dict; worst_key (e.g. "load.Q2@A=0") gets the given
+    vbc/vce, every other HBT key gets 0.1 V less; MOS likewise on dut.MT@A=1."""
+    vcc = 2.0
+    states = {"A=1": {"Y": vcc, "YN": vcc - swing, "TAIL": 1.16, "itail": 4e-4},
+              "A=0": {"Y": vcc - swing, "YN": vcc, "TAIL": 1.16, "itail": 4e-4}}
+    keys = [f"{d}@{s}" for d in DEVICES for s in STATES]
+    worst_key = worst_key or keys[0]
+    vbc_v = {k: (vbc if k == worst_key else vbc - 0.1) for k in keys}
+    vce_v = {k: (vce if k == worst_key else vce - 0.1) for k in keys}
+    mos_keys = [f"{st}.MT@{s}" for st in ("dut", "load") for s in STATES]
+    mos_v = {k: (mos if k == "dut.MT@A=1" else mos - 0.1) for k in mos_keys}
+    return {"states": states, "swing_min_V": swing, "vbc_V": vbc_v, "vce_V": vce_v,
+            "mos_v_V": mos_v, "itail_A": 4e-4, "power_W": 8e-4,
+            "tpd_rise_s": 5e-12, "tpd_fall_s": 5e-12, "trise_s": 1.2e-11, "tfall_s": 1.2e-11}
+
+
+def judge(typical, slow):
+    return verdict.judge({"typical": typical, "slow": slow}, SPEC, FUNCTION)
+
+
+def lines(failures, check):
+    return [f for f in failures if f.startswith(check + ":")]
+
+
+# ------------------------------------------------------------ steering limit
+def test_steering_limit_at_125_c():
+    # ln(99) = 4.5951, kT/q = 34.310 mV at 398.15 K
+    assert verdict.steering_limit(125.0) == pytest.approx(0.15766, abs=5e-5)
+    assert STEER == pytest.approx(0.15766, abs=5e-5)   # spec steer_temp is 125 C
+
+
+def test_steering_limit_scales_with_absolute_temperature():
+    assert verdict.steering_limit(27.0) == pytest.approx(0.1577 * 300.15 / 398.15, rel=2e-3)
+
+
+# ------------------------------------------------------------ worst values
+def test_least_both_orders():
+    assert verdict.least({"typical": 0.20, "slow": 0.30}) == ("typical", 0.20)
+    assert verdict.least({"typical": 0.30, "slow": 0.20}) == ("slow", 0.20)
+
+
+def test_greatest_both_orders():
+    assert verdict.greatest({"dut.Q1@A=1": 0.35, "load.Q2@A=0": 0.31}) == ("dut.Q1@A=1", 0.35)
+    assert verdict.greatest({"dut.Q1@A=1": 0.31, "load.Q2@A=0": 0.35}) == ("load.Q2@A=0", 0.35)
+
+
+def test_worst_value_refuses_nan_and_empty():
+    with pytest.raises(ValueError):
+        verdict.greatest({"a": 0.1, "b": math.nan})
+    with pytest.raises(ValueError):
+        verdict.least({})
+
+
+def test_least_swing_over_corners_both_orders():
+    low = STEER - 1 * MV
+    f = judge(figure(swing=low), figure(swing=0.30))
+    assert len(lines(f, "swing")) == 1 and "typical" in lines(f, "swing")[0]
+    f = judge(figure(swing=0.30), figure(swing=low))
+    assert len(lines(f, "swing")) == 1 and "slow" in lines(f, "swing")[0]
+
+
+def test_greatest_vbc_over_states_and_devices_both_orders():
+    high = VBC_MAX + 1 * MV
+    for key in ("dut.Q1@A=1", "load.Q2@A=0"):
+        f = judge(figure(vbc=high, worst_key=key), figure())
+        assert len(lines(f, "VBC")) == 1, f
+        assert "typical" in lines(f, "VBC")[0] and key in lines(f, "VBC")[0]
+
+
+# ------------------------------------------------------------ limits, just inside / outside
+def test_passing_figures_pass():
+    assert judge(figure(), figure()) == []
+
+
+def test_swing_just_above_steering_limit_passes():
+    ok = STEER + 1 * MV
+    assert judge(figure(swing=ok), figure(swing=ok)) == []
+
+
+def test_swing_just_below_steering_limit_fails_one_corner_each_way():
+    low, ok = STEER - 1 * MV, STEER + 1 * MV
+    f = judge(figure(swing=low), figure(swing=ok))
+    assert lines(f, "swing") and "typical" in lines(f, "swing")[0]
+    f = judge(figure(swing=ok), figure(swing=low))
+    assert lines(f, "swing") and "slow" in lines(f, "swing")[0]
+
+
+def test_vbc_around_limit_each_way():
+    below, above = VBC_MAX - 1 * MV, VBC_MAX + 1 * MV
+    assert judge(figure(vbc=below), figure(vbc=below)) == []
+    f = judge(figure(vbc=above), figure(vbc=below))
+    assert len(f) == 1 and f[0].startswith("VBC:") and "typical" in f[0]
+    f = judge(figure(vbc=below), figure(vbc=above))
+    assert len(f) == 1 and f[0].startswith("VBC:") and "slow" in f[0]
+
+
+def test_vce_around_limit_each_way():
+    below, above = BVCEO - 1 * MV, BVCEO + 1 * MV
+    assert judge(figure(vce=below), figure(vce=below)) == []
+    f = judge(figure(vce=above), figure(vce=below))
+    assert len(f) == 1 and f[0].startswith("VCE:") and "typical" in f[0]
+    f = judge(figure(vce=below), figure(vce=above))
+    assert len(f) == 1 and f[0].startswith("VCE:") and "slow" in f[0]
+
+
+def test_mos_around_limit_each_way():
+    below, above = MOS_MAX - 1 * MV, MOS_MAX + 1 * MV
+    assert judge(figure(mos=below), figure(mos=below)) == []
+    f = judge(figure(mos=above), figure(mos=below))
+    assert len(f) == 1 and f[0].startswith("MOS:") and "typical" in f[0] and "dut.MT@A=1" in f[0]
+    f = judge(figure(mos=below), figure(mos=above))
+    assert len(f) == 1 and f[0].startswith("MOS:") and "slow" in f[0]
+
+
+# ------------------------------------------------------------ logic function
+def test_logic_mismatch_fails():
+    bad = figure()
+    bad["states"]["A=1"]["Y"], bad["states"]["A=1"]["YN"] = 1.7, 2.0   # Y low while A=1
+    f = judge(figure(), bad)
+    assert len(lines(f, "logic")) == 1
+    assert "slow" in lines(f, "logic")[0] and "A=1" in lines(f, "logic")[0]
+
+
+def test_state_just_below_steering_limit_fails_logic():
+    f = judge(figure(), figure(swing=STEER - 1 * MV))
+    assert len(lines(f, "logic")) == 2 and all("slow" in x for x in lines(f, "logic"))
+    assert judge(figure(), figure(swing=STEER + 1 * MV)) == []
+
+
+def test_inverting_function_reads_the_other_way():
+    f = verdict.judge({"typical": figure()}, SPEC, {"Y": "!A", "YN": "A"})
+    assert len(lines(f, "logic")) == 2
+
+
+def test_missing_state_raises():
+    bad = figure()
+    del bad["states"]["A=0"]
+    with pytest.raises(ValueError):
+        judge(figure(), bad)
+
+
+# ------------------------------------------------------------ ngspice output parsing
+GOOD = """Circuit: * bench
+The temperature limiting function received NaN.
+tpd_up              =  4.732282e-12 targ=  2.0e-09 trig=  2.0e-09
+NB_BEGIN
+tpd_up = 4.732282e-12
+s1_y = 1.999587e+00
+NB_END
+"""
+
+
+def test_parse_good_block():
+    v = sim.parse_measurements(GOOD, ["tpd_up", "s1_y"])
+    assert v == {"tpd_up": 4.732282e-12, "s1_y": 1.999587}
+
+
+def test_parse_missing_measurement_raises():
+    with pytest.raises(sim.SimError):
+        sim.parse_measurements(GOOD, ["tpd_up", "s1_y", "s0_y"])
+
+
+def test_parse_failed_measurement_raises():
+    text = GOOD.replace("NB_END", "NB_END\n meas tran s0_y avg v(y) failed!")
+    with pytest.raises(sim.SimError):
+        sim.parse_measurements(text, ["tpd_up", "s1_y"])
+
+
+def test_parse_garbled_measurement_raises():
+    for bad in ("s1_y = 1.99x", "s1_y = nan", "s1_y = inf", "s1_y =",
+                "Warning from checkvalid: vector s1_y is not available or has zero length."):
+        text = GOOD.replace("s1_y = 1.999587e+00", bad)
+        with pytest.raises(sim.SimError):
+            sim.parse_measurements(text, ["tpd_up", "s1_y"])
+
+
+def test_parse_error_or_missing_block_raises():
+    with pytest.raises(sim.SimError):
+        sim.parse_measurements(GOOD.replace("Circuit", "Error: no such vector"), ["tpd_up", "s1_y"])
+    with pytest.raises(sim.SimError):
+        sim.parse_measurements(GOOD.replace("NB_END\n", ""), ["tpd_up", "s1_y"])
+
+
+def test_quantity_units():
+    assert sim.quantity("400 uA", "A") == pytest.approx(4e-4)
+    assert sim.quantity("300 mV", "V") == pytest.approx(0.3)
+    assert sim.quantity("27 C", "C") == 27.0
+    with pytest.raises(ValueError):
+        sim.quantity("2.00 A", "V")
