@@ -1,7 +1,8 @@
 * Crosscheck bench (nodebridge/crosscheck.py fills in the dollar fields).
 * Cell $cell, corner $corner, analysis $analysis.
-* Independent second measurement: DC figures from .op with the input held
-* at one state per run; timing from a PWL transient exported with wrdata.
+* Independent second measurement: swing, tail current and power from .op with
+* the input held at one state per run; timing and device stress from a PWL
+* transient exported with wrdata.
 .lib cornerMOSlv.lib $mos
 .lib cornerHBT.lib $hbt
 .lib cornerRES.lib $res
@@ -19,7 +20,9 @@ VAN an 0 $van
 IBIAS vcc vbn DC $itail
 XMB vbn vbn 0 0 sg13_lv_nmos w=$mos_w l=$mos_l ng=$mos_ng
 
-* DUT; its VSS lead runs through a 0 V source that measures the tail current.
+* DUT; its VCC lead runs through a 0 V source that measures its supply
+* current, its VSS lead through one that measures the tail current.
+VCCMEAS vcc vcc_dut DC 0
 VMEAS vss_dut 0 DC 0
 XDUT $dut_nets $cell
 

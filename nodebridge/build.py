@@ -151,7 +151,7 @@ def main(argv=None):
         print(f"spec error: {e}", file=sys.stderr)
         return 2
     corners = [k for k, c in spec["supply"]["corners"].items() if a.corners == "all" or c["ci"]]
-    command = "python -m nodebridge.build " + shlex.join(argv)
+    command = " ".join(["python -m nodebridge.build"] + ([shlex.join(argv)] if argv else []))
     bad = False
     for c in a.cells:
         try:

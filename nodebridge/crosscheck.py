@@ -62,11 +62,18 @@ SETTLE_SPAN_S = 0.1e-9
 SETTLE_TOL = 0.002
 # Transient plateaus must agree with the DC solution of the same state.
 DC_TRAN_TOL = 0.01
+# A stress figure (VBC, VCE, MOS terminal pair) of a held op state may exceed
+# the transient's maximum by at most this much (numerical difference between
+# the op and the transient's settled solution), else the runs disagree.
+OP_STRESS_TOL_V = 1e-3
 NGSPICE_TIMEOUT_S = 900
 KIT = "ihp-sg13g2"
 
-FIGURES = ("swing_min_V", "vbc_max_V", "vce_max_V", "itail_A",
+FIGURES = ("swing_min_V", "itail_A", "power_W", "vbc_max_V", "vce_max_V", "mos_max_V",
            "tpd_rise_s", "tpd_fall_s", "trise_s", "tfall_s")
+STRESS = ("vbc_max_V", "vce_max_V", "mos_max_V")
+# Terminal pairs of a MOS device whose voltage magnitude counts for mos_max_V.
+MOS_PAIRS = (("G", "S"), ("G", "D"), ("D", "S"), ("D", "B"), ("G", "B"), ("S", "B"))
 
 
 class CrosscheckError(RuntimeError):
@@ -140,6 +147,45 @@ def hbt_terminals(body: list[list[str]]) -> list[tuple[str, str, str, str]]:
     return out
 
 
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+          "meg": 1e6, "g": 1e9, "t": 1e12, "": 1.0}
+_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+
+
+def spice_number(text: str) -> float:
+    """'2e-06' -> 2e-6, '4u' -> 4e-6, '1meg' -> 1e6; anything else raises."""
+    m = _NUMBER.fullmatch(text.strip())
+    if not m:
+        raise CrosscheckError(f"cannot read {text!r} as a SPICE number")
+    return float(m.group(1)) * _SCALE[(m.group(2) or "").lower()]
+
+
+def mos_terminals(body: list[list[str]]) -> list[tuple[str, str, str, str, str, float, float]]:
+    """(instance, D, G, S, B, w x m, l) of every sg13_lv_nmos subcircuit call
+    in a body; w is the call's total width over its fingers, in metres."""
+    out = []
+    for tok in body:
+        if not tok[0].lower().startswith("x"):
+            continue
+        names = [t for t in tok[1:] if "=" not in t]
+        if not (names and names[-1].lower() == "sg13_lv_nmos"):
+            continue
+        nets = names[:-1]
+        if len(nets) != 4:
+            raise CrosscheckError(f"sg13_lv_nmos call {tok[0]} has {len(nets)} nets, expected 4 (d g s b)")
+        params = {}
+        for t in tok[1:]:
+            if "=" in t:
+                k, v = t.split("=", 1)
+                params[k.lower()] = v
+        for k in ("w", "l"):
+            if k not in params:
+                raise CrosscheckError(f"sg13_lv_nmos call {tok[0]} has no {k}=")
+        w = spice_number(params["w"]) * spice_number(params.get("m", "1"))
+        out.append((tok[0], nets[0], nets[1], nets[2], nets[3], w, spice_number(params["l"])))
+    return out
+
+
 def read_cell(cell: str, spec: dict) -> dict:
     """Ports, bias-device size and HBT count of a cell from its checked description."""
     desc = load_cell(cell, spec)
@@ -149,13 +195,13 @@ def read_cell(cell: str, spec: dict) -> dict:
     if len(tails) != 1:
         raise CrosscheckError(f"{desc['path']}: expected one sg13_lv_nmos with G={bias}, found {len(tails)}")
     t = tails[0]
-    return {"ports": list(desc["ports"]),
+    return {"ports": list(desc["ports"]), "bias": bias,
             "mos_w": t["w"] * 1e-6, "mos_l": t["l"] * 1e-6, "mos_ng": int(t.get("ng", 1)),
             "n_hbt": sum(1 for d in desc["devices"].values() if d["model"] == "npn13G2")}
 
 
 # Nets of the bench at the pins of the DUT and of its load stage.
-DUT_PINS = {"A": "a", "AN": "an", "Y": "y", "YN": "yn", "VBN": "vbn", "VCC": "vcc", "VSS": "vss_dut"}
+DUT_PINS = {"A": "a", "AN": "an", "Y": "y", "YN": "yn", "VBN": "vbn", "VCC": "vcc_dut", "VSS": "vss_dut"}
 LOAD_PINS = {"A": "y", "AN": "yn", "Y": "ly", "YN": "lyn", "VBN": "vbn", "VCC": "vcc", "VSS": "vss_load"}
 
 
@@ -273,57 +319,116 @@ def plateau(t, v, t_from: float, t_to: float) -> tuple[float, float]:
     return float(w.mean()), float(w.max() - w.min())
 
 
-def timing_figures(t, vin, vout, edges: list[float], t_stop: float,
+def edge_levels(t, v, t0: float, t1: float, what: str,
+                span: float = SETTLE_SPAN_S, tol: float = SETTLE_TOL) -> tuple[float, float]:
+    """Settled levels of v before and after the edge that owns [t0, t1]: the
+    plateaus just before t0 and just before t1.  Raises when v does not step
+    or a plateau's peak-to-peak exceeds tol of the step."""
+    v0, pp0 = plateau(t, v, t0 - span, t0)
+    v1, pp1 = plateau(t, v, t1 - span, t1)
+    step = abs(v1 - v0)
+    if not step > 0:
+        raise CrosscheckError(f"{what} does not step over the edge at {t0} s ({v0}, {v1})")
+    if max(pp0, pp1) > tol * step:
+        raise CrosscheckError(f"{what} not settled around the edge at {t0} s "
+                              f"(p-p {max(pp0, pp1)} V, step {step} V)")
+    return v0, v1
+
+
+def timing_figures(t, vin, vout, y, edges: list[float], t_stop: float,
                    span: float = SETTLE_SPAN_S, tol: float = SETTLE_TOL) -> dict:
-    """Delays and transition times of a differential output vout for a
-    differential input vin switching at the given edge start times.
+    """Delays of the differential output vout for the differential input vin,
+    and single-ended rise and fall times of the output y, for an input
+    switching at the given edge start times.
 
     Each edge k owns [edges[k], next edge or t_stop]; its settled levels are
     the plateaus just before its start and just before its end.  The output
-    direction (not the input's) names the edge rise or fall."""
+    direction (not the input's) names the edge rise or fall; y must go the
+    same way as vout at every edge.  tpd is vin's zero crossing to vout's;
+    trise/tfall are 20-80 %/80-20 % of y between y's own settled levels."""
     bounds = list(edges) + [t_stop]
     out: dict[str, float] = {}
     for k in range(len(edges)):
         t0, t1 = bounds[k], bounds[k + 1]
         in0, _ = plateau(t, vin, t0 - span, t0)
         in1, _ = plateau(t, vin, t1 - span, t1)
-        out0, pp0 = plateau(t, vout, t0 - span, t0)
-        out1, pp1 = plateau(t, vout, t1 - span, t1)
         if not in0 * in1 < 0:
             raise CrosscheckError(f"input does not change sign over edge at {t0} s")
+        out0, out1 = edge_levels(t, vout, t0, t1, "differential output", span, tol)
         if not out0 * out1 < 0:
             raise CrosscheckError(f"output does not change sign over edge at {t0} s ({out0}, {out1})")
-        step = abs(out1 - out0)
-        if max(pp0, pp1) > tol * step:
-            raise CrosscheckError(f"output not settled around edge at {t0} s (p-p {max(pp0, pp1)} V)")
+        y0, y1 = edge_levels(t, y, t0, t1, "single-ended output", span, tol)
         in_dir = "up" if in1 > in0 else "down"
         out_dir = "up" if out1 > out0 else "down"
-        t_in = crossing(t, vin, 0.0, in_dir, t0, t1)
-        t_out = crossing(t, vout, 0.0, out_dir, t_in, t1)
+        y_dir = "up" if y1 > y0 else "down"
+        if y_dir != out_dir:
+            raise CrosscheckError(f"at the edge at {t0} s Y goes {y_dir} but Y-YN goes {out_dir}")
         name = "rise" if out_dir == "up" else "fall"
         if f"tpd_{name}_s" in out:
             raise CrosscheckError(f"two output edges going {out_dir}")
+        t_in = crossing(t, vin, 0.0, in_dir, t0, t1)
+        t_out = crossing(t, vout, 0.0, out_dir, t_in, t1)
         out[f"tpd_{name}_s"] = t_out - t_in
-        out[f"t{name}_s"] = transition_time(t, vout, min(out0, out1), max(out0, out1), out_dir, t0, t1)
+        out[f"t{name}_s"] = transition_time(t, y, min(y0, y1), max(y0, y1), y_dir, t0, t1)
     missing = {"tpd_rise_s", "tpd_fall_s", "trise_s", "tfall_s"} - set(out)
     if missing:
         raise CrosscheckError(f"no edge for {sorted(missing)}")
     return out
 
 
-def dc_figures(states: list[dict], hbts: list[tuple[str, str, str, str]]) -> dict:
-    """DC figures from op results, one dict of node values per input state.
+def _vector(values: dict, node: str) -> np.ndarray:
+    key = f"v({node})"
+    if key not in values:
+        raise CrosscheckError(f"no vector {key}")
+    a = np.atleast_1d(np.asarray(values[key], dtype=float))
+    if a.size == 0 or not np.all(np.isfinite(a)):
+        raise CrosscheckError(f"vector {key} is empty or not finite")
+    return a
 
-    states[i] maps 'v(node)' and 'i(vmeas)' to floats; hbts lists
-    (name, C node, B node, E node) of every HBT (DUT and load)."""
-    if len(states) < 2 or not hbts:
-        raise CrosscheckError("need two input states and at least one HBT")
-    v = lambda s, n: s[f"v({n})"]
-    swing = min(abs(v(s, "y") - v(s, "yn")) for s in states)
-    vbc = max(v(s, b) - v(s, c) for s in states for _, c, b, _e in hbts)
-    vce = max(v(s, c) - v(s, e) for s in states for _, c, _b, e in hbts)
+
+def stress_figures(values: dict, hbts: list[tuple[str, str, str, str]],
+                   moss: list[tuple[str, str, str, str, str]]) -> dict:
+    """Greatest device stress over every device and every sample.
+
+    values maps 'v(node)' to a float (an op state) or to an array (a
+    waveform, all of one length); hbts lists (name, C, B, E) nodes of every
+    npn13G2, moss (name, D, G, S, B) nodes of every tail sg13_lv_nmos.
+    Returns the greatest VBC = V(B)-V(C), the greatest VCE = V(C)-V(E) and
+    the greatest |V| between any two MOS terminals (MOS_PAIRS)."""
+    if not hbts or not moss:
+        raise CrosscheckError("need at least one HBT and one MOS device")
+    vbc = max(float(np.max(_vector(values, b) - _vector(values, c))) for _, c, b, _e in hbts)
+    vce = max(float(np.max(_vector(values, c) - _vector(values, e))) for _, c, _b, e in hbts)
+    mos = -math.inf
+    for m in moss:
+        node = dict(zip("DGSB", m[1:5]))
+        for x, z in MOS_PAIRS:
+            mos = max(mos, float(np.max(np.abs(_vector(values, node[x]) - _vector(values, node[z])))))
+    return {"vbc_max_V": vbc, "vce_max_V": vce, "mos_max_V": mos}
+
+
+def check_op_within(op: dict, tran: dict, tol: float = OP_STRESS_TOL_V) -> None:
+    """Raise if a stress figure of a held op state exceeds the transient's."""
+    for k in STRESS:
+        if not op[k] <= tran[k] + tol:
+            raise CrosscheckError(f"op {k} {op[k]} V exceeds the transient's maximum {tran[k]} V")
+
+
+def dc_figures(states: list[dict], vcc: float) -> dict:
+    """Swing, tail current and power from op results, one dict per input state.
+
+    states[i] maps 'v(y)', 'v(yn)', 'i(vmeas)' (DUT VSS lead) and
+    'i(vccmeas)' (DUT VCC lead) to floats; vcc is the CML supply voltage."""
+    if len(states) < 2:
+        raise CrosscheckError("need two input states")
+    for s in states:
+        for k in ("v(y)", "v(yn)", "i(vmeas)", "i(vccmeas)"):
+            if k not in s or not math.isfinite(s[k]):
+                raise CrosscheckError(f"op state lacks {k} or it is not finite")
+    swing = min(abs(s["v(y)"] - s["v(yn)"]) for s in states)
     itail = sum(s["i(vmeas)"] for s in states) / len(states)
-    return {"swing_min_V": swing, "vbc_max_V": vbc, "vce_max_V": vce, "itail_A": itail}
+    isupply = sum(s["i(vccmeas)"] for s in states) / len(states)
+    return {"swing_min_V": swing, "itail_A": itail, "power_W": vcc * isupply}
 
 
 # ---------------------------------------------------------------- bench ----
@@ -346,10 +451,23 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
     dut_hbts = hbt_terminals(body)
     if len(dut_hbts) != desc["n_hbt"]:
         raise CrosscheckError(f"DUT has {len(dut_hbts)} npn13G2 calls, cell.toml {desc['n_hbt']}")
-    hbts = []
+    dut_mos = mos_terminals(body)
+    if not dut_mos:
+        raise CrosscheckError("DUT has no sg13_lv_nmos call")
+    for inst, _d, g, _s, _b, _w, l in dut_mos:
+        if g.upper() != desc["bias"].upper():
+            raise CrosscheckError(f"sg13_lv_nmos {inst} has gate {g}, not the bias pin {desc['bias']}")
+        if abs(l - desc["mos_l"]) > 1e-6 * desc["mos_l"]:
+            raise CrosscheckError(f"sg13_lv_nmos {inst} has l={l}, cell.toml {desc['mos_l']}")
+    w_sum = sum(m[5] for m in dut_mos)
+    if abs(w_sum - desc["mos_w"]) > 1e-6 * desc["mos_w"]:
+        raise CrosscheckError(f"DUT tail width {w_sum} m over its sg13_lv_nmos calls, cell.toml {desc['mos_w']}")
+    hbts, moss = [], []
     for inst, pins in (("xdut", DUT_PINS), ("xload", LOAD_PINS)):
-        for name, c, b, e in dut_hbts:
-            hbts.append((f"{inst}.{name.lower()}",) + tuple(bench_node(n, ports, pins, inst) for n in (c, b, e)))
+        for name, *nets in dut_hbts:
+            hbts.append((f"{inst}.{name.lower()}",) + tuple(bench_node(n, ports, pins, inst) for n in nets))
+        for name, *rest in dut_mos:
+            moss.append((f"{inst}.{name.lower()}",) + tuple(bench_node(n, ports, pins, inst) for n in rest[:4]))
 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -385,9 +503,10 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         return read_wrdata(outfile)
 
     start = time.monotonic()
-    nodes = sorted({"a", "an", "y", "yn"} | {n for h in hbts for n in h[1:]})
-    dc_vectors = " ".join(f"v({n})" for n in nodes) + " i(vmeas)"
-    states = []
+    stress_nodes = {n for d in hbts + moss for n in d[1:]}
+    nodes = sorted({"a", "an", "y", "yn", DUT_PINS["VCC"]} | stress_nodes)
+    dc_vectors = " ".join(f"v({n})" for n in nodes) + " i(vmeas) i(vccmeas)"
+    states, op_stress = [], []
     for a_high in (False, True):
         va, van = (vhi, vlo) if a_high else (vlo, vhi)
         cols = run(f"op_a_{'high' if a_high else 'low'}", f"op_a_{'high' if a_high else 'low'}.txt",
@@ -396,13 +515,16 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         state = {k: float(c[0]) for k, c in cols.items() if len(c) == 1}
         if len(state) != len(cols):
             raise CrosscheckError("op wrdata has more than one row")
-        for k in [f"v({n})" for n in nodes] + ["i(vmeas)"]:
+        for k in [f"v({n})" for n in nodes] + ["i(vmeas)", "i(vccmeas)"]:
             if k not in state:
                 raise CrosscheckError(f"op wrdata lacks {k}")
         if abs(state["v(a)"] - va) > 1e-9 or abs(state["v(an)"] - van) > 1e-9:
             raise CrosscheckError("op input levels differ from the held state")
+        if abs(state[f"v({DUT_PINS['VCC']})"] - vhi) > 1e-9:
+            raise CrosscheckError("DUT VCC pin differs from the CML supply in op")
         states.append(state)
-    figures = dc_figures(states, hbts)
+        op_stress.append(stress_figures(state, hbts, moss))
+    figures = dc_figures(states, vhi)
 
     e = input_edge_s
     ta, tb = EDGE_RISE_S, EDGE_FALL_S
@@ -411,28 +533,38 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         pts = [(0, v0), (ta, v0), (ta + e, v1), (tb, v1), (tb + e, v0), (STOP_S, v0)]
         return "PWL(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in pts) + ")"
 
+    tran_nodes = sorted({"a", "an", "y", "yn"} | stress_nodes)
     cols = run("tran", "tran.txt", va=pwl(vlo, vhi), van=pwl(vhi, vlo), nodeset=nodeset(False),
                command=f"tran {TRAN_STEP_S:.6g} {STOP_S:.6g} 0 {TRAN_MAX_STEP_S:.6g}",
-               vectors="v(a) v(an) v(y) v(yn)")
-    for k in ("time", "v(a)", "v(an)", "v(y)", "v(yn)"):
+               vectors=" ".join(f"v({n})" for n in tran_nodes))
+    for k in ["time"] + [f"v({n})" for n in tran_nodes]:
         if k not in cols:
             raise CrosscheckError(f"tran wrdata lacks {k}")
     t = cols["time"]
-    vin, vout = cols["v(a)"] - cols["v(an)"], cols["v(y)"] - cols["v(yn)"]
+    y = cols["v(y)"]
+    vin, vout = cols["v(a)"] - cols["v(an)"], y - cols["v(yn)"]
     if not (t[0] == 0 and t[-1] >= STOP_S * (1 - 1e-9) and np.all(np.diff(t) > 0)):
         raise CrosscheckError("tran time axis incomplete or not increasing")
     # The transient's settled states must match the op solutions.
     for t_end, state in ((ta, states[0]), (tb, states[1]), (STOP_S, states[0])):
-        lvl, _ = plateau(t, vout, t_end - SETTLE_SPAN_S, t_end)
         dc = state["v(y)"] - state["v(yn)"]
+        lvl, _ = plateau(t, vout, t_end - SETTLE_SPAN_S, t_end)
         if abs(lvl - dc) > DC_TRAN_TOL * abs(dc):
             raise CrosscheckError(f"tran plateau {lvl} V before {t_end} s differs from op {dc} V")
-    figures.update(timing_figures(t, vin, vout, [ta, tb], STOP_S))
+        lvl_y, _ = plateau(t, y, t_end - SETTLE_SPAN_S, t_end)
+        if abs(lvl_y - state["v(y)"]) > DC_TRAN_TOL * abs(dc):
+            raise CrosscheckError(f"tran V(Y) {lvl_y} V before {t_end} s differs from op {state['v(y)']} V")
+    figures.update(timing_figures(t, vin, vout, y, [ta, tb], STOP_S))
+    stress = stress_figures(cols, hbts, moss)
+    for op in op_stress:
+        check_op_within(op, stress)
+    figures.update(stress)
 
     for k in FIGURES:
         if k not in figures or not math.isfinite(figures[k]):
             raise CrosscheckError(f"figure {k} missing or not finite: {figures.get(k)}")
-    if figures["itail_A"] <= 0 or figures["swing_min_V"] <= 0:
+    if figures["itail_A"] <= 0 or figures["swing_min_V"] <= 0 or figures["power_W"] <= 0 \
+            or figures["mos_max_V"] <= 0:
         raise CrosscheckError(f"implausible sign: {figures}")
     (run_dir / "wall_time_s.txt").write_text(f"{time.monotonic() - start:.3f}\n")
     return {k: float(figures[k]) for k in FIGURES}

@@ -23,7 +23,9 @@ def load_library():
             sys.path.insert(0, str(p))
     # The library writes a scratch file into the temporary folder on import:
     # give each worker its own.
-    os.environ.setdefault("TMPDIR", tempfile.mkdtemp(prefix="nb-pcell-"))
+    private = tempfile.mkdtemp(prefix="nb-pcell-")
+    os.environ["TMPDIR"] = private
+    tempfile.tempdir = private
     import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
     if db.Library.library_by_name("SG13_dev") is None:
         raise RuntimeError("kit PCell library SG13_dev did not register")

@@ -68,8 +68,6 @@ HBT_MODELS = ("npn13G2",)
 MOS_MODELS = ("sg13_lv_nmos",)
 MOS_PAIRS = (("G", "S"), ("G", "D"), ("D", "S"), ("G", "B"), ("D", "B"), ("S", "B"))
 
-_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "\u00b5": 1e-6,
-           "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -78,30 +76,6 @@ class SimError(RuntimeError):
 
 
 # ---------------------------------------------------------------- spec access
-def supply_section(spec: dict) -> dict:
-    """The supply part of a spec dict (the whole dict, or its "supply" table)."""
-    inner = spec.get("supply")
-    return inner if isinstance(inner, dict) else spec
-
-
-def quantity(value, unit: str) -> float:
-    """"400 uA" with unit "A" -> 4e-4; a plain number is taken as already SI.
-
-    Not used by this module (it reads the floats of nodebridge.spec.load_spec);
-    kept only because nodebridge.verdict imports it from here."""
-    if isinstance(value, (int, float)) and not isinstance(value, bool):
-        return float(value)
-    if not isinstance(value, str):
-        raise ValueError(f"not a quantity: {value!r}")
-    m = re.fullmatch(rf"\s*({_NUMBER})\s*(\S+)\s*", value)
-    if not m or not m.group(2).endswith(unit):
-        raise ValueError(f"not a quantity in {unit}: {value!r}")
-    prefix = m.group(2)[: -len(unit)]
-    if prefix not in _PREFIX:
-        raise ValueError(f"unknown unit prefix in {value!r}")
-    return float(m.group(1)) * _PREFIX[prefix]
-
-
 def number(value, what: str) -> float:
     """A finite float from the loaded spec or cell (nodebridge.spec converts
     "<number> <unit>" to floats); anything else raises SimError."""
@@ -114,7 +88,7 @@ def number(value, what: str) -> float:
 
 def corner_settings(spec: dict, corner: str) -> dict:
     """Corner libraries and the numbers the deck needs (V, A, degrees C)."""
-    s = supply_section(spec)
+    s = spec["supply"]
     c = s["corners"][corner]
     return {"mos": c["mos"], "hbt": c["hbt"], "res": c["res"],
             "temp": number(c["temp"], f"corners.{corner}.temp"),
@@ -137,7 +111,7 @@ def output_polarity(desc: dict) -> int:
 
 def stage_nodes(desc: dict, spec: dict) -> dict:
     """For each stage, subckt net name -> bench node name."""
-    nets = supply_section(spec)["nets"]
+    nets = spec["supply"]["nets"]
     (a, an), (y, yn) = desc["inputs"], desc["outputs"]
     known = {a, an, y, yn, desc["bias"], nets["cml"], nets["ground"]}
     if set(desc["ports"]) != known or len(desc["ports"]) != len(known):
@@ -157,7 +131,7 @@ def stage_nodes(desc: dict, spec: dict) -> dict:
 
 def device_terminals(desc: dict, spec: dict) -> dict:
     """{"hbt": {name: {C,B,E}}, "mos": {name: {D,G,S,B}}} as subckt net names."""
-    ground = supply_section(spec)["nets"]["ground"]
+    ground = spec["supply"]["nets"]["ground"]
     hbt, mos = {}, {}
     for name, dev in desc["devices"].items():
         if dev["model"] in HBT_MODELS:
@@ -281,8 +255,7 @@ def measure_plan(desc: dict, spec: dict, corner: str) -> dict:
     # its own plateaus).  Y goes up at the input edge of the same direction
     # for a buffer, at the opposite one for an inverting cell.
     hi, lo = (1, 0) if pol > 0 else (0, 1)
-    sy = f"s{{}}_{y.lower()}"
-    ylo, yhi = sy.format(lo), sy.format(hi)
+    ylo, yhi = f"s{lo}_{y.lower()}", f"s{hi}_{y.lower()}"
     lines.append(f"let y20 = {ylo} + 0.2 * ({yhi} - {ylo})")
     lines.append(f"let y80 = {ylo} + 0.8 * ({yhi} - {ylo})")
     for out_dir, tag in (("RISE", "up"), ("FALL", "dn")):

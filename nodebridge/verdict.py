@@ -18,16 +18,7 @@ from __future__ import annotations
 import math
 import re
 
-from nodebridge.sim import quantity, supply_section
-
-BOLTZMANN = 1.380649e-23      # J/K, exact (SI 2019)
-ELEMENTARY_CHARGE = 1.602176634e-19  # C, exact (SI 2019)
-ZERO_CELSIUS = 273.15         # K
-
-
-def steering_limit(temp_c: float) -> float:
-    """ln(99) kT/q in volts at temp_c degrees Celsius."""
-    return math.log(99) * BOLTZMANN * (temp_c + ZERO_CELSIUS) / ELEMENTARY_CHARGE
+from nodebridge.spec import steering_limit
 
 
 def _finite(values: dict) -> dict:
@@ -101,11 +92,11 @@ def judge(figures_by_corner: dict, spec: dict, function: dict) -> list[str]:
     """Failure lines over all corners; an empty list is a pass."""
     if not figures_by_corner:
         raise ValueError("no corners to judge")
-    s = supply_section(spec)
-    steer = steering_limit(quantity(s["cml"]["steer_temp"], "C"))
-    vbc_max = quantity(s["limits"]["vbc_max"], "V")
-    bvceo = quantity(s["limits"]["bvceo"], "V")
-    mos_max = quantity(s["limits"]["mos_lv_max"], "V")
+    s = spec["supply"]
+    steer = steering_limit(s["cml"]["steer_temp"])
+    vbc_max = s["limits"]["vbc_max"]
+    bvceo = s["limits"]["bvceo"]
+    mos_max = s["limits"]["mos_lv_max"]
     failures = []
 
     for corner, fig in figures_by_corner.items():

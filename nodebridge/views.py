@@ -157,15 +157,15 @@ def verilog(cell, figures, date):
     ])
 
 
-# datasheet rows: (key, label, unit, scale, worst over devices?)
+# datasheet rows: (figure key of the benches, label, unit, scale)
 ROWS = [
     ("swing_min_V", "differential swing at the load's input, least of both states", "mV", 1e3),
     ("itail_A", "tail current (mean of both states)", "uA", 1e6),
     ("power_W", "power from the CML supply", "mW", 1e3),
     ("tpd_rise_s", "delay, output rising (diff. zero crossing to zero crossing)", "ps", 1e12),
     ("tpd_fall_s", "delay, output falling", "ps", 1e12),
-    ("trise_s", "differential output rise, 20-80 %", "ps", 1e12),
-    ("tfall_s", "differential output fall, 80-20 %", "ps", 1e12),
+    ("trise_s", "output Y rise, 20-80 % of its own swing (single-ended)", "ps", 1e12),
+    ("tfall_s", "output Y fall, 80-20 % (single-ended)", "ps", 1e12),
     ("vbc_max_V", "greatest VBC, any HBT of DUT and load, any state", "V", 1),
     ("vce_max_V", "greatest VCE, any HBT, any time", "V", 1),
     ("mos_max_V", "greatest tail-nmos terminal-pair voltage", "V", 1),
@@ -174,12 +174,7 @@ ROWS = [
 
 def headline(fig):
     """The datasheet's figures of one corner from the bench's figure dict."""
-    out = {k: fig[k] for k in ("swing_min_V", "itail_A", "power_W", "tpd_rise_s", "tpd_fall_s",
-                               "trise_s", "tfall_s")}
-    out["vbc_max_V"] = max(fig["vbc_V"].values())
-    out["vce_max_V"] = max(fig["vce_V"].values())
-    out["mos_max_V"] = max(fig["mos_v_V"].values())
-    return out
+    return {key: fig[key] for key, *_ in ROWS}
 
 
 def datasheet(cell, spec, results):

@@ -24,19 +24,36 @@ def rc_step(t, ts, tau, v0, v1):
     return v1 + (v0 - v1) * np.exp(-x / tau)
 
 
-def synthetic(tau_r, tau_f, d_r, d_f, invert=False, swing=0.3, edge=20 * PS):
-    """Differential input switching up at 0.5 ns and down at 1.5 ns; output
-    a single-pole response starting d after the input's zero crossing."""
+def two_edges(t, ts1, ts2, tau_up, tau_down, lo, hi, first_up):
+    """Single-pole step at ts1 and back at ts2 between lo and hi."""
+    if first_up:
+        a, b = rc_step(t, ts1, tau_up, lo, hi), rc_step(t, ts2, tau_down, hi, lo)
+    else:
+        a, b = rc_step(t, ts1, tau_down, hi, lo), rc_step(t, ts2, tau_up, lo, hi)
+    return np.where(t < ts2, a, b)
+
+
+def synthetic(tau_r, tau_f, d_r, d_f, invert=False, swing=0.3, edge=20 * PS,
+              y_tau=None, y_lo=1.7, y_hi=2.0):
+    """Differential input switching up at 0.5 ns and down at 1.5 ns; the
+    differential output vout is a single-pole response (tau_r up, tau_f down)
+    starting d after the input's zero crossing; the single-ended output y
+    steps between y_lo and y_hi in the same direction at the same start, with
+    its own time constants y_tau = (up, down), by default vout's."""
     t = np.arange(0, 2.5e-9 + 0.05 * PS, 0.1 * PS)
     vin = ramp(t, 0.5e-9, edge, -swing, swing) + ramp(t, 1.5e-9, edge, 0, -2 * swing)
-    s = -1 if invert else 1
-    first = (tau_f, d_f) if invert else (tau_r, d_r)
-    second = (tau_r, d_r) if invert else (tau_f, d_f)
-    ts1 = 0.5e-9 + edge / 2 + first[1]
-    ts2 = 1.5e-9 + edge / 2 + second[1]
-    vout = np.where(t < ts2, rc_step(t, ts1, first[0], -s * swing, s * swing),
-                    rc_step(t, ts2, second[0], s * swing, -s * swing))
-    return t, vin, vout
+    first_up = not invert
+    d1, d2 = (d_r, d_f) if first_up else (d_f, d_r)
+    ts1 = 0.5e-9 + edge / 2 + d1
+    ts2 = 1.5e-9 + edge / 2 + d2
+    vout = two_edges(t, ts1, ts2, tau_r, tau_f, -swing, swing, first_up)
+    ty_r, ty_f = y_tau or (tau_r, tau_f)
+    y = two_edges(t, ts1, ts2, ty_r, ty_f, y_lo, y_hi, first_up)
+    return t, vin, vout, y
+
+
+EDGES = [0.5e-9, 1.5e-9]
+STOP = 2.5e-9
 
 
 # ------------------------------------------------------------ crossings ----
@@ -78,61 +95,193 @@ def test_transition_time_of_single_pole_edges():
 # ---------------------------------------------------------- edge timing ----
 
 def test_slow_rise_fast_fall_not_swapped():
-    tau_r, tau_f, d_r, d_f = 12 * PS, 4 * PS, 3 * PS, 7 * PS
-    t, vin, vout = synthetic(tau_r, tau_f, d_r, d_f)
-    f = cc.timing_figures(t, vin, vout, [0.5e-9, 1.5e-9], 2.5e-9)
-    assert f["trise_s"] == pytest.approx(LN4 * tau_r, rel=2e-3)
-    assert f["tfall_s"] == pytest.approx(LN4 * tau_f, rel=2e-3)
+    # Y: slow rise, fast fall; the differential output has other time
+    # constants, so trise/tfall must come from Y and tpd from Y-YN.
+    tau_r, tau_f, d_r, d_f = 8 * PS, 6 * PS, 3 * PS, 7 * PS
+    t, vin, vout, y = synthetic(tau_r, tau_f, d_r, d_f, y_tau=(12 * PS, 4 * PS))
+    f = cc.timing_figures(t, vin, vout, y, EDGES, STOP)
+    assert f["trise_s"] == pytest.approx(LN4 * 12 * PS, rel=2e-3)
+    assert f["tfall_s"] == pytest.approx(LN4 * 4 * PS, rel=2e-3)
     assert f["tpd_rise_s"] == pytest.approx(d_r + LN2 * tau_r, rel=2e-3)
     assert f["tpd_fall_s"] == pytest.approx(d_f + LN2 * tau_f, rel=2e-3)
     assert f["trise_s"] > 2 * f["tfall_s"]
 
 
+def test_fast_rise_slow_fall_not_swapped():
+    t, vin, vout, y = synthetic(8 * PS, 6 * PS, 3 * PS, 7 * PS, y_tau=(4 * PS, 12 * PS))
+    f = cc.timing_figures(t, vin, vout, y, EDGES, STOP)
+    assert f["trise_s"] == pytest.approx(LN4 * 4 * PS, rel=2e-3)
+    assert f["tfall_s"] == pytest.approx(LN4 * 12 * PS, rel=2e-3)
+    assert f["tfall_s"] > 2 * f["trise_s"]
+
+
+def test_single_ended_levels_are_y_own():
+    # The same Y shape at another offset and step gives the same times; the
+    # 20-80 % levels follow Y's own settled levels, not 0 V or the differential's.
+    a = synthetic(8 * PS, 6 * PS, 3 * PS, 7 * PS, y_tau=(12 * PS, 4 * PS))
+    b = synthetic(8 * PS, 6 * PS, 3 * PS, 7 * PS, y_tau=(12 * PS, 4 * PS), y_lo=1.45, y_hi=1.62)
+    fa = cc.timing_figures(*a, EDGES, STOP)
+    fb = cc.timing_figures(*b, EDGES, STOP)
+    for k in ("trise_s", "tfall_s"):
+        assert fa[k] == pytest.approx(fb[k], rel=1e-6)
+
+
 def test_edges_named_by_output_direction():
     # An inverting output falls at the input's rising edge: that edge is the fall.
-    tau_r, tau_f, d_r, d_f = 12 * PS, 4 * PS, 3 * PS, 7 * PS
-    t, vin, vout = synthetic(tau_r, tau_f, d_r, d_f, invert=True)
-    f = cc.timing_figures(t, vin, vout, [0.5e-9, 1.5e-9], 2.5e-9)
-    assert f["trise_s"] == pytest.approx(LN4 * tau_r, rel=2e-3)
-    assert f["tfall_s"] == pytest.approx(LN4 * tau_f, rel=2e-3)
+    tau_r, tau_f, d_r, d_f = 8 * PS, 6 * PS, 3 * PS, 7 * PS
+    t, vin, vout, y = synthetic(tau_r, tau_f, d_r, d_f, invert=True, y_tau=(12 * PS, 4 * PS))
+    f = cc.timing_figures(t, vin, vout, y, EDGES, STOP)
+    assert f["trise_s"] == pytest.approx(LN4 * 12 * PS, rel=2e-3)
+    assert f["tfall_s"] == pytest.approx(LN4 * 4 * PS, rel=2e-3)
     assert f["tpd_fall_s"] == pytest.approx(d_f + LN2 * tau_f, rel=2e-3)
+    assert f["tpd_rise_s"] == pytest.approx(d_r + LN2 * tau_r, rel=2e-3)
+
+
+def test_y_against_differential_direction_raises():
+    # Y falling where Y-YN rises (YN taken for Y) is garbled data.
+    t, vin, vout, _ = synthetic(8 * PS, 6 * PS, 3 * PS, 7 * PS)
+    _, _, _, y_inv = synthetic(8 * PS, 6 * PS, 3 * PS, 7 * PS, invert=True)
+    with pytest.raises(cc.CrosscheckError):
+        cc.timing_figures(t, vin, vout, y_inv, EDGES, STOP)
 
 
 def test_output_that_never_switches_raises():
-    t, vin, _ = synthetic(10 * PS, 10 * PS, 5 * PS, 5 * PS)
+    t, vin, vout, y = synthetic(10 * PS, 10 * PS, 5 * PS, 5 * PS)
     with pytest.raises(cc.CrosscheckError):
-        cc.timing_figures(t, vin, np.full_like(t, -0.3), [0.5e-9, 1.5e-9], 2.5e-9)
+        cc.timing_figures(t, vin, np.full_like(t, -0.3), y, EDGES, STOP)
+    with pytest.raises(cc.CrosscheckError):
+        cc.timing_figures(t, vin, vout, np.full_like(t, 1.7), EDGES, STOP)
 
 
 def test_output_with_offset_and_no_zero_crossing_raises():
-    t, vin, vout = synthetic(10 * PS, 10 * PS, 5 * PS, 5 * PS)
+    t, vin, vout, y = synthetic(10 * PS, 10 * PS, 5 * PS, 5 * PS)
     with pytest.raises(cc.CrosscheckError):
-        cc.timing_figures(t, vin, vout + 0.5, [0.5e-9, 1.5e-9], 2.5e-9)
+        cc.timing_figures(t, vin, vout + 0.5, y, EDGES, STOP)
 
 
 def test_unsettled_output_raises():
     # Time constant far longer than the plateau: not settled before the next edge.
-    t, vin, vout = synthetic(300 * PS, 10 * PS, 5 * PS, 5 * PS)
+    t, vin, vout, y = synthetic(300 * PS, 10 * PS, 5 * PS, 5 * PS)
     with pytest.raises(cc.CrosscheckError):
-        cc.timing_figures(t, vin, vout, [0.5e-9, 1.5e-9], 2.5e-9)
+        cc.timing_figures(t, vin, vout, y, EDGES, STOP)
+    # The differential output settles, Y alone does not.
+    t, vin, vout, y = synthetic(10 * PS, 10 * PS, 5 * PS, 5 * PS, y_tau=(300 * PS, 10 * PS))
+    with pytest.raises(cc.CrosscheckError):
+        cc.timing_figures(t, vin, vout, y, EDGES, STOP)
 
 
 # ------------------------------------------------------------ DC figures ----
 
-def test_dc_figures_take_min_swing_and_max_junction_voltages():
-    hbts = [("q1", "yn", "a", "tail"), ("q2", "y", "an", "tail")]
-    low = {"v(y)": 1.70, "v(yn)": 2.00, "v(a)": 1.70, "v(an)": 2.00, "v(tail)": 1.15, "i(vmeas)": 4.0e-4}
-    high = {"v(y)": 2.00, "v(yn)": 1.72, "v(a)": 2.00, "v(an)": 1.70, "v(tail)": 1.16, "i(vmeas)": 4.2e-4}
-    f = cc.dc_figures([low, high], hbts)
-    assert f["swing_min_V"] == pytest.approx(0.28)      # min of 0.30 and 0.28
-    assert f["vbc_max_V"] == pytest.approx(0.30)        # q2 in state low: 2.00 - 1.70
-    assert f["vce_max_V"] == pytest.approx(0.85)        # q2 in state low: 2.00 - 1.15
-    assert f["itail_A"] == pytest.approx(4.1e-4)
+def test_dc_figures_min_swing_mean_current_and_power():
+    low = {"v(y)": 1.70, "v(yn)": 2.00, "i(vmeas)": 4.0e-4, "i(vccmeas)": 3.9e-4}
+    high = {"v(y)": 2.00, "v(yn)": 1.72, "i(vmeas)": 4.2e-4, "i(vccmeas)": 4.1e-4}
+    for states in ([low, high], [high, low]):
+        f = cc.dc_figures(states, 2.0)
+        assert set(f) == {"swing_min_V", "itail_A", "power_W"}
+        assert f["swing_min_V"] == pytest.approx(0.28)      # min of 0.30 and 0.28
+        assert f["itail_A"] == pytest.approx(4.1e-4)
+        assert f["power_W"] == pytest.approx(2.0 * 4.0e-4)   # VCC x mean supply current
 
 
-def test_dc_figures_need_two_states():
+def test_dc_figures_need_two_complete_states():
+    ok = {"v(y)": 1.0, "v(yn)": 0.0, "i(vmeas)": 1.0, "i(vccmeas)": 1.0}
     with pytest.raises(cc.CrosscheckError):
-        cc.dc_figures([{"v(y)": 1.0, "v(yn)": 0.0, "i(vmeas)": 1.0}], [("q", "y", "yn", "y")])
+        cc.dc_figures([ok], 2.0)
+    with pytest.raises(cc.CrosscheckError):
+        cc.dc_figures([ok, {k: v for k, v in ok.items() if k != "i(vccmeas)"}], 2.0)
+    with pytest.raises(cc.CrosscheckError):
+        cc.dc_figures([ok, dict(ok, **{"i(vccmeas)": math.nan})], 2.0)
+
+
+# ------------------------------------------------------------ device stress ----
+
+HBTS = [("q1", "c1", "b1", "e"), ("q2", "c2", "b2", "e")]
+MOSS = [("m1", "d1", "g1", "s1", "sub1"), ("m2", "d2", "g2", "s2", "sub2")]
+
+
+def stress_waves():
+    """Waveforms whose greatest VBC is on q2 at sample 3 (0.45 V), greatest
+    VCE on q1 at sample 1 (1.30 V), greatest MOS pair |V| is V(D)-V(S) =
+    -1.55 V on m2 at sample 2 (a negative pair).  Each greatest value sits at
+    a middle sample; the other device of each kind peaks lower elsewhere."""
+    t = np.arange(5) * PS
+    return {"time": t,
+            "v(e)": np.array([1.0, 0.9, 1.0, 1.0, 1.0]),
+            "v(c1)": np.array([1.7, 2.2, 1.9, 1.7, 1.7]),    # VCE q1: 0.7 1.3 0.9 0.7 0.7
+            "v(b1)": np.array([1.8, 1.9, 2.0, 1.9, 1.8]),    # VBC q1: 0.1 -0.3 0.1 0.2 0.1
+            "v(c2)": np.array([1.9, 1.9, 1.9, 1.5, 1.9]),    # VCE q2: 0.9 1.0 0.9 0.5 0.9
+            "v(b2)": np.array([1.8, 1.8, 1.9, 1.95, 1.8]),   # VBC q2: -.1 -.1 0 0.45 -.1
+            # m1: greatest |V| 1.2 (DS, DB) at sample 1
+            "v(d1)": np.array([1.0, 1.2, 1.1, 1.0, 1.0]),
+            "v(g1)": np.full(5, 0.85), "v(s1)": np.zeros(5), "v(sub1)": np.zeros(5),
+            # m2: 1.0 (DS, DB) except sample 2, where S sits 1.55 V above D
+            "v(d2)": np.array([1.0, 1.0, 0.0, 1.0, 1.0]),
+            "v(g2)": np.array([0.85, 0.85, 0.8, 0.85, 0.85]),
+            "v(s2)": np.array([0.0, 0.0, 1.55, 0.0, 0.0]),
+            "v(sub2)": np.array([0.0, 0.0, 0.8, 0.0, 0.0])}
+
+
+def test_stress_takes_greatest_over_devices_and_time_in_both_orders():
+    w = stress_waves()
+    for hbts in (HBTS, HBTS[::-1]):
+        for moss in (MOSS, MOSS[::-1]):
+            f = cc.stress_figures(w, hbts, moss)
+            assert f["vbc_max_V"] == pytest.approx(0.45)
+            assert f["vce_max_V"] == pytest.approx(1.30)
+            assert f["mos_max_V"] == pytest.approx(1.55)    # |V(D2)-V(S2)|, a negative pair
+    # Reversed in time as well: the greatest, not the first or the last sample.
+    rev = {k: v[::-1] for k, v in w.items()}
+    f = cc.stress_figures(rev, HBTS, MOSS)
+    assert (f["vbc_max_V"], f["vce_max_V"], f["mos_max_V"]) == pytest.approx((0.45, 1.30, 1.55))
+
+
+def test_stress_counts_every_terminal_pair_including_bulk():
+    t = np.arange(3) * PS
+    base = {"v(d)": np.full(3, 1.0), "v(g)": np.full(3, 0.8), "v(s)": np.zeros(3), "v(b)": np.zeros(3)}
+    hb = {"v(c)": np.full(3, 1.8), "v(bb)": np.full(3, 1.6), "v(e)": np.full(3, 1.0)}
+    moss = [("m", "d", "g", "s", "b")]
+    hbts = [("q", "c", "bb", "e")]
+    assert cc.stress_figures({**base, **hb}, hbts, moss)["mos_max_V"] == pytest.approx(1.0)  # DS, DB
+    # Bulk pulled down: only the pairs to the bulk grow (GS, GD, DS stay at most 1.0 V).
+    w = {**base, **hb, "v(b)": np.array([0.0, -1.4, 0.0])}
+    assert cc.stress_figures(w, hbts, moss)["mos_max_V"] == pytest.approx(2.4)   # DB
+    w = {**base, **hb, "v(g)": np.array([0.8, 2.1, 0.8])}
+    assert cc.stress_figures(w, hbts, moss)["mos_max_V"] == pytest.approx(2.1)   # GS, GB
+
+
+def test_stress_of_op_scalars():
+    state = {"v(e)": 1.16, "v(c1)": 1.70, "v(b1)": 2.00, "v(c2)": 2.00, "v(b2)": 1.70,
+             "v(d1)": 1.16, "v(d2)": 1.16, "v(g1)": 0.85, "v(g2)": 0.85, "v(s1)": 0.0, "v(s2)": 0.0,
+             "v(sub1)": 0.0, "v(sub2)": 0.0}
+    f = cc.stress_figures(state, HBTS, MOSS)
+    assert f == pytest.approx({"vbc_max_V": 0.30, "vce_max_V": 0.84, "mos_max_V": 1.16})
+
+
+def test_stress_missing_or_nan_vector_raises():
+    w = stress_waves()
+    with pytest.raises(cc.CrosscheckError):
+        cc.stress_figures({k: v for k, v in w.items() if k != "v(sub2)"}, HBTS, MOSS)
+    w["v(c2)"] = np.array([1.9, np.nan, 1.9, 1.5, 1.9])
+    with pytest.raises(cc.CrosscheckError):
+        cc.stress_figures(w, HBTS, MOSS)
+    with pytest.raises(cc.CrosscheckError):
+        cc.stress_figures(stress_waves(), [], MOSS)
+    with pytest.raises(cc.CrosscheckError):
+        cc.stress_figures(stress_waves(), HBTS, [])
+
+
+def test_op_stress_must_not_exceed_transient():
+    tran = {"vbc_max_V": 0.33, "vce_max_V": 0.98, "mos_max_V": 1.19}
+    cc.check_op_within({"vbc_max_V": 0.31, "vce_max_V": 0.84, "mos_max_V": 1.19}, tran)
+    for k in tran:
+        with pytest.raises(cc.CrosscheckError):
+            cc.check_op_within(dict(tran, **{k: tran[k] + 0.01}), tran)
+
+
+def test_figures_are_exactly_the_datasheet_keys():
+    assert set(cc.FIGURES) == {"swing_min_V", "itail_A", "power_W", "tpd_rise_s", "tpd_fall_s",
+                               "trise_s", "tfall_s", "vbc_max_V", "vce_max_V", "mos_max_V"}
+    assert len(cc.FIGURES) == 10
 
 
 # ------------------------------------------------------------ wrdata files ----
@@ -199,8 +348,47 @@ def test_subckt_parse_and_bench_nodes(tmp_path):
     assert cc.bench_node("TAIL", ports, cc.DUT_PINS, "xdut") == "xdut.tail"
     assert cc.bench_node("yn", ports, cc.LOAD_PINS, "xload") == "lyn"
     assert cc.bench_node("A", ports, cc.LOAD_PINS, "xload") == "y"
+    assert cc.mos_terminals(body) == [("XMT", "TAIL", "VBN", "VSS", "VSS", pytest.approx(4e-6), pytest.approx(0.5e-6))]
     with pytest.raises(cc.CrosscheckError):
         cc.read_subckt(p, "nocell")
+
+
+def test_extracted_tail_fingers_and_substrate(tmp_path):
+    # The form of the extracted netlist: two fingers, bulk on the internal SUB net.
+    p = tmp_path / "pex.sp"
+    p.write_text(".subckt cml_buf_x1 A AN Y YN VBN VCC VSS\n"
+                 "X_1 VSS SUB ptap1\n"
+                 "X_4 TAIL VBN VSS SUB sg13_lv_nmos w=2e-06 l=5e-07 as=6.8e-13 ng=1\n"
+                 "X_5 VSS VBN TAIL SUB sg13_lv_nmos w=2e-06 l=5e-07 ng=1 m=1\n"
+                 "X_6 YN A TAIL SUB npn13G2 le=9e-07 we=7e-08 Nx=1\n"
+                 "Cext_1 A AN 0.00537015f\n.ends cml_buf_x1\n")
+    ports, body = cc.read_subckt(p, "cml_buf_x1")
+    mos = cc.mos_terminals(body)
+    assert [m[:5] for m in mos] == [("X_4", "TAIL", "VBN", "VSS", "SUB"), ("X_5", "VSS", "VBN", "TAIL", "SUB")]
+    assert sum(m[5] for m in mos) == pytest.approx(4e-6)
+    assert cc.bench_node("SUB", ports, cc.DUT_PINS, "xdut") == "xdut.sub"
+    assert cc.bench_node("VCC", ports, cc.DUT_PINS, "xdut") == "vcc_dut"
+    assert cc.bench_node("VSS", ports, cc.LOAD_PINS, "xload") == "vss_load"
+
+
+def test_mos_call_with_wrong_nets_or_garbled_size_raises():
+    with pytest.raises(cc.CrosscheckError):
+        cc.mos_terminals([["X_4", "TAIL", "VBN", "VSS", "sg13_lv_nmos", "w=2e-06", "l=5e-07"]])
+    with pytest.raises(cc.CrosscheckError):
+        cc.mos_terminals([["X_4", "TAIL", "VBN", "VSS", "SUB", "sg13_lv_nmos", "w=2x", "l=5e-07"]])
+    with pytest.raises(cc.CrosscheckError):
+        cc.mos_terminals([["X_4", "TAIL", "VBN", "VSS", "SUB", "sg13_lv_nmos", "l=5e-07"]])
+
+
+def test_spice_number():
+    assert cc.spice_number("2e-06") == pytest.approx(2e-6)
+    assert cc.spice_number("4u") == pytest.approx(4e-6)
+    assert cc.spice_number("0.5U") == pytest.approx(0.5e-6)
+    assert cc.spice_number("1meg") == pytest.approx(1e6)
+    assert cc.spice_number("3m") == pytest.approx(3e-3)
+    for bad in ("", "u", "4uu", "{w}", "nan", "2e-06x"):
+        with pytest.raises(cc.CrosscheckError):
+            cc.spice_number(bad)
 
 
 def test_check_log():

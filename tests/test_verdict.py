@@ -1,19 +1,22 @@
-"""Verdict over CML bench figures and the strict parser of ngspice results.
+"""Verdict over CML bench figures, the strict parser of ngspice results and
+the figure assembly of nodebridge.sim.
 
-No ngspice here: the figures are made up around the limits of the spec.
+No ngspice here: the figures and measured values are made up around the
+limits of the spec.
 """
 import math
 
 import pytest
 
 from nodebridge import sim, verdict
+from nodebridge.spec import load_cell, load_spec
 
-SPEC = sim.read_spec(sim.REPO)
-LIMITS = SPEC["limits"]
-VBC_MAX = sim.quantity(LIMITS["vbc_max"], "V")
-BVCEO = sim.quantity(LIMITS["bvceo"], "V")
-MOS_MAX = sim.quantity(LIMITS["mos_lv_max"], "V")
-STEER = verdict.steering_limit(sim.quantity(SPEC["cml"]["steer_temp"], "C"))
+SPEC = load_spec()                   # floats: V, A, C
+LIMITS = SPEC["supply"]["limits"]
+VBC_MAX = LIMITS["vbc_max"]
+BVCEO = LIMITS["bvceo"]
+MOS_MAX = LIMITS["mos_lv_max"]
+STEER = verdict.steering_limit(SPEC["supply"]["cml"]["steer_temp"])
 FUNCTION = {"Y": "A", "YN": "!A"}
 DEVICES = ["dut.Q1", "dut.Q2", "load.Q1", "load.Q2"]
 STATES = ["A=1", "A=0"]
@@ -33,8 +36,9 @@ def figure(swing=0.30, vbc=0.30, vce=0.90, mos=1.10, worst_key=None):
     mos_keys = [f"{st}.MT@{s}" for st in ("dut", "load") for s in STATES]
     mos_v = {k: (mos if k == "dut.MT@A=1" else mos - 0.1) for k in mos_keys}
     return {"states": states, "swing_min_V": swing, "vbc_V": vbc_v, "vce_V": vce_v,
-            "mos_v_V": mos_v, "itail_A": 4e-4, "power_W": 8e-4,
-            "tpd_rise_s": 5e-12, "tpd_fall_s": 5e-12, "trise_s": 1.2e-11, "tfall_s": 1.2e-11}
+            "mos_v_V": mos_v, "vbc_max_V": vbc, "vce_max_V": vce, "mos_max_V": mos,
+            "itail_A": 4e-4, "power_W": 8e-4,
+            "tpd_rise_s": 5e-12, "tpd_fall_s": 5e-12, "trise_s": 1.6e-11, "tfall_s": 4e-12}
 
 
 def judge(typical, slow):
@@ -204,9 +208,66 @@ def test_parse_error_or_missing_block_raises():
         sim.parse_measurements(GOOD.replace("NB_END\n", ""), ["tpd_up", "s1_y"])
 
 
-def test_quantity_units():
-    assert sim.quantity("400 uA", "A") == pytest.approx(4e-4)
-    assert sim.quantity("300 mV", "V") == pytest.approx(0.3)
-    assert sim.quantity("27 C", "C") == 27.0
-    with pytest.raises(ValueError):
-        sim.quantity("2.00 A", "V")
+# ------------------------------------------------------------ sim figure assembly
+CELL = "cml_buf_x1"
+
+
+def plan_and_values(ty, hbt=0.3):
+    """The bench's plan for CELL at typical, and made-up values for its names;
+    ty = {"ty20_up": t, ...} sets the single-ended edge crossings."""
+    desc = load_cell(CELL, SPEC)
+    plan = sim.measure_plan(desc, SPEC, "typical")
+    values = {n: 1.0 for n in plan["names"]}
+    values.update({"s1_y": 2.0, "s0_y": 1.7, "s1_yn": 1.7, "s0_yn": 2.0,
+                   "s1_itail": 4e-4, "s0_itail": 4e-4, "s1_icc": 4e-4, "s0_icc": 4e-4,
+                   "tpd_up": 5e-12, "tpd_dn": 5e-12})
+    for k, (name, fig, key) in enumerate(plan["windowed"]):
+        values[name] = hbt + 1e-3 * k
+    values.update(ty)
+    return desc, plan, values
+
+
+def test_edges_are_single_ended_on_the_first_output():
+    desc, plan, _ = plan_and_values({})
+    y = desc["outputs"][0].lower()
+    text = "\n".join(plan["lines"])
+    assert f"let y20 = s0_{y} + 0.2 * (s1_{y} - s0_{y})" in text   # buffer: Y high at A=1
+    assert f"let y80 = s0_{y} + 0.8 * (s1_{y} - s0_{y})" in text
+    assert f"WHEN v({y})=$&y20 RISE=1" in text and f"WHEN v({y})=$&y80 FALL=1" in text
+    assert "dout=$&" not in text                                 # no differential edge left
+    assert "TARG dout VAL=0 RISE=1" in text                      # delays stay differential
+
+
+def test_figures_single_ended_edges_and_maxima():
+    ty = {"ty20_up": 2.004e-9, "ty80_up": 2.020e-9, "ty80_dn": 4.005e-9, "ty20_dn": 4.009e-9}
+    desc, plan, values = plan_and_values(ty)
+    f = sim.figures(values, plan, desc)
+    assert f["trise_s"] == pytest.approx(16e-12)
+    assert f["tfall_s"] == pytest.approx(4e-12)
+    for key, per in (("vbc_max_V", "vbc_V"), ("vce_max_V", "vce_V"), ("mos_max_V", "mos_v_V")):
+        assert f[key] == max(f[per].values())
+        assert f[key] == max(values[n] for n, fig, _ in plan["windowed"] if fig == per)
+
+
+def test_figures_refuse_edges_of_two_different_transitions():
+    for bad in ({"ty20_up": 2.02e-9, "ty80_up": 2.004e-9},     # 80 % before 20 %
+                {"ty20_up": 2.004e-9, "ty80_up": 3.5e-9}):     # more than a bit apart
+        ty = {"ty80_dn": 4.005e-9, "ty20_dn": 4.009e-9, **bad}
+        desc, plan, values = plan_and_values(ty)
+        with pytest.raises(sim.SimError):
+            sim.figures(values, plan, desc)
+
+
+def test_corner_settings_need_the_loaded_spec():
+    cs = sim.corner_settings(SPEC, "typical")
+    assert cs["vcc"] == 2.0 and cs["itail"] == pytest.approx(4e-4) and cs["temp"] == 27.0
+    raw = {"supply": {"corners": {"typical": {"mos": "mos_tt", "hbt": "hbt_typ", "res": "res_typ",
+                                              "temp": "27 C", "cml_supply": "2.00 V"}},
+                      "cml": {"tail_current": "400 uA", "swing": "300 mV"}}}
+    with pytest.raises(sim.SimError):
+        sim.corner_settings(raw, "typical")
+
+
+def test_tail_device_size_from_the_loaded_cell():
+    desc = load_cell(CELL, SPEC)          # sizes in um as floats
+    assert sim.tail_mos_params(desc) == "w=4e-06 l=5e-07 ng=2"

@@ -1,0 +1,103 @@
+"""LVS gate: planted faults fail through the kit LVS's verdict, the unpatched
+copy matches; a run without a verdict is a failure.
+
+Layout faults (patches to a copy of the drawer or the cell description):
+the only contact of the tail gate removed, the tail net cut, the tail
+sg13_lv_nmos W and the load rppd l one drawable step past the deck's
+tolerance (it sets none for these).  Reference fault: ports A and AN
+swapped in the cell's .subckt line; the kit deck compares top-level ports
+by name, so the swap is caught where the array instantiates the cell by
+position (LVS of the abutment array, deep mode)."""
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from faults import PATCHES, apply, patched_gds
+from nodebridge import lvs
+
+CELL = "cml_buf_x1"
+LAYOUT_CASES = [None, "lvs_gate_contact.patch", "lvs_tail_cut.patch", "lvs_mos_w.patch", "lvs_rppd_l.patch"]
+
+
+@pytest.fixture(scope="module")
+def layout_verdicts(tmp_path_factory, build_dir):
+    ref = build_dir / "01_netlist" / f"{CELL}.cdl"
+
+    def one(patch, tmp):
+        gds = patched_gds(tmp, patch)
+        return lvs.check(gds, CELL, ref, tmp / "lvs")
+    tmps = {p: tmp_path_factory.mktemp((p or "unpatched").replace(".", "_")) for p in LAYOUT_CASES}
+    with ThreadPoolExecutor(max_workers=len(LAYOUT_CASES)) as ex:
+        futures = {p: ex.submit(one, p, tmps[p]) for p in LAYOUT_CASES}
+        return {p: f.result() for p, f in futures.items()}
+
+
+@pytest.mark.parametrize("patch", LAYOUT_CASES, ids=lambda p: p or "unpatched")
+def test_layout_fault(layout_verdicts, patch):
+    if patch is None:
+        assert layout_verdicts[patch] is True, "the unpatched copy must match"
+    else:
+        assert layout_verdicts[patch] is False, f"{patch}: LVS matched a damaged layout"
+
+
+@pytest.fixture(scope="module")
+def swapped_reference(tmp_path_factory, build_dir):
+    tmp = tmp_path_factory.mktemp("swap")
+    shutil.copy(build_dir / "01_netlist" / f"{CELL}_array.cdl", tmp)
+    apply("lvs_port_swap.patch", tmp)
+    return tmp / f"{CELL}_array.cdl"
+
+
+def test_port_swap_fails_array_lvs(build_dir, swapped_reference, tmp_path):
+    top = f"{CELL}_array"
+    assert lvs.check(build_dir / f"{top}.gds", top, swapped_reference, tmp_path / "lvs", deep=True) is False
+
+
+def test_unswapped_array_matches(build_dir, tmp_path):
+    top = f"{CELL}_array"
+    ref = build_dir / "01_netlist" / f"{top}.cdl"
+    assert lvs.check(build_dir / f"{top}.gds", top, ref, tmp_path / "lvs", deep=True) is True
+
+
+def test_build_lvs_gates(results):
+    for top in (CELL, "tap_x1", f"{CELL}_array"):
+        assert results["gates"][f"lvs:{top}"]["pass"], results["gates"][f"lvs:{top}"]
+
+
+def test_patches_say_what_they_are():
+    for p in PATCHES.glob("*.patch"):
+        assert "deliberate test bug" in "\n".join(p.read_text().splitlines()[:3]).lower(), p
+
+
+# ---- no verdict is a failure
+def test_log_without_verdict_fails(tmp_path):
+    log = tmp_path / "lvs_stdout.txt"
+    log.write_text("Starting SG13G2 LVS Comparison\n")
+    with pytest.raises(lvs.LVSError):
+        lvs.verdict(0, log)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(lvs.LVSError):
+        lvs.verdict(0, tmp_path / "none.txt")
+
+
+def test_crash_with_pass_looking_line_fails(tmp_path):
+    log = tmp_path / "lvs_stdout.txt"
+    log.write_text("INFO : Congratulations! Netlists match.\n")
+    with pytest.raises(lvs.LVSError):
+        lvs.verdict(1, log)
+
+
+def test_verdict_reads_match_and_mismatch(tmp_path):
+    log = tmp_path / "lvs_stdout.txt"
+    log.write_text("INFO : Congratulations! Netlists match.\n")
+    assert lvs.verdict(0, log) is True
+    log.write_text("ERROR : Netlists don't match\n")
+    assert lvs.verdict(0, log) is False
+
+
+def test_missing_reference_fails(build_dir, tmp_path):
+    with pytest.raises(lvs.LVSError):
+        lvs.check(build_dir / f"{CELL}.gds", CELL, tmp_path / "none.cdl", tmp_path / "lvs")
