@@ -11,6 +11,7 @@ Usage: python -m nodebridge.unmet [--build DIR]
 import argparse
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 from .spec import ROOT, load_spec
@@ -47,9 +48,17 @@ def build_rows(results):
     return rows
 
 
+def listed_misses():
+    """Planted test cases that are known not to be caught (tests/known_misses.toml)."""
+    path = ROOT / "tests" / "known_misses.toml"
+    with open(path, "rb") as f:
+        return [(f"test:{m['id']}", "listed miss: " + " ".join(m["reason"].split()))
+                for m in tomllib.load(f)["miss"]]
+
+
 def rows(build_dir):
     spec = load_spec()
-    out = list(MISSION)
+    out = list(MISSION) + listed_misses()
     ci = [k for k, c in spec["supply"]["corners"].items() if c["ci"]]
     files = sorted(Path(build_dir).glob("*/07_views/results.json"))
     if not files:

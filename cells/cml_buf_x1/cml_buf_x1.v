@@ -1,0 +1,18 @@
+// cml_buf_x1: CML buffer, Y follows A (YN its complement).
+// Written by nodebridge.views from the datasheet figures of the run of 2026-12-17;
+// specify delays: typical corner, differential zero crossing to zero crossing.
+`timescale 1ps/1fs
+module cml_buf_x1 (A, AN, Y, YN, VBN, VCC, VSS);
+  input A, AN;
+  output Y, YN;
+  inout VBN, VCC, VSS;
+  // a differential input with both legs equal is undefined
+  assign Y = (A ^ AN) ? A : 1'bx;
+  assign YN = (A ^ AN) ? AN : 1'bx;
+  specify
+    (A +=> Y) = (4.94, 4.88);
+    (AN -=> Y) = (4.94, 4.88);
+    (A -=> YN) = (4.94, 4.88);
+    (AN +=> YN) = (4.94, 4.88);
+  endspecify
+endmodule
