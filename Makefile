@@ -15,6 +15,7 @@ corners: $(KPEX)
 	$(PY) -m nodebridge.build --corners all
 
 test: cells
+	$(PY) -c "import pytest" 2>/dev/null || $(PY) -m pip install -q "pytest==9.2.0"
 	$(PY) -m pytest -q -p no:cacheprovider tests
 	$(PY) -m nodebridge.unmet
 

@@ -19,6 +19,7 @@ import argparse
 import datetime
 import json
 import shlex
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -84,7 +85,9 @@ def build_cell(name, spec, out_root, corners, argv):
     cell = load_cell(name, spec)
     tap = load_cell(spec["slice"]["taps"]["cell"], spec)
     out = Path(out_root) / name
-    out.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        shutil.rmtree(out)          # every stage starts from an empty run folder
+    out.mkdir(parents=True)
     results = {"cell": name, "command": argv, "date": datetime.date.today().isoformat(),
                "gates": {}, "figures": {}, "xcheck": {}}
 
@@ -131,6 +134,14 @@ def build_cell(name, spec, out_root, corners, argv):
     vdir = out / "07_views"
     vdir.mkdir(parents=True, exist_ok=True)
     results["views"] = views.write_all(d, cell, spec, results, vdir)
+    lef_text = (vdir / f"{name}.lef").read_text()
+    bad = views.check_lef_pins(lef_text, gds[name], name, cell["ports"])
+    gate(results, "lef:pins", not bad, bad or "every pin on its labelled shape")
+    for view in (f"{name}.lef", f"{name}.v"):
+        committed = ROOT / "cells" / name / view
+        diff = views.drift(committed.read_text(), (vdir / view).read_text()) if committed.is_file() \
+            else [f"{committed} missing"]
+        gate(results, f"view:{view}", not diff, diff[:12] or "equal to the committed view")
     results["sim_netlist"] = str(sim_net.relative_to(out))
     (vdir / "results.json").write_text(json.dumps(results, indent=1, default=str))
     return results

@@ -126,7 +126,14 @@ def check_lef_pins(lef_text, gds, top, ports):
     return faults
 
 
-def verilog(cell, figures, date):
+def drift(committed, regenerated):
+    """Lines that differ between a committed view and the one regenerated now."""
+    import difflib
+    return [l for l in difflib.unified_diff(committed.splitlines(), regenerated.splitlines(),
+                                            "committed", "regenerated", lineterm="", n=0)]
+
+
+def verilog(cell, figures):
     """Behavioural model with specify delays (typical corner) from the run's figures."""
     f = figures["typical"]
     r, fa = f["tpd_rise_s"] * 1e12, f["tpd_fall_s"] * 1e12
@@ -136,7 +143,7 @@ def verilog(cell, figures, date):
     inouts = [p for p in ports if p not in cell["inputs"] + cell["outputs"]]
     return "\n".join([
         f"// {cell['name']}: CML buffer, {y} follows {a} ({yn} its complement).",
-        f"// Written by nodebridge.views from the datasheet figures of the run of {date};",
+        "// Written by nodebridge.views from the datasheet figures of the build (datasheet.md);",
         "// specify delays: typical corner, differential zero crossing to zero crossing.",
         "`timescale 1ps/1fs",
         f"module {cell['name']} ({', '.join(ports)});",
@@ -224,7 +231,7 @@ def read_datasheet(text):
 def write_all(d, cell, spec, results, out):
     files = {
         f"{d.name}.lef": lef(d, cell, spec),
-        f"{d.name}.v": verilog(cell, results["figures"], results["date"]),
+        f"{d.name}.v": verilog(cell, results["figures"]),
         "datasheet.md": datasheet(cell, spec, results),
     }
     for name, text in files.items():

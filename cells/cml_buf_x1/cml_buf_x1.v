@@ -1,5 +1,5 @@
 // cml_buf_x1: CML buffer, Y follows A (YN its complement).
-// Written by nodebridge.views from the datasheet figures of the run of 2026-12-17;
+// Written by nodebridge.views from the datasheet figures of the build (datasheet.md);
 // specify delays: typical corner, differential zero crossing to zero crossing.
 `timescale 1ps/1fs
 module cml_buf_x1 (A, AN, Y, YN, VBN, VCC, VSS);

@@ -1,0 +1,62 @@
+# node-bridge
+
+A Python generator of CML/CMOS level-converter slices for the IHP SG13G2
+kit (`$PDK_ROOT/ihp-sg13g2`): 7.56 um slices (two 3.78 um rows) for columns
+of converters beside a driver column.  Each cell goes from the spec files
+through its drawing with the kit's `SG13_dev` PCells, the kit's DRC and LVS,
+klayout-pex extraction, post-layout ngspice at the typical and slow corners,
+an independent second bench, and its views (LEF, Verilog with specify,
+datasheet).  Every step is a gate.
+
+## Two commands (on a fresh machine of the project's `chip` kind)
+
+    make cells     # build every cell through all sign-off gates (installs klayout-pex's venv first)
+    make test      # build, then the test suite, then the list of unmet figures
+
+CI runs `bash .ci/run`, which installs what the project uses (Debian packages
+after `apt-get update`, pytest, the klayout-pex venv) and then runs `make test`.
+`make corners` adds the corners beyond typical and slow; `make unmet` prints
+the list of unmet figures.
+
+## Pipeline (`python -m nodebridge.build`, run folders under `build/<cell>/`)
+
+| stage | module | reports |
+|---|---|---|
+| spec check | `nodebridge/spec.py` | bad input: error naming file and key, exit 2, nothing written |
+| 01 drawing | `nodebridge/cells/*.py`, `draw.py`, `array.py` | `<cell>.gds`, `<cell>_array.gds` (3 slices x 2 cells, tap cells at the ends) |
+| 01 netlists | `nodebridge/schematic.py` (xschem, hand-drawn `cells/<cell>/<cell>.sch`) | `01_netlist/` |
+| 02 DRC | `nodebridge/drc.py` (kit `run_drc.py --no_density`, main and extra rules) | `02_drc/<top>/` |
+| 03 LVS | `nodebridge/lvs.py` (kit `run_lvs.py`; verdict read from the log) | `03_lvs/<top>/` |
+| 04 extraction | `nodebridge/pex.py` (klayout-pex 2.5D, coupling capacitance) | `04_pex/` |
+| 05 simulation | `nodebridge/sim.py`, `benches/cml_stage.sp`, `verdict.py` | `05_sim/<corner>/` |
+| 06 second bench | `nodebridge/crosscheck.py`, `benches/crosscheck.sp` | `06_xcheck/<corner>/` |
+| 07 views | `nodebridge/views.py` | `07_views/` (LEF, Verilog, datasheet, `results.json`) |
+
+The solver placer (z3) and track router (CP-SAT) are not built yet:
+`cml_buf_x1` uses a fixed placement derived from the spec.  They stand on
+the unmet list with everything else not yet built (`make unmet`).
+
+## Spec files
+
+- `spec/slice.toml`: slice geometry, rails (VSS Metal1 at y = 0, VCC the CML
+  supply Metal1 at y = 7.56 um, VDD the CMOS supply on a Metal3 rail along
+  the middle, since an npn13G2 leaves no room for a Metal1 rail inside the
+  slice), Metal3 bias and sleep tracks, Metal2 pin columns, edge keep-outs,
+  tap policy.
+- `spec/supply.toml`: supplies, limits (each citing its document and
+  section), tail current, swing, the corners.
+- `spec/bounds.toml`: sizing bounds.
+
+## Cells
+
+| cell | what | figures |
+|---|---|---|
+| `cml_buf_x1` | npn13G2 pair, rppd loads, sg13_lv_nmos tail on `VBN` | `cells/cml_buf_x1/datasheet.md` |
+| `tap_x1` | slice-end tap cell (ntap1 to VCC, ptap1 to VSS) | DRC and LVS in the array |
+
+## Tests
+
+`tests/` holds the suite; `tests/patches/` the planted faults (patches a
+test applies to a copy; each says in its first lines that it is a deliberate
+test bug); `tests/cases/` inputs the project wrote; `tests/known_misses.toml`
+planted cases not caught yet, which the unmet list prints.
