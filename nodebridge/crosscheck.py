@@ -42,7 +42,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spec import load_cell
+from .spec import kit_file, load_cell
 
 REPO = Path(__file__).resolve().parents[1]
 TEMPLATE = REPO / "benches" / "crosscheck.sp"
@@ -469,12 +469,7 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         for name, *rest in dut_mos:
             moss.append((f"{inst}.{name.lower()}",) + tuple(bench_node(n, ports, pins, inst) for n in rest[:4]))
 
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CrosscheckError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise CrosscheckError(f"kit .spiceinit not found at {spiceinit}")
+    spiceinit = kit_file("libs.tech", "ngspice", ".spiceinit")
     if not TEMPLATE.is_file():
         raise CrosscheckError(f"bench template {TEMPLATE} not found")
     run_dir = Path(run_dir)

@@ -3,14 +3,13 @@
 The verdict is read from the report database, never from the exit code
 alone: no report, an unreadable report, a report without the main and the
 extra rule sets, or a tool crash is a failure, not a zero."""
-import os
-import subprocess
 from pathlib import Path
 
 import klayout.rdb as rdb
 
-from .spec import kit_dir
+from .kitrun import run_script
 
+SCRIPT = ("libs.tech", "klayout", "tech", "drc", "run_drc.py")
 TIMEOUT_S = 1800
 # One rule of each rule set, to prove that both ran (names from the
 # SG13G2 Layout Rules: M1.b in section 5.16, M2.b (Mn.b) in section 5.17).
@@ -24,25 +23,13 @@ class DRCError(RuntimeError):
 
 def run(gds, top, run_dir):
     """Run the kit DRC on gds/top in a fresh run_dir; return its report path."""
-    run_dir = Path(run_dir)
-    if run_dir.exists() and any(run_dir.iterdir()):
-        raise DRCError(f"{run_dir}: run folder not empty (old reports would be read)")
-    run_dir.mkdir(parents=True, exist_ok=True)
     if not Path(gds).is_file():
         raise DRCError(f"{gds}: no layout")
-    script = kit_dir() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    py = os.environ.get("PYTHON_EXE") or "python3"
-    cmd = [py, str(script), f"--path={Path(gds).resolve()}", f"--topcell={top}",
-           f"--run_dir={run_dir.resolve()}", "--no_density", "--mp=1"]
-    log = run_dir / "drc_stdout.txt"
-    try:
-        with open(log, "w") as f:
-            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise DRCError(f"DRC of {top} timed out after {TIMEOUT_S} s") from None
-    if p.returncode not in (0, 1):
-        raise DRCError(f"DRC of {top} crashed (exit {p.returncode}); see {log}")
-    return run_dir
+    rc, log = run_script(SCRIPT, [f"--path={Path(gds).resolve()}", f"--topcell={top}", "--no_density", "--mp=1"],
+                         run_dir, "drc_stdout.txt", TIMEOUT_S, DRCError)
+    if rc not in (0, 1):
+        raise DRCError(f"DRC of {top} crashed (exit {rc}); see {log}")
+    return Path(run_dir)
 
 
 def read_report(run_dir, top):

@@ -4,12 +4,11 @@ run_lvs.py exits 0 on a mismatch, so the verdict is read from its log: a
 pass needs exit code 0, the line "Congratulations! Netlists match" and no
 "Netlists don't match".  Any other outcome, including no verdict at all, is
 a failure."""
-import os
-import subprocess
 from pathlib import Path
 
-from .spec import kit_dir
+from .kitrun import run_script
 
+SCRIPT = ("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
 TIMEOUT_S = 1800
 MATCH = "Congratulations! Netlists match"
 NO_MATCH = "Netlists don't match"
@@ -20,26 +19,13 @@ class LVSError(RuntimeError):
 
 
 def run(gds, top, netlist, run_dir, deep=False):
-    run_dir = Path(run_dir)
-    if run_dir.exists() and any(run_dir.iterdir()):
-        raise LVSError(f"{run_dir}: run folder not empty (run_lvs.py reads every log in it)")
-    run_dir.mkdir(parents=True, exist_ok=True)
     for f in (gds, netlist):
         if not Path(f).is_file():
             raise LVSError(f"{f}: missing")
-    script = kit_dir() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
-    py = os.environ.get("PYTHON_EXE") or "python3"
-    cmd = [py, str(script), f"--layout={Path(gds).resolve()}", f"--topcell={top}",
-           f"--netlist={Path(netlist).resolve()}", f"--run_dir={run_dir.resolve()}"]
+    args = [f"--layout={Path(gds).resolve()}", f"--topcell={top}", f"--netlist={Path(netlist).resolve()}"]
     if deep:
-        cmd.append("--run_mode=deep")
-    log = run_dir / "lvs_stdout.txt"
-    try:
-        with open(log, "w") as f:
-            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise LVSError(f"LVS of {top} timed out after {TIMEOUT_S} s") from None
-    return p.returncode, log
+        args.append("--run_mode=deep")
+    return run_script(SCRIPT, args, run_dir, "lvs_stdout.txt", TIMEOUT_S, LVSError)
 
 
 def verdict(returncode, log):

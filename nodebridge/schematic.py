@@ -30,6 +30,8 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+from nodebridge.spec import kit_file
+
 PDK = "ihp-sg13g2"
 MODES = {"lvs": ("1", ".cdl"), "sim": ("0", ".spice")}
 TIMEOUT_S = 120          # xschem netlists a cell in well under a second
@@ -41,13 +43,7 @@ class NetlistError(RuntimeError):
 
 def xschem_rcfile() -> Path:
     """The kit's xschemrc under $PDK_ROOT."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise NetlistError("PDK_ROOT is not set")
-    rc = Path(root) / PDK / "libs.tech" / "xschem" / "xschemrc"
-    if not rc.is_file():
-        raise NetlistError(f"kit xschemrc not found: {rc}")
-    return rc
+    return kit_file("libs.tech", "xschem", "xschemrc")
 
 
 def cell_ports(cell_toml: Path) -> list[str]:

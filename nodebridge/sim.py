@@ -51,7 +51,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from nodebridge.spec import load_cell
+from nodebridge.spec import kit_file, load_cell
 
 REPO = Path(__file__).resolve().parents[1]
 TEMPLATE = REPO / "benches" / "cml_stage.sp"
@@ -423,13 +423,7 @@ def figures(values: dict, plan: dict, desc: dict) -> dict:
 
 # ------------------------------------------------------------------- running
 def spiceinit() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimError("PDK_ROOT is not set")
-    p = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not p.is_file():
-        raise SimError(f"kit .spiceinit missing: {p}")
-    return p
+    return kit_file("libs.tech", "ngspice", ".spiceinit")
 
 
 def run_corner(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path) -> dict:

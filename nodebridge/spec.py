@@ -86,6 +86,14 @@ def kit_dir():
     return d
 
 
+def kit_file(*parts):
+    """A file of the kit under $PDK_ROOT/ihp-sg13g2; raises if it is not there."""
+    p = kit_dir().joinpath(*parts)
+    if not p.exists():
+        raise SpecError("environment", "PDK_ROOT", f"kit file missing: {p}")
+    return p
+
+
 def load_slice(path):
     raw = read_toml(path)
     L = lambda k: quantity(get(raw, k, path), "length", path, k)
