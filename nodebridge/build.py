@@ -26,7 +26,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import array, drc, lvs, pex, schematic, sim, verdict, crosscheck, views
+from . import array, crosscheck, drc, edges, lvs, pex, schematic, sim, verdict, views
 from .cells import DRAW
 from .draw import write_gds
 from .spec import ROOT, SpecError, load_cell, load_spec
@@ -92,6 +92,9 @@ def build_cell(name, spec, out_root, corners, argv):
                "gates": {}, "figures": {}, "xcheck": {}}
 
     d, t, array_top, array_text, gds = draw_all(spec, cell, tap, out)
+    for dd in (d, t):
+        bad = edges.check(dd.layout, dd.cell, dd.width, dd.height, spec)
+        gate(results, f"edges:{dd.name}", not bad, bad or "every keep-out held")
     results["area_um2"] = round(d.width * d.height, 4)
     results["width_um"], results["height_um"] = d.width, d.height
 

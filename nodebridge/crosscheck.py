@@ -487,7 +487,10 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
 
     def nodeset(a_high: bool) -> str:
         y, yn = (vhi, vlo) if a_high else (vlo, vhi)
-        return f"v(y)={y:.6g} v(yn)={yn:.6g} v(ly)={y:.6g} v(lyn)={yn:.6g}"
+        # emitters one vBE (0.85 V guess) below the input high, bias near a VGS (0.75 V guess);
+        # without them the fast corner at -40 C needs gmin stepping
+        inner = " ".join(f"v({e})={vhi - 0.85:.6g}" for e in sorted({h[3] for h in hbts}))
+        return f"v(y)={y:.6g} v(yn)={yn:.6g} v(ly)={y:.6g} v(lyn)={yn:.6g} v(vbn)=0.75 {inner}"
 
     def run(name: str, out: str, **fields) -> dict[str, np.ndarray]:
         deck = run_dir / f"{name}.sp"

@@ -62,7 +62,9 @@ BIT_PERIOD = 1e-9
 EDGE = 10e-12
 TSTEP = 1e-12
 TMAXSTEP = 2e-12
-TIMEOUT_S = 900          # generous; reaching it is a failure
+TIMEOUT_S = 900
+VBE_GUESS = 0.85         # V, starting guesses for .nodeset only
+VGS_GUESS = 0.75          # generous; reaching it is a failure
 STAGES = ("dut", "load")
 HBT_MODELS = ("npn13G2",)
 MOS_MODELS = ("sg13_lv_nmos",)
@@ -297,15 +299,19 @@ def measure_plan(desc: dict, spec: dict, corner: str) -> dict:
 
 
 def nodeset(desc: dict, nodes: dict, cs: dict, pol: int) -> str:
-    """Outputs of both stages at the levels of the first bit of the pattern."""
+    """Starting guess of the operating point: outputs of both stages at the
+    levels of the first bit of the pattern, the bias and the inner nodes near
+    their values (without them the fast corner at -40 C needs gmin stepping)."""
     y, yn = desc["outputs"]
     high_y = (BITS[0] == 1) == (pol > 0)
     vy = cs["vcc"] if high_y else cs["vcc"] - cs["swing"]
     vyn = cs["vcc"] - cs["swing"] if high_y else cs["vcc"]
-    parts = []
+    parts = [f"v(vbn)={VGS_GUESS:.6g}"]
     for stage in STAGES:
         parts.append(f"v({nodes[stage][y]})={vy:.6g}")
         parts.append(f"v({nodes[stage][yn]})={vyn:.6g}")
+        for inner in desc.get("internal", []):          # the emitters, one vBE below the input high
+            parts.append(f"v({nodes[stage][inner]})={cs['vcc'] - VBE_GUESS:.6g}")
     return " ".join(parts)
 
 

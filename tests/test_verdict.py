@@ -271,3 +271,27 @@ def test_corner_settings_need_the_loaded_spec():
 def test_tail_device_size_from_the_loaded_cell():
     desc = load_cell(CELL, SPEC)          # sizes in um as floats
     assert sim.tail_mos_params(desc) == "w=4e-06 l=5e-07 ng=2"
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_figures_maxima_over_windows_both_orders(order):
+    """The greatest VBC/VCE/MOS over windows and devices, with values laid out
+    in ascending and in descending order, must not come out as the least."""
+    ty = {"ty20_up": 2.004e-9, "ty80_up": 2.020e-9, "ty80_dn": 4.005e-9, "ty20_dn": 4.009e-9}
+    desc, plan, values = plan_and_values(ty)
+    n = len(plan["windowed"])
+    for k, (name, fig, key) in enumerate(plan["windowed"]):
+        values[name] = 0.3 + 1e-3 * (k if order == 1 else n - k)
+    f = sim.figures(values, plan, desc)
+    for key, per in (("vbc_max_V", "vbc_V"), ("vce_max_V", "vce_V"), ("mos_max_V", "mos_v_V")):
+        vals = [values[nm] for nm, fig, _ in plan["windowed"] if fig == per]
+        assert f[key] == max(vals) and f[key] > min(vals)
+
+
+@pytest.mark.parametrize("first,second", [(0.31, 0.29), (0.29, 0.31)])
+def test_figures_least_swing_over_states_both_orders(first, second):
+    ty = {"ty20_up": 2.004e-9, "ty80_up": 2.020e-9, "ty80_dn": 4.005e-9, "ty20_dn": 4.009e-9}
+    desc, plan, values = plan_and_values(ty)
+    values.update({"s1_y": 2.0, "s1_yn": 2.0 - first, "s0_y": 2.0 - second, "s0_yn": 2.0})
+    f = sim.figures(values, plan, desc)
+    assert f["swing_min_V"] == pytest.approx(0.29)
