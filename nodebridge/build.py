@@ -6,8 +6,8 @@ numbered folder of build/<cell>/:
   02_drc/<top>/                  kit DRC of the cell, the tap cell, the array
   03_lvs/<top>/                  kit LVS of the cell, the tap cell, the array
   04_pex/                        klayout-pex (2.5D, coupling capacitance)
-  05_sim/<corner>/               post-layout bench per corner
-  06_xcheck/<corner>/            independent second bench per corner
+  05_sim/<corner>[_schematic]/   bench per corner, post-layout and schematic level
+  06_xcheck/<corner>[_schematic]/  independent second bench, the same runs
   07_views/                      LEF, Verilog, datasheet, results.json
 
 Usage: python -m nodebridge.build [CELL ...] [--corners ci|all] [--out build]
@@ -126,12 +126,17 @@ def build_cell(name, spec, out_root, corners, argv):
 
     dut = pex.to_ngspice(done["pex"], out / "04_pex" / f"{name}_pex.spice", name, cell["ports"])
 
-    # 05 post-layout simulation and 06 the independent bench
+    # 05 simulation and 06 the independent bench: post-layout (the extracted
+    # netlist) and schematic level (the xschem netlist), every CI corner
+    sch = results["schematic"] = {"figures": {}, "xcheck": {}}
     for corner in corners:
-        results["figures"][corner] = sim.run_corner(dut, name, corner, spec, out / "05_sim" / corner)
-        results["xcheck"][corner] = crosscheck.measure(dut, name, corner, spec, out / "06_xcheck" / corner)
+        for netlist, res, tag in ((dut, results, corner), (sim_net, sch, f"{corner}_schematic")):
+            res["figures"][corner] = sim.run_corner(netlist, name, corner, spec, out / "05_sim" / tag)
+            res["xcheck"][corner] = crosscheck.measure(netlist, name, corner, spec, out / "06_xcheck" / tag)
     fails = verdict.judge(results["figures"], spec, cell["function"])
     gate(results, "sim", not fails, fails or "all limits met")
+    fails = verdict.judge(sch["figures"], spec, cell["function"])
+    gate(results, "sim:schematic", not fails, fails or "all limits met")
 
     # 07 views
     vdir = out / "07_views"
@@ -145,7 +150,6 @@ def build_cell(name, spec, out_root, corners, argv):
         diff = views.drift(committed.read_text(), (vdir / view).read_text()) if committed.is_file() \
             else [f"{committed} missing"]
         gate(results, f"view:{view}", not diff, diff[:12] or "equal to the committed view")
-    results["sim_netlist"] = str(sim_net.relative_to(out))
     (vdir / "results.json").write_text(json.dumps(results, indent=1, default=str))
     return results
 

@@ -184,23 +184,32 @@ def headline(fig):
     return {key: fig[key] for key, *_ in ROWS}
 
 
+def columns(results):
+    """Datasheet columns: (name, figures) post-layout per corner, then schematic level."""
+    cols = [(c, f) for c, f in results["figures"].items()]
+    cols += [(f"{c} (schematic)", f) for c, f in results["schematic"]["figures"].items()]
+    return cols
+
+
 def datasheet(cell, spec, results):
-    corners = list(results["figures"])
+    cols = columns(results)
+    corners = [c for c, _ in cols]
     date = results["date"]
     sup = spec["supply"]
     lines = [f"# {cell['name']} datasheet", "",
              f"Written by `{results['command']}` on {date} (nodebridge.views); every figure below comes from that run.",
-             "Post-layout: klayout-pex 2.5D coupling capacitance only (no wire resistance in HBT cells).",
+             "Post-layout columns: the klayout-pex netlist (2.5D coupling capacitance only, no wire resistance "
+             "in HBT cells); schematic columns: the xschem netlist of the same cell, the same benches.",
              "", f"Area: {results['width_um']:.2f} um x {results['height_um']:.2f} um = {results['area_um2']:.2f} um2.", "",
              "| figure | unit | " + " | ".join(corners) + " |",
              "|---|---|" + "---|" * len(corners)]
-    heads = {c: headline(results["figures"][c]) for c in corners}
+    heads = {c: headline(f) for c, f in cols}
     for key, label, unit, scale in ROWS:
         lines.append(f"| {label} | {unit} | " + " | ".join(f"{heads[c][key] * scale:.4g}" for c in corners) + " |")
     lines += ["", "Runs:", ""]
     for c in corners:
-        k = sup["corners"][c]
-        lines.append(f"- {c}: `{results['command']}`, corner {c} ({k['mos']}, {k['hbt']}, {k['res']}, "
+        k = sup["corners"][c.split()[0]]
+        lines.append(f"- {c}: `{results['command']}`, corner {c.split()[0]} ({k['mos']}, {k['hbt']}, {k['res']}, "
                      f"{k['temp']:g} C, CML supply {k['cml_supply']:g} V), {date}")
     lines.append("")
     return "\n".join(lines)

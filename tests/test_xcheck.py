@@ -40,16 +40,30 @@ def test_every_datasheet_figure_is_compared(sheet):
         assert set(figs) == set(TOL), f"{c}: datasheet figures {sorted(figs)} vs compared {sorted(TOL)}"
 
 
-@pytest.mark.parametrize("corner", ["typical", "slow"])
-def test_datasheet_agrees_with_second_bench(sheet, results, corner):
-    assert compare(sheet[corner], results["xcheck"][corner]) == []
+COLUMNS = ["typical", "slow", "typical (schematic)", "slow (schematic)"]
 
 
-@pytest.mark.parametrize("corner", ["typical", "slow"])
-def test_datasheet_is_this_builds(sheet, results, corner):
+def run_of(results, column):
+    """(bench figures, second-bench figures) of a datasheet column."""
+    corner, *level = column.split()
+    res = results["schematic"] if level else results
+    return res["figures"][corner], res["xcheck"][corner]
+
+
+def test_datasheet_columns(sheet):
+    assert list(sheet) == COLUMNS
+
+
+@pytest.mark.parametrize("column", COLUMNS)
+def test_datasheet_agrees_with_second_bench(sheet, results, column):
+    assert compare(sheet[column], run_of(results, column)[1]) == []
+
+
+@pytest.mark.parametrize("column", COLUMNS)
+def test_datasheet_is_this_builds(sheet, results, column):
     """The committed datasheet holds the figures this build made (4 digits)."""
-    built = views.headline(results["figures"][corner])
-    for k, v in sheet[corner].items():
+    built = views.headline(run_of(results, column)[0])
+    for k, v in sheet[column].items():
         assert v == pytest.approx(built[k], rel=1e-3), k
 
 
@@ -67,11 +81,12 @@ def faults(sheet_c, fig_c):
     return out
 
 
-@pytest.mark.parametrize("corner", ["typical", "slow"])
-def test_comparison_catches_planted_faults(sheet, results, corner):
+@pytest.mark.parametrize("column", COLUMNS)
+def test_comparison_catches_planted_faults(sheet, results, column):
     wrong = []
-    for fid, faulty in faults(sheet[corner], results["figures"][corner]):
-        caught = bool(compare(faulty, results["xcheck"][corner]))
+    figs, xcheck = run_of(results, column)
+    for fid, faulty in faults(sheet[column], figs):
+        caught = bool(compare(faulty, xcheck))
         if not caught and fid not in MISSES:
             wrong.append(f"{fid}: not caught and not a listed miss")
     assert wrong == []
@@ -80,9 +95,9 @@ def test_comparison_catches_planted_faults(sheet, results, corner):
 def test_listed_misses_are_still_missed(sheet, results):
     """A listed miss that is caught at every corner is a stale row."""
     for fid in MISSES:
-        caught = [bool(compare(dict(f), results["xcheck"][c]))
-                  for c in ("typical", "slow")
-                  for i, f in faults(sheet[c], results["figures"][c]) if i == fid]
+        caught = [bool(compare(dict(f), run_of(results, c)[1]))
+                  for c in COLUMNS
+                  for i, f in faults(sheet[c], run_of(results, c)[0]) if i == fid]
         assert caught and not all(caught), f"{fid}: listed as a miss but caught at every corner"
 
 
