@@ -39,3 +39,38 @@ def pcell(layout, name, params):
     if cell is None:
         raise RuntimeError(f"kit PCell {name} not found in SG13_dev")
     return cell
+
+
+def shapes(layout, cell, layer):
+    """Boxes (um, sorted by x then y) of a layer in a PCell variant, merged."""
+    from .layers import LAYERS
+    li = layout.find_layer(*LAYERS[layer])
+    if li is None:
+        return []
+    region = db.Region(cell.begin_shapes_rec(li)).merged()
+    return sorted((p.bbox().to_dtype(layout.dbu) for p in region.each()), key=lambda b: (b.left, b.bottom))
+
+
+def checked_mos(layout, w, l, ng, model="sg13_lv_nmos"):
+    """An nmos/pmos PCell of total width w, length l (um) and ng fingers, read
+    back: the kit ignores an unknown parameter without a word, so the drawn
+    channels must be ng of l x w/ng."""
+    name = "nmos" if model.endswith("nmos") else "pmos"
+    cell = pcell(layout, name, {"model": model, "w": f"{w}u", "l": f"{l}u", "ng": ng})
+    from .layers import LAYERS
+    gate = db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["GatPoly"]))) & \
+        db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["Activ"])))
+    ch = sorted((p.bbox().to_dtype(layout.dbu) for p in gate.merged().each()), key=lambda b: b.left)
+    if len(ch) != ng or any(abs(b.width() - l) > 1e-6 or abs(b.height() - w / ng) > 1e-6 for b in ch):
+        raise RuntimeError(f"{name} PCell drew channels {[str(b) for b in ch]}, asked {ng} x {l} x {w / ng} um")
+    return cell
+
+
+def checked_rppd(layout, w, l):
+    """An rppd PCell read back: SalBlock over the body l long, GatPoly w wide."""
+    cell = pcell(layout, "rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0})
+    body = shapes(layout, cell, "SalBlock")
+    poly = shapes(layout, cell, "GatPoly")
+    if len(body) != 1 or abs(body[0].height() - l) > 1e-6 or not poly or abs(poly[0].width() - w) > 1e-6:
+        raise RuntimeError(f"rppd PCell drew body {[str(b) for b in body]}, asked w={w} l={l} um")
+    return cell

@@ -83,3 +83,20 @@ def test_verilog_model_function_and_delays(tmp_path, sheet_typical):
 @pytest.fixture
 def sheet_typical():
     return views.read_datasheet((COMMITTED / "datasheet.md").read_text())["typical"]
+
+
+def test_datasheet_area_is_the_drawn_boundary(build_dir):
+    """The area in the datasheet against the cell boundary read back from the GDS."""
+    import re
+    import klayout.db as db
+    from nodebridge.layers import LAYERS
+    text = (COMMITTED / "datasheet.md").read_text()
+    m = re.search(r"Area: ([\d.]+) um x ([\d.]+) um = ([\d.]+) um2", text)
+    assert m, "no area line in the datasheet"
+    w, h, a = map(float, m.groups())
+    ly = db.Layout()
+    ly.read(str(build_dir / f"{CELL}.gds"))
+    box = db.Region(ly.cell(CELL).begin_shapes_rec(ly.layer(*LAYERS["prBoundary"]))).bbox()
+    assert not box.empty()
+    assert (w, h) == pytest.approx((box.width() * ly.dbu, box.height() * ly.dbu), abs=1e-9)
+    assert a == pytest.approx(w * h, abs=0.006)

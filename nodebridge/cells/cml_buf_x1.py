@@ -15,6 +15,7 @@ SG13G2 Layout Rules, section 6.1.3 (npnG2.d 1.21 um to N+Activ, npnG2.d1/d2
 0.90 um to GatPoly/SalBlock).
 """
 from .. import draw
+from .. import pcells
 from ..pcells import pcell
 
 # npn13G2 Nx=1 PCell, relative to its origin (the emitter centre), read from
@@ -28,11 +29,10 @@ Q_C_Y = (1.01, 1.25)
 Q_E = (-0.925, -0.785, 0.925, 0.77)
 Q_PITCH = 5.8
 
-# rppd, relative to its origin: pSD x (-0.18, 0.68), y (-0.61, l+0.61);
-# terminal Metal1 x (0.02, 0.48), y (-0.43, -0.13) and (l+0.13, l+0.43).
-# sg13_lv_nmos ng=2: Activ (0, 0; 2.06, w/ng); fingers S, D, S on Metal1 at
-# x 0.07, 0.95, 1.83 (0.16 wide); gates x (0.34, 0.84) and (1.22, 1.72),
-# GatPoly from -0.18 to w/ng+0.18.
+# rppd and sg13_lv_nmos geometry is read back from the drawn PCells
+# (pcells.shapes): rppd terminals are its two Metal1 shapes, the nmos
+# source/drain fingers its Metal1 shapes (S, D, S for ng = 2) and its gates
+# its GatPoly shapes.
 
 
 def cell_width(spec, q1x):
@@ -52,9 +52,17 @@ def draw_cell(layout, spec, cell):
     # Left column: tail nmos at the bottom, RL1 at the top.
     mx, my = 0.30, 0.62
     mt = dev["MT"]
-    finger = mt["w"] / mt["ng"]
+    if mt["ng"] != 2:
+        raise ValueError("cml_buf_x1 draws its tail with ng = 2 (source, drain, source)")
+    m = pcells.checked_mos(layout, mt["w"], mt["l"], mt["ng"])
+    fingers = pcells.shapes(layout, m, "Metal1")           # S, D, S
+    gates = pcells.shapes(layout, m, "GatPoly")
+    activ = pcells.shapes(layout, m, "Activ")[0]
+    if len(fingers) != 3 or len(gates) != 2:
+        raise RuntimeError(f"nmos PCell: {len(fingers)} Metal1 fingers, {len(gates)} gates; expected 3 and 2")
+    top = my + activ.top
     # Q1: its TRANS keeps npnG2.d (1.21 um) from the tail's N+Activ; on the grid.
-    q1x = g * -(-round((mx + 2.06 + 1.21 - Q_TRANS[0]) / g, 6) // 1)
+    q1x = g * -(-round((mx + activ.right + 1.21 - Q_TRANS[0]) / g, 6) // 1)
     q2x = q1x + Q_PITCH
     qy = (H - (Q_PSD[3] - Q_PSD[1])) / 2 - Q_PSD[1]      # pSD centred in the slice
     W = cell_width(spec, q1x)
@@ -69,27 +77,27 @@ def draw_cell(layout, spec, cell):
     draw.place(d, q, q2x, qy)
 
     # --- tail nmos and its gate to the bias track
-    m = pcell(layout, "nmos", {"model": "sg13_lv_nmos", "w": f"{mt['w']}u", "l": f"{mt['l']}u", "ng": mt["ng"]})
     draw.place(d, m, mx, my)
-    top = my + finger
-    for sx in (0.07, 1.83):                                   # sources down to VSS
-        draw.rect(d, "Metal1", mx + sx, 0, mx + sx + 0.16, my + 0.2, "VSS")
-    draw.rect(d, "GatPoly", mx + 0.34, top + 0.18, mx + 1.72, top + 0.48)   # joins the two gates
-    gy = top + 0.33
-    draw.rect(d, "Cont", mx + 0.51, gy - 0.08, mx + 0.67, gy + 0.08)
-    draw.rect(d, "Metal1", mx + 0.435, gy - 0.155, mx + 0.745, gy + 0.155, "VBN")   # M1.d area
-    draw.via(d, "Metal1", "Via1", "Metal2", mx + 0.59, gy, "VBN", "y", "y")
+    src1, drn, src2 = fingers
+    for f in (src1, src2):                                  # sources down to VSS
+        draw.rect(d, "Metal1", mx + f.left, 0, mx + f.right, my + 0.2, "VSS")
+    g1, g2 = gates
+    draw.rect(d, "GatPoly", mx + g1.left, my + g1.top, mx + g2.right, my + g1.top + 0.30)   # joins the gates
+    gx, gy = mx + g1.center().x, my + g1.top + 0.15
+    draw.rect(d, "Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
+    draw.rect(d, "Metal1", gx - 0.155, gy - 0.155, gx + 0.155, gy + 0.155, "VBN")   # M1.d area
+    draw.via(d, "Metal1", "Via1", "Metal2", gx, gy, "VBN", "y", "y")
     bias = s["tracks"]["bias"]
-    draw.rect(d, "Metal2", mx + 0.49, bias["y"] - 0.145, mx + 0.69, gy + 0.145, "VBN")
-    draw.via(d, "Metal2", "Via2", "Metal3", mx + 0.59, bias["y"], "VBN", "y", "x")
+    draw.rect(d, "Metal2", gx - 0.10, bias["y"] - 0.145, gx + 0.10, gy + 0.145, "VBN")
+    draw.via(d, "Metal2", "Via2", "Metal3", gx, bias["y"], "VBN", "y", "x")
     draw.track(d, bias)
 
     # --- tail drain up to the emitter strap (Metal2)
     ey1, ey2 = qy - 0.25, qy + 0.25
-    dy = qy
-    draw.rect(d, "Metal1", mx + 0.95, top - 0.2, mx + 1.11, dy, "TAIL")
-    draw.via(d, "Metal1", "Via1", "Metal2", mx + 1.03, dy, "TAIL", "y", "x")
-    draw.rect(d, "Metal2", mx + 0.885, ey1, q2x, ey2, "TAIL")
+    dx, dy = mx + drn.center().x, qy
+    draw.rect(d, "Metal1", mx + drn.left, top - 0.2, mx + drn.right, dy, "TAIL")
+    draw.via(d, "Metal1", "Via1", "Metal2", dx, dy, "TAIL", "y", "x")
+    draw.rect(d, "Metal2", dx - 0.145, ey1, q2x, ey2, "TAIL")
     draw.label(d, "Metal2", "TAIL", (q1x + q2x) / 2, qy)
 
     # --- loads: RL1 left, RL2 right, top terminal to VCC, bottom to the collectors
@@ -100,14 +108,15 @@ def draw_cell(layout, spec, cell):
     rx2 = W - 0.24 - 0.70
     for name, rx, qx, net in (("RL1", rx1, q1x, "YN"), ("RL2", rx2, q2x, "Y")):
         r = dev[name]
-        rc = pcell(layout, "rppd", {"w": f"{r['w']}u", "l": f"{r['l']}u", "b": 0})
+        rc = pcells.checked_rppd(layout, r["w"], r["l"])
+        lo, hi = pcells.shapes(layout, rc, "Metal1")           # bottom and top terminals
         draw.place(d, rc, rx, ry)
-        draw.rect(d, "Metal1", rx + 0.02, ry + r["l"] + 0.13, rx + 0.48, H, "VCC")
-        draw.rect(d, "Metal1", rx + 0.02, cy1, rx + 0.48, ry - 0.13, net)
+        draw.rect(d, "Metal1", rx + hi.left, ry + hi.bottom, rx + hi.right, H, "VCC")
+        draw.rect(d, "Metal1", rx + lo.left, cy1, rx + lo.right, ry + lo.top, net)
         if qx > rx:
-            draw.rect(d, "Metal1", rx + 0.02, cy1, qx, cy2, net)
+            draw.rect(d, "Metal1", rx + lo.left, cy1, qx, cy2, net)
         else:
-            draw.rect(d, "Metal1", qx, cy1, rx + 0.48, cy2, net)
+            draw.rect(d, "Metal1", qx, cy1, rx + lo.right, cy2, net)
 
     # --- substrate tie beside the right load
     t = pcell(layout, "ptap1", {})
