@@ -1,8 +1,9 @@
 * Crosscheck bench (nodebridge/crosscheck.py fills in the dollar fields).
 * Cell $cell, corner $corner, analysis $analysis.
 * Independent second measurement: swing, tail current and power from .op with
-* the input held at one state per run; timing and device stress from a PWL
-* transient exported with wrdata.
+* the input held at one state per run; standby supply current from .op with
+* the bias off; timing and device stress from a PWL transient exported with
+* wrdata.
 .lib cornerMOSlv.lib $mos
 .lib cornerHBT.lib $hbt
 .lib cornerRES.lib $res
@@ -16,9 +17,12 @@ VA a 0 $va
 VAN an 0 $van
 
 * Bias line: ideal tail current into a diode-connected nmos of the tail
-* device's size.
-IBIAS vcc vbn DC $itail
-XMB vbn vbn 0 0 sg13_lv_nmos w=$mos_w l=$mos_l ng=$mos_ng
+* device's size (the reference mirror).  In the standby run the mirror is
+* left out ($$mirror comments it out) and a 0 V source holds VBN on the
+* ground net ($$sleep enables it), so the tails of DUT and load are off.
+${mirror}IBIAS vcc vbn DC $itail
+${mirror}XMB vbn vbn 0 0 sg13_lv_nmos w=$mos_w l=$mos_l ng=$mos_ng
+${sleep}VSLEEP vbn 0 DC 0
 
 * DUT; its VCC lead runs through a 0 V source that measures its supply
 * current, its VSS lead through one that measures the tail current.

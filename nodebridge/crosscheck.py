@@ -17,6 +17,17 @@ that a test can compare every datasheet figure with this one:
   terminal-pair magnitude of the tail sg13_lv_nmos of DUT and load) is the
   maximum over every sample of the whole transient, edges included; the op
   values of both held states must not exceed it.
+* Standby current (istandby_A, not a datasheet figure of FIGURES) is the
+  current of the same 0 V source in the DUT's VCC lead from one more `op`
+  run with the bias off: the reference mirror left out, VBN of DUT and load
+  held on the ground net by a 0 V source (the sleep switch), input held at
+  A=1.  Sign: positive when current flows from the supply into the DUT's VCC
+  pin (ngspice counts a voltage source's current positive from its + node
+  through the source to its - node; VCCMEAS runs from the supply to the DUT
+  pin), the same sign as the current behind power_W.  It is leakage (pA to
+  nA); a negative, zero or non-finite value raises.  The run uses ngspice's
+  default options like the other runs, so its GMIN conductances (default
+  1e-12 S) are part of the value.
 
 Bench conditions (benches/crosscheck.sp): ideal differential input, high =
 CML supply, low = supply - swing; the DUT outputs drive one identical stage;
@@ -71,6 +82,13 @@ KIT = "ihp-sg13g2"
 
 FIGURES = ("swing_min_V", "itail_A", "power_W", "vbc_max_V", "vce_max_V", "mos_max_V",
            "tpd_rise_s", "tpd_fall_s", "trise_s", "tfall_s")
+# Returned by measure() beside FIGURES: DUT supply current with the bias off.
+STANDBY = "istandby_A"
+# The standby current is a leakage of pA to nA: the solver's own conductance
+# to ground (GMIN, 1e-12 S by default) is lowered so that it adds under 0.01 %.
+STANDBY_GMIN = 1e-15
+# VBN of the standby run must sit on the ground net within this.
+STANDBY_VBN_TOL_V = 1e-9
 STRESS = ("vbc_max_V", "vce_max_V", "mos_max_V")
 # Terminal pairs of a MOS device whose voltage magnitude counts for mos_max_V.
 MOS_PAIRS = (("G", "S"), ("G", "D"), ("D", "S"), ("D", "B"), ("G", "B"), ("S", "B"))
@@ -431,6 +449,34 @@ def dc_figures(states: list[dict], vcc: float) -> dict:
     return {"swing_min_V": swing, "itail_A": itail, "power_W": vcc * isupply}
 
 
+def standby_current(state: dict) -> float:
+    """DUT supply current with the bias off, from the standby op state.
+
+    state maps 'v(vbn)' and 'i(vccmeas)' (0 V source in the DUT VCC lead,
+    positive from the supply into the DUT pin) to floats.  Raises unless VBN
+    sits on the ground net and the current is finite and positive."""
+    for k in ("v(vbn)", "i(vccmeas)"):
+        if k not in state or not math.isfinite(state[k]):
+            raise CrosscheckError(f"standby op state lacks {k} or it is not finite")
+    if abs(state["v(vbn)"]) > STANDBY_VBN_TOL_V:
+        raise CrosscheckError(f"standby VBN is {state['v(vbn)']} V, not on the ground net: bias not off")
+    i = float(state["i(vccmeas)"])
+    if not i > 0:
+        raise CrosscheckError(f"standby supply current {i} A is not positive")
+    return i
+
+
+def op_state(cols: dict, keys: list[str]) -> dict:
+    """Scalars of a one-row op wrdata file; raises on more rows or a missing key."""
+    state = {k: float(c[0]) for k, c in cols.items() if len(c) == 1}
+    if len(state) != len(cols):
+        raise CrosscheckError("op wrdata has more than one row")
+    for k in keys:
+        if k not in state:
+            raise CrosscheckError(f"op wrdata lacks {k}")
+    return state
+
+
 # ---------------------------------------------------------------- bench ----
 
 def _render(template: str, **fields) -> str:
@@ -441,8 +487,9 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
             *, input_edge_s: float = INPUT_EDGE_S) -> dict:
     """Measure the figures of `cell` (netlist file `dut`) at a spec corner.
 
-    Runs three ngspice decks in run_dir: op with A low, op with A high, and
-    a PWL transient.  Returns FIGURES in SI units."""
+    Runs four ngspice decks in run_dir: op with A low, op with A high, op
+    in standby (bias off, A high) and a PWL transient.  Returns FIGURES and
+    STANDBY (istandby_A) in SI units."""
     cond = corner_conditions(spec, corner)
     desc = read_cell(cell, spec)
     ports, body = read_subckt(Path(dut), cell)
@@ -484,6 +531,8 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
                   mos_w=f"{desc['mos_w']:.9g}", mos_l=f"{desc['mos_l']:.9g}", mos_ng=desc["mos_ng"],
                   dut_nets=" ".join(DUT_PINS[p.upper()] for p in ports),
                   load_nets=" ".join(LOAD_PINS[p.upper()] for p in ports))
+    # Bias on: the reference mirror feeds VBN; the sleep source is a comment.
+    bias_on = dict(mirror="", sleep="* ")
 
     def nodeset(a_high: bool) -> str:
         y, yn = (vhi, vlo) if a_high else (vlo, vhi)
@@ -496,13 +545,13 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         deck = run_dir / f"{name}.sp"
         outfile = run_dir / out
         outfile.unlink(missing_ok=True)
-        deck.write_text(_render(template, analysis=name, outfile=out, **common, **fields))
+        deck.write_text(_render(template, analysis=name, outfile=out, **{**common, **bias_on, **fields}))
         run_ngspice(deck, cond["temp_c"])
         return read_wrdata(outfile)
 
     start = time.monotonic()
     stress_nodes = {n for d in hbts + moss for n in d[1:]}
-    nodes = sorted({"a", "an", "y", "yn", DUT_PINS["VCC"]} | stress_nodes)
+    nodes = sorted({"a", "an", "y", "yn", DUT_PINS["VCC"], DUT_PINS["VBN"]} | stress_nodes)
     dc_vectors = " ".join(f"v({n})" for n in nodes) + " i(vmeas) i(vccmeas)"
     states, op_stress = [], []
     for a_high in (False, True):
@@ -510,12 +559,7 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         cols = run(f"op_a_{'high' if a_high else 'low'}", f"op_a_{'high' if a_high else 'low'}.txt",
                    va=f"DC {va:.9g}", van=f"DC {van:.9g}", nodeset=nodeset(a_high),
                    command="op", vectors=dc_vectors)
-        state = {k: float(c[0]) for k, c in cols.items() if len(c) == 1}
-        if len(state) != len(cols):
-            raise CrosscheckError("op wrdata has more than one row")
-        for k in [f"v({n})" for n in nodes] + ["i(vmeas)", "i(vccmeas)"]:
-            if k not in state:
-                raise CrosscheckError(f"op wrdata lacks {k}")
+        state = op_state(cols, [f"v({n})" for n in nodes] + ["i(vmeas)", "i(vccmeas)"])
         if abs(state["v(a)"] - va) > 1e-9 or abs(state["v(an)"] - van) > 1e-9:
             raise CrosscheckError("op input levels differ from the held state")
         if abs(state[f"v({DUT_PINS['VCC']})"] - vhi) > 1e-9:
@@ -523,6 +567,19 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         states.append(state)
         op_stress.append(stress_figures(state, hbts, moss))
     figures = dc_figures(states, vhi)
+
+    # Standby: mirror left out, VBN held on the ground net, A=1.  Start guess:
+    # no tail current, so no drop on the loads; VBN is fixed by its source.
+    cols = run("op_standby", "op_standby.txt", va=f"DC {vhi:.9g}", van=f"DC {vlo:.9g}",
+               mirror="* ", sleep="",
+               nodeset=f"v(y)={vhi:.6g} v(yn)={vhi:.6g} v(ly)={vhi:.6g} v(lyn)={vhi:.6g}",
+               command=f"option gmin={STANDBY_GMIN:g}\nop", vectors=dc_vectors)
+    sb = op_state(cols, [f"v({n})" for n in nodes] + ["i(vmeas)", "i(vccmeas)"])
+    if abs(sb["v(a)"] - vhi) > 1e-9 or abs(sb["v(an)"] - vlo) > 1e-9:
+        raise CrosscheckError("standby op input levels differ from the held state A=1")
+    if abs(sb[f"v({DUT_PINS['VCC']})"] - vhi) > 1e-9:
+        raise CrosscheckError("DUT VCC pin differs from the CML supply in the standby op")
+    istandby = standby_current(sb)
 
     e = input_edge_s
     ta, tb = EDGE_RISE_S, EDGE_FALL_S
@@ -565,4 +622,4 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
             or figures["mos_max_V"] <= 0:
         raise CrosscheckError(f"implausible sign: {figures}")
     (run_dir / "wall_time_s.txt").write_text(f"{time.monotonic() - start:.3f}\n")
-    return {k: float(figures[k]) for k in FIGURES}
+    return {**{k: float(figures[k]) for k in FIGURES}, STANDBY: istandby}

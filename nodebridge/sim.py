@@ -1,4 +1,4 @@
-"""ngspice bench of a node-bridge CML cell: one deck per corner.
+"""ngspice bench of a node-bridge CML cell: two decks per corner.
 
 The deck is made from the template benches/cml_stage.sp: the DUT netlist is
 driven by an ideal differential source (high = the CML supply, low = supply
@@ -8,6 +8,10 @@ tail device's size fed by the spec's tail current.  All figures come from
 ngspice `meas` commands in the deck's control block; their printed values are
 parsed strictly (see parse_measurements): anything missing, failed or garbled
 raises, nothing is ever read as zero.
+
+A second deck from the same template, the standby deck, runs one DC
+operating point with the bias off (see istandby_A below); it has its own log
+and is parsed with the same parse_measurements.
 
 Figures returned by run_corner (SI units):
   states        {"A=1": {"Y", "YN", "TAIL", "itail"}, "A=0": {...}}: averages
@@ -25,6 +29,20 @@ Figures returned by run_corner (SI units):
   power_W       CML supply x DUT supply current (0 V source), mean of the plateaus
   vbc_max_V, vce_max_V, mos_max_V
                 the greatest value of vbc_V, vce_V, mos_v_V over all their keys
+  istandby_A    DUT supply current with the bias off (standby deck): the
+                current of the same 0 V source in the DUT's CML supply lead
+                as for power_W, from a DC operating point at the corner's
+                temperature and supply, with VBN of DUT and load held at the
+                ground net by a 0 V source (no reference mirror) and the
+                input held in the state A=1 (first input high).  Sign:
+                ngspice counts a voltage source's current positive from its
+                + node through the source to its - node; the sense source
+                runs from the supply (+) to the DUT pin (-), so a positive
+                value is current from the supply into the DUT, the same sign
+                as the current behind power_W; it is used as printed, not
+                converted.  Leakage only (pA to nA); zero, negative or
+                non-finite raises SimError, as does VBN off the ground net.
+                This op alone runs with gmin = STANDBY_GMIN (see there).
   tpd_rise_s    input V(A)-V(AN) zero crossing to output V(Y)-V(YN) zero
                 crossing, output going up; tpd_fall_s the same, output going
                 down (both differential)
@@ -69,6 +87,15 @@ STAGES = ("dut", "load")
 HBT_MODELS = ("npn13G2",)
 MOS_MODELS = ("sg13_lv_nmos",)
 MOS_PAIRS = (("G", "S"), ("G", "D"), ("D", "S"), ("G", "B"), ("D", "B"), ("S", "B"))
+STANDBY_BIT = 1           # input state held in the standby deck (A=1)
+# GMIN (S) of the standby op only; the bench deck keeps ngspice's default
+# (1e-12 S).  GMIN is a conductance ngspice puts in parallel with device
+# junctions; at the default it is not negligible next to leakage: on the
+# extracted cml_buf_x1 at the fast corner the standby current was 2.000e-10 A
+# with the default and 1.944e-10 A with 1e-15 S (typical: 1.3300e-09 A and
+# 1.3248e-09 A); going from 1e-15 S to 1e-18 S changed it by less than 0.003 %.
+STANDBY_GMIN = 1e-15
+STANDBY_VBN_TOL_V = 1e-9  # VBN of the standby op must sit on the ground net within this
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -319,10 +346,38 @@ def instance(stage: str, cell: str, ports: list[str], nodes: dict) -> str:
     return f"x{stage} " + " ".join(nodes[stage][p] for p in ports) + f" {cell}"
 
 
-def make_deck(dut: Path, cell: str, corner: str, spec: dict, desc: dict) -> tuple[str, dict]:
-    plan = measure_plan(desc, spec, corner)
+def standby_plan(desc: dict, spec: dict, corner: str) -> dict:
+    """Control-block lines of the standby deck (after its `op`) and the names
+    they print: sb_icc = DUT supply current, sb_vbn = V(VBN) (must be 0)."""
+    nodes = stage_nodes(desc, spec)
+    lines = ["let sb_icc = i(vsense_vcc)",
+             f"let sb_vbn = {_v(nodes['dut'][desc['bias']])}"]
+    return {"lines": lines, "names": ["sb_icc", "sb_vbn"],
+            "settings": corner_settings(spec, corner), "nodes": nodes,
+            "polarity": output_polarity(desc)}
+
+
+def standby_current(values: dict) -> float:
+    """istandby_A from the parsed values of the standby deck; raises SimError
+    on a missing or non-finite value, VBN off the ground net, or a current
+    that is not > 0 (positive = from the supply into the DUT, as printed)."""
+    for name in ("sb_icc", "sb_vbn"):
+        if name not in values or not math.isfinite(values[name]):
+            raise SimError(f"standby measurement {name} missing or not finite")
+    if abs(values["sb_vbn"]) > STANDBY_VBN_TOL_V:
+        raise SimError(f"standby V(VBN) = {values['sb_vbn']:.4g} V, not on the ground net")
+    i = values["sb_icc"]
+    if not i > 0:
+        raise SimError(f"standby supply current {i:.4g} A is not positive")
+    return float(i)
+
+
+def fill_deck(dut: Path, cell: str, corner: str, desc: dict, plan: dict, standby: bool) -> str:
+    """The bench deck (standby False) or the standby deck from the template."""
     cs, nodes = plan["settings"], plan["nodes"]
     a, an = desc["inputs"]
+    levels_p = (cs["vcc"] - cs["swing"], cs["vcc"])    # V(A) at bit 0, bit 1
+    levels_n = (cs["vcc"], cs["vcc"] - cs["swing"])
     dut_path = str(Path(dut).resolve())
     if re.search(r"\s", dut_path):
         raise SimError(f"DUT path with white space: {dut_path}")
@@ -334,8 +389,12 @@ def make_deck(dut: Path, cell: str, corner: str, spec: dict, desc: dict) -> tupl
         "mos_params": tail_mos_params(desc),
         "bits": "".join(map(str, BITS)), "bit_period": f"{BIT_PERIOD:.6g}",
         "in_p": nodes["dut"][a], "in_n": nodes["dut"][an],
-        "pwl_p": pwl((cs["vcc"] - cs["swing"], cs["vcc"])),
-        "pwl_n": pwl((cs["vcc"], cs["vcc"] - cs["swing"])),
+        "pwl_p": pwl(levels_p), "pwl_n": pwl(levels_n),
+        "deck": "standby" if standby else "bench",
+        "bench": "*" if standby else "", "standby": "" if standby else "*",
+        "held_state": f"{a}={STANDBY_BIT}",
+        "held_p": f"{levels_p[STANDBY_BIT]:.6g}", "held_n": f"{levels_n[STANDBY_BIT]:.6g}",
+        "standby_gmin": f"{STANDBY_GMIN:.6g}",
         "dut_instance": instance("dut", cell, desc["ports"], nodes),
         "load_instance": instance("load", cell, desc["ports"], nodes),
         "nodeset": nodeset(desc, nodes, cs, plan["polarity"]),
@@ -344,7 +403,20 @@ def make_deck(dut: Path, cell: str, corner: str, spec: dict, desc: dict) -> tupl
         "measures": "\n".join(plan["lines"]),
         "prints": "\n".join(f"print {n}" for n in plan["names"]),
     }
-    return fill_template(TEMPLATE.read_text(), values), plan
+    return fill_template(TEMPLATE.read_text(), values)
+
+
+def make_deck(dut: Path, cell: str, corner: str, spec: dict, desc: dict) -> tuple[str, dict]:
+    """The transient bench deck and its measure plan."""
+    plan = measure_plan(desc, spec, corner)
+    return fill_deck(dut, cell, corner, desc, plan, standby=False), plan
+
+
+def make_standby_deck(dut: Path, cell: str, corner: str, spec: dict,
+                      desc: dict) -> tuple[str, dict]:
+    """The standby deck (bias off, DC operating point) and its plan."""
+    plan = standby_plan(desc, spec, corner)
+    return fill_deck(dut, cell, corner, desc, plan, standby=True), plan
 
 
 # ------------------------------------------------------------------ parsing
@@ -432,22 +504,12 @@ def spiceinit() -> Path:
     return kit_file("libs.tech", "ngspice", ".spiceinit")
 
 
-def run_corner(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path) -> dict:
-    """Simulate the DUT netlist at one corner; return its figures.
-
-    spec is the dict of nodebridge.spec.load_spec(); the cell description is
-    read with nodebridge.spec.load_cell(cell, spec)."""
-    desc = load_cell(cell, spec)
-    check_dut(Path(dut), cell, desc)
-    deck, plan = make_deck(Path(dut), cell, corner, spec, desc)
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise SimError("ngspice not found")
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit(), run_dir / ".spiceinit")
-    deck_path = run_dir / f"{cell}_{corner}.sp"
-    log_path = run_dir / f"{cell}_{corner}.log"
+def run_deck(ngspice: str, run_dir: Path, stem: str, deck: str) -> str:
+    """Write run_dir/<stem>.sp, run ngspice in batch mode with the log
+    run_dir/<stem>.log and return the log text; raises SimError on a timeout,
+    a non-zero exit or a missing log."""
+    deck_path = run_dir / f"{stem}.sp"
+    log_path = run_dir / f"{stem}.log"
     deck_path.write_text(deck)
     if log_path.exists():
         log_path.unlink()
@@ -462,5 +524,30 @@ def run_corner(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path) -> 
         raise SimError(f"ngspice exit {proc.returncode} on {deck_path}: {proc.stderr[-2000:]}")
     if not log_path.is_file():
         raise SimError(f"ngspice wrote no log {log_path}")
-    values = parse_measurements(log_path.read_text(errors="replace"), plan["names"])
-    return figures(values, plan, desc)
+    return log_path.read_text(errors="replace")
+
+
+def run_corner(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path) -> dict:
+    """Simulate the DUT netlist at one corner; return its figures.
+
+    Runs the bench deck <cell>_<corner>.sp, then the standby deck
+    <cell>_<corner>_standby.sp, each with its own log in run_dir.
+    spec is the dict of nodebridge.spec.load_spec(); the cell description is
+    read with nodebridge.spec.load_cell(cell, spec)."""
+    desc = load_cell(cell, spec)
+    check_dut(Path(dut), cell, desc)
+    deck, plan = make_deck(Path(dut), cell, corner, spec, desc)
+    sb_deck, sb_plan = make_standby_deck(Path(dut), cell, corner, spec, desc)
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise SimError("ngspice not found")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit(), run_dir / ".spiceinit")
+    values = parse_measurements(run_deck(ngspice, run_dir, f"{cell}_{corner}", deck),
+                                plan["names"])
+    out = figures(values, plan, desc)
+    sb_values = parse_measurements(
+        run_deck(ngspice, run_dir, f"{cell}_{corner}_standby", sb_deck), sb_plan["names"])
+    out["istandby_A"] = standby_current(sb_values)
+    return out

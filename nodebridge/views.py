@@ -169,6 +169,7 @@ ROWS = [
     ("swing_min_V", "differential swing at the load's input, least of both states", "mV", 1e3),
     ("itail_A", "tail current (mean of both states)", "uA", 1e6),
     ("power_W", "power from the CML supply", "mW", 1e3),
+    ("istandby_A", "standby supply current, bias off (VBN at VSS), A = 1", "nA", 1e9),
     ("tpd_rise_s", "delay, output rising (diff. zero crossing to zero crossing)", "ps", 1e12),
     ("tpd_fall_s", "delay, output falling", "ps", 1e12),
     ("trise_s", "output Y rise, 20-80 % of its own swing (single-ended)", "ps", 1e12),

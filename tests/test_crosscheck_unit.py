@@ -402,3 +402,72 @@ def test_check_log():
         cc.check_log(good + "doAnalyses: TRAN:  Timestep too small\n", 125.0)
     with pytest.raises(cc.CrosscheckError):
         cc.check_log("No. of Data Rows : 1\n", 125.0)
+
+
+# ------------------------------------------------------------ standby ----
+
+def standby_file(tmp_path, i_vcc="1.32997783e-09", vbn="0.00000000e+00"):
+    """A one-row op wrdata file in the form of the standby run (A=1, bias off)."""
+    p = tmp_path / "op_standby.txt"
+    p.write_text(" vcc             v(a)            v(an)           v(vbn)          v(vcc_dut)      "
+                 "v(y)            v(yn)           i(vmeas)        i(vccmeas)     \n"
+                 f" 2.00000000e+00  2.00000000e+00  1.70000000e+00  {vbn}  2.00000000e+00  "
+                 f"2.00000000e+00  1.99999901e+00  1.31666744e-09  {i_vcc} \n")
+    return p
+
+
+def test_standby_current_parsed_from_op_wrdata(tmp_path):
+    keys = ["v(a)", "v(an)", "v(vbn)", "v(vcc_dut)", "i(vmeas)", "i(vccmeas)"]
+    state = cc.op_state(cc.read_wrdata(standby_file(tmp_path)), keys)
+    # Positive: current from the supply into the DUT's VCC pin, as for power_W.
+    assert cc.standby_current(state) == pytest.approx(1.32997783e-9, rel=1e-12)
+    assert cc.STANDBY == "istandby_A" and cc.STANDBY not in cc.FIGURES
+    with pytest.raises(cc.CrosscheckError):
+        cc.op_state(cc.read_wrdata(standby_file(tmp_path)), keys + ["v(xdut.tail)"])
+
+
+def test_standby_current_negative_zero_nonfinite_missing_raises(tmp_path):
+    for bad in ("-1.32997783e-09", "0.00000000e+00", "-0.00000000e+00"):
+        state = cc.op_state(cc.read_wrdata(standby_file(tmp_path, i_vcc=bad)), [])
+        with pytest.raises(cc.CrosscheckError):
+            cc.standby_current(state)
+    ok = {"v(vbn)": 0.0, "i(vccmeas)": 1e-9}
+    for v in (math.nan, math.inf, -math.inf):
+        with pytest.raises(cc.CrosscheckError):
+            cc.standby_current(dict(ok, **{"i(vccmeas)": v}))
+    for k in ok:
+        with pytest.raises(cc.CrosscheckError):
+            cc.standby_current({q: x for q, x in ok.items() if q != k})
+    # A non-finite value in the file itself is caught while reading it.
+    with pytest.raises(cc.CrosscheckError):
+        cc.read_wrdata(standby_file(tmp_path, i_vcc="nan"))
+
+
+def test_standby_current_needs_bias_off():
+    # VBN at a bias voltage: the tail conducts, the run is not standby.
+    with pytest.raises(cc.CrosscheckError):
+        cc.standby_current({"v(vbn)": 0.85, "i(vccmeas)": 4.1e-4})
+    with pytest.raises(cc.CrosscheckError):
+        cc.standby_current({"v(vbn)": 1e-6, "i(vccmeas)": 1e-9})
+    assert cc.standby_current({"v(vbn)": 0.0, "i(vccmeas)": 3e-12}) == pytest.approx(3e-12)
+
+
+def test_template_bias_column_on_and_off():
+    # Normal runs hold the mirror and leave the sleep source a comment; the
+    # standby run comments the mirror out and ties VBN to the ground net.
+    fields = dict(cell="c", corner="typical", analysis="x", mos="mos_tt", hbt="hbt_typ", res="res_typ",
+                  temp="27", vcc="2", va="DC 2", van="DC 1.7", itail="0.0004", mos_w="4e-06",
+                  mos_l="5e-07", mos_ng=2, dut_nets="", load_nets="", nodeset="v(y)=2",
+                  command="op", outfile="o.txt", vectors="v(y)")
+
+    def live(text):
+        return [l.split()[0].upper() for l in text.splitlines() if l.strip() and not l.startswith("*")]
+
+    on = live(cc._render(cc.TEMPLATE.read_text(), mirror="", sleep="* ", **fields))
+    off = live(cc._render(cc.TEMPLATE.read_text(), mirror="* ", sleep="", **fields))
+    assert {"IBIAS", "XMB"} <= set(on) and "VSLEEP" not in on
+    assert "VSLEEP" in off and not {"IBIAS", "XMB"} & set(off)
+    assert set(on) - {"IBIAS", "XMB"} == set(off) - {"VSLEEP"}
+    sleep = [l for l in cc._render(cc.TEMPLATE.read_text(), mirror="* ", sleep="", **fields).splitlines()
+             if l.startswith("VSLEEP")]
+    assert sleep == ["VSLEEP vbn 0 DC 0"]

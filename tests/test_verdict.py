@@ -5,6 +5,7 @@ No ngspice here: the figures and measured values are made up around the
 limits of the spec.
 """
 import math
+from pathlib import Path
 
 import pytest
 
@@ -295,3 +296,77 @@ def test_figures_least_swing_over_states_both_orders(first, second):
     values.update({"s1_y": 2.0, "s1_yn": 2.0 - first, "s0_y": 2.0 - second, "s0_yn": 2.0})
     f = sim.figures(values, plan, desc)
     assert f["swing_min_V"] == pytest.approx(0.29)
+
+
+# ------------------------------------------------------------ standby deck (bias off)
+def active(deck):
+    """The lines of a deck that are not comments."""
+    return [ln.strip() for ln in deck.splitlines() if ln.strip() and not ln.lstrip().startswith("*")]
+
+
+@pytest.mark.parametrize("corner,temp,vcc,vlow", [("typical", "27", "2", "1.7"),
+                                                  ("slow", "125", "1.8", "1.5")])
+def test_standby_deck_plans_supply_current_with_bias_off(corner, temp, vcc, vlow):
+    desc = load_cell(CELL, SPEC)
+    deck, plan = sim.make_standby_deck(Path("dut.spice"), CELL, corner, SPEC, desc)
+    act = active(deck)
+    assert plan["names"] == ["sb_icc", "sb_vbn"]
+    assert "let sb_icc = i(vsense_vcc)" in act and "print sb_icc" in act
+    assert "let sb_vbn = v(vbn)" in act and "print sb_vbn" in act
+    assert "VSENSE_VCC vcc vcc_dut 0" in act                  # the source behind power_W
+    assert "VSLEEP vbn 0 0" in act                            # VBN on the ground net
+    assert f"VIN_P a 0 {vcc}" in act and f"VIN_N an 0 {vlow}" in act   # held at A=1
+    assert f".temp {temp}" in act and f"VCML vcc 0 {vcc}" in act
+    assert "op" in act and "option gmin=1e-15" in act
+    assert not [ln for ln in act if ln.split()[0] in ("IREF", "XMREF", ".nodeset", "tran")]
+    assert "xdut a an y yn vbn vcc_dut vss_dut cml_buf_x1" in act
+    assert "xload y yn load_y load_yn vbn vcc vss_load cml_buf_x1" in act
+
+
+def test_bench_deck_keeps_the_bias_mirror_and_no_standby_lines():
+    desc = load_cell(CELL, SPEC)
+    deck, _ = sim.make_deck(Path("dut.spice"), CELL, "typical", SPEC, desc)
+    act = active(deck)
+    assert "IREF 0 vbn 0.0004" in act and "XMREF vbn vbn 0 0 sg13_lv_nmos w=4e-06 l=5e-07 ng=2" in act
+    assert "VSLEEP vbn 0 0" not in act and "op" not in act
+    assert not [ln for ln in act if ln.startswith("option")]
+    assert [ln for ln in act if ln.startswith("tran ")] and [ln for ln in act if ln.startswith(".nodeset")]
+    assert [ln for ln in act if ln.startswith("VIN_P a 0 PWL(")]
+
+
+STANDBY_LOG = """Circuit: * node-bridge cml stage bench: cml_buf_x1 at corner typical, standby deck
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+NB_BEGIN
+sb_icc = 1.324843e-09
+sb_vbn = 0.000000e+00
+NB_END
+"""
+
+
+def standby_names():
+    return sim.standby_plan(load_cell(CELL, SPEC), SPEC, "typical")["names"]
+
+
+def test_standby_current_is_parsed():
+    v = sim.parse_measurements(STANDBY_LOG, standby_names())
+    assert sim.standby_current(v) == 1.324843e-09
+
+
+def test_standby_measurement_missing_raises():
+    for line in ("sb_icc = 1.324843e-09\n", "sb_vbn = 0.000000e+00\n"):
+        with pytest.raises(sim.SimError):
+            sim.parse_measurements(STANDBY_LOG.replace(line, ""), standby_names())
+    failed = STANDBY_LOG.replace("NB_BEGIN", "op simulation(s) aborted\nNB_BEGIN")
+    with pytest.raises(sim.SimError):
+        sim.parse_measurements(failed, standby_names())
+    for values in ({"sb_vbn": 0.0}, {"sb_icc": 1e-9}, {}):
+        with pytest.raises(sim.SimError):
+            sim.standby_current(values)
+
+
+@pytest.mark.parametrize("icc,vbn", [(-1e-12, 0.0), (0.0, 0.0), (math.nan, 0.0), (math.inf, 0.0),
+                                     (1e-9, 0.75), (1e-9, math.nan)])
+def test_standby_current_not_positive_or_bias_on_raises(icc, vbn):
+    with pytest.raises(sim.SimError):
+        sim.standby_current({"sb_icc": icc, "sb_vbn": vbn})

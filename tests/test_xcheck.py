@@ -14,7 +14,7 @@ import pytest
 from nodebridge import views
 
 REPO = Path(__file__).resolve().parents[1]
-STATIC = ("swing_min_V", "itail_A", "power_W", "vbc_max_V", "vce_max_V", "mos_max_V")
+STATIC = ("swing_min_V", "itail_A", "power_W", "istandby_A", "vbc_max_V", "vce_max_V", "mos_max_V")
 TIMING = ("tpd_rise_s", "tpd_fall_s", "trise_s", "tfall_s")
 TOL = {**{k: 0.02 for k in STATIC}, **{k: 0.10 for k in TIMING}}
 MISSES = {m["id"] for m in tomllib.loads((REPO / "tests" / "known_misses.toml").read_text())["miss"]}

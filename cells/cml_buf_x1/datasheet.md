@@ -10,6 +10,7 @@ Area: 17.28 um x 7.56 um = 130.64 um2.
 | differential swing at the load's input, least of both states | mV | 310.2 | 323 | 310.2 | 323 |
 | tail current (mean of both states) | uA | 415 | 401.8 | 415 | 401.8 |
 | power from the CML supply | mW | 0.8301 | 0.7233 | 0.8301 | 0.7233 |
+| standby supply current, bias off (VBN at VSS), A = 1 | nA | 1.325 | 17.61 | 1.325 | 17.61 |
 | delay, output rising (diff. zero crossing to zero crossing) | ps | 4.944 | 6.361 | 4.717 | 6.051 |
 | delay, output falling | ps | 4.879 | 6.305 | 4.668 | 6.009 |
 | output Y rise, 20-80 % of its own swing (single-ended) | ps | 15.89 | 18.88 | 14.23 | 17.1 |
