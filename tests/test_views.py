@@ -100,3 +100,25 @@ def test_datasheet_area_is_the_drawn_boundary(build_dir):
     assert not box.empty()
     assert (w, h) == pytest.approx((box.width() * ly.dbu, box.height() * ly.dbu), abs=1e-9)
     assert a == pytest.approx(w * h, abs=0.006)
+
+
+def test_lef_reads_in_openroad_with_the_kit_tech_lef(tmp_path):
+    """The LEF view loads in OpenROAD over the kit's technology LEF as one
+    BLOCK master of the drawn size with all its pins, and no warning."""
+    import os
+    exe = shutil.which("openroad")
+    assert exe, "openroad not found"
+    tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_lef {tech}\nread_lef {COMMITTED / (CELL + '.lef')}\n"
+        "foreach lib [[ord::get_db] getLibs] { foreach m [$lib getMasters] {\n"
+        "  puts \"MASTER [$m getName] [$m getType] [$m getWidth] [$m getHeight] [llength [$m getMTerms]]\" } }\n"
+        "exit\n")
+    p = subprocess.run([exe, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0, p.stderr
+    assert "[WARNING" not in p.stdout and "[ERROR" not in p.stdout, p.stdout
+    masters = [l.split() for l in p.stdout.splitlines() if l.startswith("MASTER ")]
+    size = next(l.split() for l in (COMMITTED / f"{CELL}.lef").read_text().splitlines() if l.strip().startswith("SIZE"))
+    w, h = (str(round(float(v) * 1000)) for v in (size[1], size[3]))   # database units of the tech LEF
+    assert masters == [["MASTER", CELL, "BLOCK", w, h, str(len(PORTS))]], masters
