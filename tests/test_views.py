@@ -58,7 +58,8 @@ def test_lef_without_pins_fails():
 def test_lef_size_on_grid_and_class_block(spec):
     text = (COMMITTED / f"{CELL}.lef").read_text()
     assert "CLASS BLOCK ;" in text
-    size = next(l.split() for l in text.splitlines() if l.strip().startswith("SIZE"))
+    macro = text.split(f"MACRO {CELL}")[1]
+    size = next(l.split() for l in macro.splitlines() if l.strip().startswith("SIZE"))
     w, h = float(size[1]), float(size[3])
     g = spec["slice"]["slice"]["width_grid"]
     assert abs(w / g - round(w / g)) < 1e-9 and h == spec["slice"]["slice"]["height"]
@@ -119,6 +120,7 @@ def test_lef_reads_in_openroad_with_the_kit_tech_lef(tmp_path):
     assert p.returncode == 0, p.stderr
     assert "[WARNING" not in p.stdout and "[ERROR" not in p.stdout, p.stdout
     masters = [l.split() for l in p.stdout.splitlines() if l.startswith("MASTER ")]
-    size = next(l.split() for l in (COMMITTED / f"{CELL}.lef").read_text().splitlines() if l.strip().startswith("SIZE"))
+    macro = (COMMITTED / f"{CELL}.lef").read_text().split(f"MACRO {CELL}")[1]
+    size = next(l.split() for l in macro.splitlines() if l.strip().startswith("SIZE"))
     w, h = (str(round(float(v) * 1000)) for v in (size[1], size[3]))   # database units of the tech LEF
     assert masters == [["MASTER", CELL, "BLOCK", w, h, str(len(PORTS))]], masters
