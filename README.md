@@ -51,8 +51,30 @@ the unmet list with everything else not yet built (`make unmet`).
 
 | cell | what | figures |
 |---|---|---|
-| `cml_buf_x1` | npn13G2 pair, rppd loads, sg13_lv_nmos tail on `VBN` | `cells/cml_buf_x1/datasheet.md` |
-| `tap_x1` | slice-end tap cell (ntap1 to VCC, ptap1 to VSS) | DRC and LVS in the array |
+| `cml_buf_x1` | npn13G2 pair (Nx=1), rppd loads (0.5 x 1.2 um), sg13_lv_nmos tail (4/0.5 um, 2 fingers) on `VBN` | `cells/cml_buf_x1/datasheet.md` |
+| `tap_x1` | slice-end tap cell (ntap1 to VCC, ptap1 to VSS) | DRC and LVS alone and in the array |
+
+`cml_buf_x1`, from `python -m nodebridge.build` (`make cells`) on 2026-12-17,
+post-layout, typical / slow corner: 17.28 x 7.56 um (130.64 um2); least
+differential swing 310.2 / 323.0 mV (limit ln(99) kT/q at 125 C = 157.7 mV);
+tail current 415.0 / 401.8 uA; delay 4.94 / 6.36 ps (output rising),
+4.88 / 6.31 ps (falling); standby supply current with the bias off
+1.3 / 17.6 nA.  The datasheet lists every figure with its run.
+
+## Decisions written down
+
+- Rails: the slice's Metal1 rails carry VSS (bottom) and the CML supply VCC
+  (top, 2.0 V typical); the CMOS supply VDD (1.2 V) is a Metal3 rail along
+  the middle, drawn only by cells that use it.  A column mirrors every other
+  slice (MX), so neighbours share their edge rail.
+- The substrate is a local net (SUB) behind each cell's ptap1; the array's
+  LVS reference joins it through an explicit pin, since a global `sub!`
+  would become an unlabelled top-level port.
+- Rise and fall times are single-ended (output Y, 20-80 %): the differential
+  ones of this symmetric cell are equal, the single-ended ones are not.
+- The kit deck compares top-level ports by name, so the port-swap fault is
+  caught by LVS of the array (deep mode), which instantiates the cell by
+  position.
 
 ## Tests
 
