@@ -32,6 +32,8 @@ def keep_outs(spec):
 
 def check(layout, cell, width, height, spec):
     """Faults (empty when every keep-out holds) of `cell` drawn in a width x height slice."""
+    if cell.bbox().empty():
+        raise ValueError(f"{cell.name}: nothing drawn, no edge to check")
     regions = {name: _region(layout, cell, name) for name in ("pSD", "NWell", "TRANS")}
     regions["N+Activ"] = _region(layout, cell, "Activ") - regions["pSD"]
     faults = []

@@ -56,3 +56,10 @@ def test_p_activ_is_not_n_activ(spec):
     c.shapes(ly.layer(*LAYERS["pSD"])).insert(db.DBox(3.8, 0.2, 5.2, 1.2))
     faults = edges.check(ly, c, W, H, spec)
     assert [f for f in faults if f.startswith("N+Activ")] == [f"N+Activ 0.000 um from the bottom edge (keep-out 0.100 um)"]
+
+
+def test_empty_cell_fails(spec):
+    ly = db.Layout()
+    c = ly.create_cell("empty")
+    with pytest.raises(ValueError):
+        edges.check(ly, c, W, H, spec)

@@ -86,3 +86,40 @@ def test_empty_dut_fails(spec, tmp_path):
     dut.write_text("")
     with pytest.raises(sim.SimError):
         sim.run_corner(dut, "cml_buf_x1", "typical", spec, tmp_path / "run")
+
+
+def verilog_outputs(tmp_path, states):
+    """Y and YN of the committed Verilog model for each input state {"A": a, "AN": an}."""
+    import subprocess
+    from conftest import REPO
+    lines = ["`timescale 1ps/1fs", "module tb;", "  reg a, an;", "  wire y, yn, vbn, vcc, vss;",
+             "  cml_buf_x1 dut (.A(a), .AN(an), .Y(y), .YN(yn), .VBN(vbn), .VCC(vcc), .VSS(vss));",
+             "  initial begin"]
+    for s in states:
+        lines += [f"    a = {s['A']}; an = {s['AN']}; #100;", '    $display("OUT %b %b", y, yn);']
+    lines += ["    $finish;", "  end", "endmodule"]
+    tb = tmp_path / "tb.v"
+    tb.write_text("\n".join(lines) + "\n")
+    vvp = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-gspecify", "-o", str(vvp), str(tb),
+                    str(REPO / "cells" / "cml_buf_x1" / "cml_buf_x1.v")], check=True)
+    out = subprocess.run(["vvp", str(vvp)], check=True, capture_output=True, text=True).stdout
+    return [tuple(l.split()[1:]) for l in out.splitlines() if l.startswith("OUT ")]
+
+
+def test_post_layout_states_match_the_verilog_model(results, tmp_path):
+    """In both input states of every corner the simulated outputs (the higher
+    leg is 1) equal what the Verilog view gives for the same inputs."""
+    checked = 0
+    for corner, fig in results["figures"].items():
+        names = list(fig["states"])
+        states = [verdict.parse_state(n) for n in names]
+        inputs = [{"A": s["A"], "AN": 1 - s["A"]} for s in states]
+        model = verilog_outputs(tmp_path, inputs)
+        for name, (y, yn) in zip(names, model):
+            lv = fig["states"][name]
+            sim_y = "1" if lv["Y"] > lv["YN"] else "0"
+            sim_yn = "1" if lv["YN"] > lv["Y"] else "0"
+            assert (sim_y, sim_yn) == (y, yn), f"{corner} {name}: sim {sim_y}{sim_yn}, Verilog {y}{yn}"
+            checked += 1
+    assert checked == 2 * len(results["figures"])
