@@ -87,3 +87,15 @@ def test_report_of_other_cell_fails(build_dir, tmp_path):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(drc.DRCError):
         drc.check(tmp_path / "none.gds", "cml_buf_x1", tmp_path / "drc")
+
+
+def test_garbled_layout_fails(tmp_path):
+    gds = tmp_path / "cml_buf_x1.gds"
+    gds.write_bytes(b"this is not a GDS stream\n" * 10)
+    with pytest.raises(drc.DRCError):
+        drc.check(gds, "cml_buf_x1", tmp_path / "drc")
+
+
+def test_layout_without_the_top_cell_fails(build_dir, tmp_path):
+    with pytest.raises(drc.DRCError):
+        drc.check(build_dir / "cml_buf_x1.gds", "no_such_cell", tmp_path / "drc")

@@ -101,3 +101,20 @@ def test_verdict_reads_match_and_mismatch(tmp_path):
 def test_missing_reference_fails(build_dir, tmp_path):
     with pytest.raises(lvs.LVSError):
         lvs.check(build_dir / f"{CELL}.gds", CELL, tmp_path / "none.cdl", tmp_path / "lvs")
+
+
+def test_garbled_layout_fails(build_dir, tmp_path):
+    gds = tmp_path / f"{CELL}.gds"
+    gds.write_bytes(b"this is not a GDS stream\n" * 10)
+    with pytest.raises(lvs.LVSError):
+        lvs.check(gds, CELL, build_dir / "01_netlist" / f"{CELL}.cdl", tmp_path / "lvs")
+
+
+def test_garbled_reference_fails_or_mismatches(build_dir, tmp_path):
+    ref = tmp_path / "ref.cdl"
+    ref.write_text((build_dir / "01_netlist" / f"{CELL}.cdl").read_text()[:200])
+    try:
+        verdict = lvs.check(build_dir / f"{CELL}.gds", CELL, ref, tmp_path / "lvs")
+    except lvs.LVSError:
+        return
+    assert verdict is False
