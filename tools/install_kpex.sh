@@ -32,7 +32,7 @@ rm -rf "${venv}"
 "${py}" -m venv "${venv}"
 export PIP_NO_CACHE_DIR=1
 "${venv}/bin/python" -m pip install --upgrade pip
-if ! "${venv}/bin/python" -m pip install "klayout-pex==${KPEX_VERSION}"; then
+if ! "${venv}/bin/python" -m pip install "klayout-pex==${KPEX_VERSION}" -c "${script_dir}/kpex-constraints.txt"; then
     echo "install_kpex: ERROR: pip refused klayout-pex==${KPEX_VERSION}; not trying any other version" >&2
     exit 1
 fi
