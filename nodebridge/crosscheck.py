@@ -17,7 +17,7 @@ that a test can compare every datasheet figure with this one:
   terminal-pair magnitude of the tail sg13_lv_nmos of DUT and load) is the
   maximum over every sample of the whole transient, edges included; the op
   values of both held states must not exceed it.
-* Standby current (istandby_A, not a datasheet figure of FIGURES) is the
+* Standby current (istandby_A, returned beside the keys of FIGURES) is the
   current of the same 0 V source in the DUT's VCC lead from one more `op`
   run with the bias off: the reference mirror left out, VBN of DUT and load
   held on the ground net by a 0 V source (the sleep switch), input held at
@@ -25,9 +25,9 @@ that a test can compare every datasheet figure with this one:
   pin (ngspice counts a voltage source's current positive from its + node
   through the source to its - node; VCCMEAS runs from the supply to the DUT
   pin), the same sign as the current behind power_W.  It is leakage (pA to
-  nA); a negative, zero or non-finite value raises.  The run uses ngspice's
-  default options like the other runs, so its GMIN conductances (default
-  1e-12 S) are part of the value.
+  nA); a negative, zero or non-finite value raises.  This run alone lowers
+  ngspice's GMIN to STANDBY_GMIN (1e-15 S, default 1e-12 S), so that the
+  solver's own conductances add under 0.01 % to the leakage.
 
 Bench conditions (benches/crosscheck.sp): ideal differential input, high =
 CML supply, low = supply - swing; the DUT outputs drive one identical stage;
