@@ -110,11 +110,11 @@ def test_garbled_layout_fails(build_dir, tmp_path):
         lvs.check(gds, CELL, build_dir / "01_netlist" / f"{CELL}.cdl", tmp_path / "lvs")
 
 
-def test_garbled_reference_fails_or_mismatches(build_dir, tmp_path):
+def test_garbled_reference_fails(build_dir, tmp_path):
+    """A reference whose rppd line lost its body terminal: the kit's reader stops, no verdict."""
+    text = (build_dir / "01_netlist" / f"{CELL}.cdl").read_text()
+    line = next(l for l in text.splitlines() if l.startswith("RRL1 "))
     ref = tmp_path / "ref.cdl"
-    ref.write_text((build_dir / "01_netlist" / f"{CELL}.cdl").read_text()[:200])
-    try:
-        verdict = lvs.check(build_dir / f"{CELL}.gds", CELL, ref, tmp_path / "lvs")
-    except lvs.LVSError:
-        return
-    assert verdict is False
+    ref.write_text(text.replace(line, "RRL1 VCC YN rppd w=0.5e-6 l=1.2e-6 b=0 m=1"))
+    with pytest.raises(lvs.LVSError):
+        lvs.check(build_dir / f"{CELL}.gds", CELL, ref, tmp_path / "lvs")
