@@ -54,6 +54,7 @@ from pathlib import Path
 import numpy as np
 
 from .spec import kit_file, load_cell
+from .spice import statements
 
 REPO = Path(__file__).resolve().parents[1]
 TEMPLATE = REPO / "benches" / "crosscheck.sp"
@@ -113,18 +114,13 @@ def corner_conditions(spec: dict, corner: str) -> dict:
 # ----------------------------------------------------------- netlists ----
 
 def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].split(" $ ")[0].rstrip()
-        s = line.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise CrosscheckError(f"continuation line without a start: {raw!r}")
-            out[-1] += " " + s[1:]
-        else:
-            out.append(s)
+    """Statements (nodebridge.spice.statements) without inline ';' and ' $ '
+    comments, with spaces around '=' removed."""
+    bare = "\n".join(raw.split(";")[0].split(" $ ")[0].rstrip() for raw in text.splitlines())
+    try:
+        out = [s for _, s in statements(bare, "DUT netlist")]
+    except ValueError as e:
+        raise CrosscheckError(str(e)) from None
     return [re.sub(r"\s*=\s*", "=", l) for l in out]
 
 

@@ -8,16 +8,9 @@ cell, so that any two cells abut DRC-clean whatever their neighbours are.
   N+Activ    bottom and top      >= edges.nplus_topbottom   (Activ outside pSD)
   NWell      bottom and top      >= edges.nplus_topbottom
 """
-import klayout.db as db
-
-from .layers import LAYERS
+from .layers import region
 
 DBU = 0.001
-
-
-def _region(layout, cell, layer):
-    li = layout.find_layer(*LAYERS[layer])
-    return db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
 
 
 def keep_outs(spec):
@@ -34,8 +27,8 @@ def check(layout, cell, width, height, spec):
     """Faults (empty when every keep-out holds) of `cell` drawn in a width x height slice."""
     if cell.bbox().empty():
         raise ValueError(f"{cell.name}: nothing drawn, no edge to check")
-    regions = {name: _region(layout, cell, name) for name in ("pSD", "NWell", "TRANS")}
-    regions["N+Activ"] = _region(layout, cell, "Activ") - regions["pSD"]
+    regions = {name: region(layout, cell, name) for name in ("pSD", "NWell", "TRANS")}
+    regions["N+Activ"] = region(layout, cell, "Activ") - regions["pSD"]
     faults = []
     for label, name, sides, keep in keep_outs(spec):
         r = regions[name]

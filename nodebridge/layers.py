@@ -27,3 +27,11 @@ LAYERS = {
 CONT = 0.16      # Cnt.a
 VIA = 0.19       # V1.a, Vn.a
 ENDCAP = 0.05    # M1.c1 / V1.c1 / Mn.c1
+
+
+def region(layout, cell, name):
+    """Merged klayout Region of a layer over a cell and its children (empty
+    when the layout has no such layer)."""
+    import klayout.db as db
+    li = layout.find_layer(*LAYERS[name])
+    return db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()

@@ -5,6 +5,7 @@ import tempfile
 
 import klayout.db as db
 
+from .layers import region
 from .spec import kit_dir
 
 _loaded = False
@@ -43,12 +44,8 @@ def pcell(layout, name, params):
 
 def shapes(layout, cell, layer):
     """Boxes (um, sorted by x then y) of a layer in a PCell variant, merged."""
-    from .layers import LAYERS
-    li = layout.find_layer(*LAYERS[layer])
-    if li is None:
-        return []
-    region = db.Region(cell.begin_shapes_rec(li)).merged()
-    return sorted((p.bbox().to_dtype(layout.dbu) for p in region.each()), key=lambda b: (b.left, b.bottom))
+    return sorted((p.bbox().to_dtype(layout.dbu) for p in region(layout, cell, layer).each()),
+                  key=lambda b: (b.left, b.bottom))
 
 
 def checked_mos(layout, w, l, ng, model="sg13_lv_nmos"):
@@ -57,9 +54,7 @@ def checked_mos(layout, w, l, ng, model="sg13_lv_nmos"):
     channels must be ng of l x w/ng."""
     name = "nmos" if model.endswith("nmos") else "pmos"
     cell = pcell(layout, name, {"model": model, "w": f"{w}u", "l": f"{l}u", "ng": ng})
-    from .layers import LAYERS
-    gate = db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["GatPoly"]))) & \
-        db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["Activ"])))
+    gate = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
     ch = sorted((p.bbox().to_dtype(layout.dbu) for p in gate.merged().each()), key=lambda b: b.left)
     if len(ch) != ng or any(abs(b.width() - l) > 1e-6 or abs(b.height() - w / ng) > 1e-6 for b in ch):
         raise RuntimeError(f"{name} PCell drew channels {[str(b) for b in ch]}, asked {ng} x {l} x {w / ng} um")

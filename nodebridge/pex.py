@@ -15,6 +15,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .spice import statements
+
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
 KPEX_TIMEOUT_S = 900          # hitting it is a failure, not a pass
@@ -123,22 +125,6 @@ def _number(text, line):
     return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
 
 
-def _logical_lines(path):
-    """(line, text) with '+' continuations joined; comments and blank lines dropped."""
-    out = []
-    for no, raw in enumerate(Path(path).read_text().splitlines(), 1):
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise ValueError(f"{path}:{no}: continuation without a line: {raw}")
-            out[-1] = (out[-1][0], out[-1][1] + " " + s[1:].strip())
-        else:
-            out.append((no, s))
-    return out
-
-
 def _net(name, where):
     """kpex net name -> ngspice net name."""
     if name == KPEX_SUBSTRATE:
@@ -216,7 +202,7 @@ def to_ngspice(pex_netlist, out_path, cell, ports):
     a missing or duplicated port, or two nets that ngspice would merge.
     """
     pex_netlist, out_path = Path(pex_netlist), Path(out_path)
-    lines = _logical_lines(pex_netlist)
+    lines = statements(pex_netlist.read_text(), str(pex_netlist))
     if not lines:
         raise ValueError(f"{pex_netlist}: empty netlist")
     if len(set(ports)) != len(ports) or not ports:

@@ -31,6 +31,7 @@ import tomllib
 from pathlib import Path
 
 from nodebridge.spec import kit_file
+from nodebridge.spice import statements
 
 PDK = "ihp-sg13g2"
 MODES = {"lvs": ("1", ".cdl"), "sim": ("0", ".spice")}
@@ -56,15 +57,11 @@ def cell_ports(cell_toml: Path) -> list[str]:
 
 
 def logical_lines(text: str) -> list[str]:
-    """SPICE lines with '+' continuation lines joined."""
-    lines: list[str] = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    """The netlist's statements (nodebridge.spice.statements), as NetlistError on a bad continuation."""
+    try:
+        return [s for _, s in statements(text, "xschem netlist")]
+    except ValueError as e:
+        raise NetlistError(str(e)) from None
 
 
 def subckt_block(text: str, cell: str) -> tuple[list[str], list[str]]:

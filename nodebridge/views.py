@@ -5,7 +5,7 @@ import re
 
 import klayout.db as db
 
-from .layers import LAYERS
+from .layers import LAYERS, region
 
 LEF_LAYERS = ("Metal1", "Metal2", "Metal3")
 DBU = 0.001
@@ -35,16 +35,13 @@ def obstructions(d):
     out = {}
     ly = d.layout
     for layer in LEF_LAYERS:
-        li = ly.find_layer(*LAYERS[layer])
-        if li is None:
-            continue
-        region = db.Region(d.cell.begin_shapes_rec(li)).merged()
+        metal = region(ly, d.cell, layer)
         for boxes in d.pins.values():
             for pl, box in boxes:
                 if pl == layer:
-                    region -= db.Region(box.to_itype(DBU))
+                    metal -= db.Region(box.to_itype(DBU))
         rects = sorted((b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU)
-                       for b in (p.bbox() for p in region.decompose_trapezoids_to_region().each()))
+                       for b in (p.bbox() for p in metal.decompose_trapezoids_to_region().each()))
         if rects:
             out[layer] = rects
     return out
@@ -111,10 +108,9 @@ def check_lef_pins(lef_text, gds, top, ports):
     faults = [f"port {p} missing from the LEF" for p in ports if p not in pins]
     for pin, rects in pins.items():
         for layer, (x1, y1, x2, y2) in rects:
-            li = ly.find_layer(*LAYERS[layer])
             lt = ly.find_layer(*LAYERS[layer + ".text"])
             box = db.Box(round(x1 / DBU), round(y1 / DBU), round(x2 / DBU), round(y2 / DBU))
-            metal = db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+            metal = region(ly, cell, layer)
             if not (db.Region(box) - metal).is_empty():
                 faults.append(f"pin {pin}: {layer} rect {x1} {y1} {x2} {y2} is not on drawn {layer}")
                 continue

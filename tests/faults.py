@@ -10,21 +10,6 @@ REPO = Path(__file__).resolve().parents[1]
 PATCHES = REPO / "tests" / "patches"
 PARTS = ("nodebridge", "cells", "spec", "benches")
 
-DRAW_CODE = """
-import sys
-from pathlib import Path
-import klayout.db as db
-from nodebridge.spec import load_spec, load_cell
-from nodebridge.cells import DRAW
-from nodebridge.draw import write_gds
-spec = load_spec()
-cell = load_cell(sys.argv[1], spec)
-ly = db.Layout()
-ly.dbu = 0.001
-d = DRAW[cell["name"]](ly, spec, cell)
-write_gds(ly, d.cell, Path(sys.argv[2]))
-"""
-
 
 def copy_repo(dst):
     dst = Path(dst)
@@ -45,7 +30,7 @@ def apply(patch, where):
 def draw(copy, cell, gds):
     """Draw `cell` with the copy's own code; returns the GDS path."""
     env = dict(os.environ, PYTHONPATH=str(copy))
-    subprocess.run([sys.executable, "-c", DRAW_CODE, cell, str(gds)], cwd=copy, env=env, check=True)
+    subprocess.run([sys.executable, "-m", "nodebridge.cells", cell, str(gds)], cwd=copy, env=env, check=True)
     return Path(gds)
 
 

@@ -54,13 +54,8 @@ def test_port_swap_fails_array_lvs(build_dir, swapped_reference, tmp_path):
     assert lvs.check(build_dir / f"{top}.gds", top, swapped_reference, tmp_path / "lvs", deep=True) is False
 
 
-def test_unswapped_array_matches(build_dir, tmp_path):
-    top = f"{CELL}_array"
-    ref = build_dir / "01_netlist" / f"{top}.cdl"
-    assert lvs.check(build_dir / f"{top}.gds", top, ref, tmp_path / "lvs", deep=True) is True
-
-
 def test_build_lvs_gates(results):
+    """The unpatched cell, tap cell and array (the control of the port swap) match in this build."""
     for top in (CELL, "tap_x1", f"{CELL}_array"):
         assert results["gates"][f"lvs:{top}"]["pass"], results["gates"][f"lvs:{top}"]
 
@@ -71,23 +66,21 @@ def test_patches_say_what_they_are():
 
 
 # ---- no verdict is a failure
-def test_log_without_verdict_fails(tmp_path):
+@pytest.mark.parametrize("rc,text", [
+    (0, "Starting SG13G2 LVS Comparison\n"),                 # no verdict at all
+    (1, "INFO : Congratulations! Netlists match.\n"),        # a crash with a pass-looking line
+    (0, "INFO : Congratulations! Netlists match.\nERROR : Netlists don't match\n"),  # both
+], ids=["no-verdict", "crash-with-pass-line", "both-verdicts"])
+def test_log_without_a_clean_verdict_fails(tmp_path, rc, text):
     log = tmp_path / "lvs_stdout.txt"
-    log.write_text("Starting SG13G2 LVS Comparison\n")
+    log.write_text(text)
     with pytest.raises(lvs.LVSError):
-        lvs.verdict(0, log)
+        lvs.verdict(rc, log)
 
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(lvs.LVSError):
         lvs.verdict(0, tmp_path / "none.txt")
-
-
-def test_crash_with_pass_looking_line_fails(tmp_path):
-    log = tmp_path / "lvs_stdout.txt"
-    log.write_text("INFO : Congratulations! Netlists match.\n")
-    with pytest.raises(lvs.LVSError):
-        lvs.verdict(1, log)
 
 
 def test_verdict_reads_match_and_mismatch(tmp_path):
