@@ -54,23 +54,21 @@ def place(d, pcell, x, y, rot=0, mirror=False):
     d.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(rot, mirror, snap(x), snap(y))))
 
 
-def rails(d, slice_spec, used_nets):
-    """The slice's rails: every Metal1 rail, and the other rails whose net the cell uses."""
-    for r in slice_spec["rails"]:
-        if r["layer"] != "Metal1" and r["net"] not in used_nets:
-            continue
+def rails(d, slice_spec):
+    """Every rail and track of the slice (slice.toml [[rails]] and [tracks]),
+    full width and labelled, each recorded as its net's pin: a cell that does
+    not use a net passes it through, so that abutted cells join every rail
+    and track with no routing."""
+    for r in slice_spec["rails"] + list(slice_spec["tracks"].values()):
         h = r["width"] / 2
-        rect(d, r["layer"], 0, r["y"] - h, d.width, r["y"] + h, r["net"])
+        box = rect(d, r["layer"], 0, r["y"] - h, d.width, r["y"] + h, r["net"])
         label(d, r["layer"], r["net"], d.width / 2, r["y"])
-        d.pins.setdefault(r["net"], []).append((r["layer"], db.DBox(0, r["y"] - h, d.width, r["y"] + h)))
+        d.pins.setdefault(r["net"], []).append((r["layer"], box))
 
 
-def track(d, tr):
-    """A full-width horizontal track (bias or sleep line) and its pin."""
-    h = tr["width"] / 2
-    box = rect(d, tr["layer"], 0, tr["y"] - h, d.width, tr["y"] + h, tr["net"])
-    label(d, tr["layer"], tr["net"], d.width / 2, tr["y"])
-    d.pins.setdefault(tr["net"], []).append((tr["layer"], box))
+def slice_nets(slice_spec):
+    """Nets of the slice's rails and tracks, in the spec's order."""
+    return [r["net"] for r in slice_spec["rails"] + list(slice_spec["tracks"].values())]
 
 
 def pin_column(d, pins_spec, net, x, y1, y2):

@@ -20,6 +20,7 @@ UNITS = {
     "V": ("voltage", 1.0), "mV": ("voltage", 1e-3),
     "A": ("current", 1.0), "mA": ("current", 1e-3), "uA": ("current", 1e-6),
     "C": ("temperature", 1.0),
+    "%": ("fraction", 1e-2),
 }
 
 
@@ -33,7 +34,7 @@ def quantity(text, kind, file, key):
     """'7.56 um' -> 7.56 for kind 'length'; raises SpecError on a wrong unit or form."""
     if not isinstance(text, str):
         raise SpecError(file, key, f"expected a string '<number> <unit>' ({kind}), got {text!r}")
-    m = re.fullmatch(r"\s*([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*", text)
+    m = re.fullmatch(r"\s*([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s*([A-Za-z]+|%)\s*", text)
     if not m:
         raise SpecError(file, key, f"cannot read {text!r} as '<number> <unit>'")
     unit = m.group(2)
@@ -148,14 +149,27 @@ def load_slice(path):
 def load_supply(path):
     raw = read_toml(path)
     V = lambda k: quantity(get(raw, k, path), "voltage", path, k)
+
+    def F(k):
+        v = quantity(get(raw, k, path), "fraction", path, k)
+        if not 0 < v < 1:
+            raise SpecError(path, k, f"{v:g} is not a fraction between 0 and 100 %")
+        return v
     out = {"kit": raw["kit"], "nets": {k: get(raw, "nets." + k, path) for k in ("cml", "cmos", "ground")}}
     out["cml"] = {
         "stack_headroom": V("cml.stack_headroom"),
         "tail_current": quantity(get(raw, "cml.tail_current", path), "current", path, "cml.tail_current"),
         "swing": V("cml.swing"),
         "steer_temp": quantity(get(raw, "cml.steer_temp", path), "temperature", path, "cml.steer_temp"),
+        "tail_current_tol": F("cml.tail_current_tol"),
+        "swing_tol": F("cml.swing_tol"),
     }
-    out["limits"] = {k: V("limits." + k) for k in ("bvceo", "mos_lv_max", "vbc_max")}
+    out["bias"] = {k: F("bias." + k) for k in ("tail_current_tol", "settle_band")}
+    out["standby"] = {"slice_max": quantity(get(raw, "standby.slice_max", path), "current", path,
+                                            "standby.slice_max")}
+    if not out["standby"]["slice_max"] > 0:
+        raise SpecError(path, "standby.slice_max", "must be positive")
+    out["limits"] = {k: V("limits." + k) for k in ("bvceo", "mos_lv_max", "mos_hv_max", "vbc_max")}
     out["corners"] = {}
     for name, c in get(raw, "corners", path).items():
         key = f"corners.{name}"
@@ -216,7 +230,9 @@ DEVICE_TERMINALS = {
     "rppd": ("P", "N"),
     "rsil": ("P", "N"),
     "sg13_lv_nmos": ("D", "G", "S"),
-    "sg13_lv_pmos": ("D", "G", "S"),
+    "sg13_lv_pmos": ("D", "G", "S", "B"),
+    "sg13_hv_nmos": ("D", "G", "S"),
+    "sg13_hv_pmos": ("D", "G", "S", "B"),
     "ptap1": ("T",),
     "ntap1": ("T",),
 }
@@ -234,10 +250,21 @@ def load_cell(name, spec, cells_dir=None):
     for k in ("inputs", "outputs"):
         cell[k] = raw.get(k, [])
     cell["function"] = raw.get("function", {})
-    if cell["kind"] == "cml":
+    if cell["kind"] in ("cml", "ecl"):
         for k in ("inputs", "outputs", "function", "bias"):
             get(raw, k, path)
     cell["internal"] = raw.get("internal", [])
+    # Rails and tracks of the slice that the cell draws but does not use:
+    # ports of the cell (LEF pins, .subckt pins) that reach no device.
+    cell["passthrough"] = raw.get("passthrough", [])
+    slice_nets = [r["net"] for r in spec["slice"]["rails"]] + \
+        [t["net"] for t in spec["slice"]["tracks"].values()]
+    for p in cell["passthrough"]:
+        if p not in slice_nets or p not in cell["ports"]:
+            raise SpecError(path, "passthrough", f"{p!r} is not a port on a rail or track of slice.toml")
+    for n in slice_nets:
+        if n not in cell["ports"]:
+            raise SpecError(path, "ports", f"the slice's rail or track {n!r} is not a port (draw it through)")
     cell["bias"] = raw.get("bias")
     cell["path"] = path
     if cell["name"] != name:
@@ -270,6 +297,10 @@ def load_cell(name, spec, cells_dir=None):
         cell["devices"][dev] = out
     nets = {n for d in cell["devices"].values() for n in d["nets"].values()}
     for p in cell["ports"]:
+        if p in cell["passthrough"]:
+            if p in nets:
+                raise SpecError(path, "passthrough", f"{p!r} reaches a device")
+            continue
         if p not in nets:
             raise SpecError(path, "ports", f"port {p!r} reaches no device")
     return cell

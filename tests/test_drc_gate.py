@@ -40,7 +40,7 @@ def test_planted_spacing(verdicts, patch):
 
 
 def test_build_drc_clean(results):
-    for top in ("cml_buf_x1", "tap_x1", "cml_buf_x1_array"):
+    for top in ("cml_buf_x1", "slice_tap", "cml_buf_x1_array"):
         assert results["gates"][f"drc:{top}"]["pass"], results["gates"][f"drc:{top}"]
 
 
@@ -81,7 +81,7 @@ def test_report_without_extra_rules_fails(build_dir, tmp_path):
 
 def test_report_of_other_cell_fails(build_dir, tmp_path):
     with pytest.raises(drc.DRCError):
-        drc.read_report(copy_report(build_dir, tmp_path), "tap_x1")
+        drc.read_report(copy_report(build_dir, tmp_path), "slice_tap")
 
 
 def test_missing_layout_fails(tmp_path):

@@ -47,7 +47,7 @@ def test_every_keep_out_fails_just_past_and_passes_at(spec):
 
 
 def test_build_edges_gates(results):
-    for g in ("edges:cml_buf_x1", "edges:tap_x1"):
+    for g in ("edges:cml_buf_x1", "edges:slice_tap"):
         assert results["gates"][g]["pass"], results["gates"][g]
 
 

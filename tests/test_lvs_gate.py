@@ -56,7 +56,7 @@ def test_port_swap_fails_array_lvs(build_dir, swapped_reference, tmp_path):
 
 def test_build_lvs_gates(results):
     """The unpatched cell, tap cell and array (the control of the port swap) match in this build."""
-    for top in (CELL, "tap_x1", f"{CELL}_array"):
+    for top in (CELL, "slice_tap", f"{CELL}_array"):
         assert results["gates"][f"lvs:{top}"]["pass"], results["gates"][f"lvs:{top}"]
 
 

@@ -184,11 +184,11 @@ def test_statement_outside_subckt_raises():
         schematic.check_netlist(text, "cml_buf_x1", PORTS)
 
 
-# --- tap_x1: ntap1 (NWell to VCC) and ptap1 (substrate to VSS), lvs mode ---
+# --- slice_tap: ntap1 (NWell to VCC) and ptap1 (substrate to VSS), lvs mode ---
 
-TAP_DIR = REPO / "cells" / "tap_x1"
-TAP_SCH = TAP_DIR / "tap_x1.sch"
-TAP_SYM = TAP_DIR / "tap_x1.sym"
+TAP_DIR = REPO / "cells" / "slice_tap"
+TAP_SCH = TAP_DIR / "slice_tap.sch"
+TAP_SYM = TAP_DIR / "slice_tap.sym"
 with open(TAP_DIR / "cell.toml", "rb") as _f:
     TAP_CELL = tomllib.load(_f)
 TAP_PORTS = ["VCC", "VSS"]
@@ -204,7 +204,7 @@ def tap_lvs(tmp_path_factory):
 
 
 def tap_device_lines(path: Path) -> dict[str, list[str]]:
-    ports, body = schematic.subckt_block(path.read_text(), "tap_x1")
+    ports, body = schematic.subckt_block(path.read_text(), "slice_tap")
     assert ports == TAP_PORTS
     lines = {}
     for line in body:
@@ -234,7 +234,7 @@ def test_tap_kit_default_size(model):
 
 
 def test_tap_lvs_port_order(tap_lvs):
-    ports, _ = schematic.subckt_block(tap_lvs.read_text(), "tap_x1")
+    ports, _ = schematic.subckt_block(tap_lvs.read_text(), "slice_tap")
     assert ports == TAP_PORTS
     assert tap_lvs.suffix == ".cdl"
 

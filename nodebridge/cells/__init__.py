@@ -1,7 +1,7 @@
 """Cell layout functions, one module a cell: draw_cell(layout, spec, cell) -> Drawing."""
-from . import cml_buf_x1, tap_x1
+from . import cml_buf_x1, slice_tap
 
 DRAW = {
     "cml_buf_x1": cml_buf_x1.draw_cell,
-    "tap_x1": tap_x1.draw_cell,
+    "slice_tap": slice_tap.draw_cell,
 }

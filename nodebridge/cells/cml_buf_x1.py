@@ -47,7 +47,6 @@ def draw_cell(layout, spec, cell):
     H = s["slice"]["height"]
     g = s["slice"]["width_grid"]
     dev = cell["devices"]
-    used = set(cell["ports"])
 
     # Left column: tail nmos at the bottom, RL1 at the top.
     mx, my = 0.30, 0.62
@@ -68,7 +67,7 @@ def draw_cell(layout, spec, cell):
     W = cell_width(spec, q1x)
     d = draw.Drawing(layout, cell["name"], W, H)
     draw.boundary(d)
-    draw.rails(d, s, used)
+    draw.rails(d, s)
 
     # --- the pair
     q = pcell(layout, "npn13G2", {"Nx": dev["Q1"]["Nx"]})
@@ -90,7 +89,6 @@ def draw_cell(layout, spec, cell):
     bias = s["tracks"]["bias"]
     draw.rect(d, "Metal2", gx - 0.10, bias["y"] - 0.145, gx + 0.10, gy + 0.145, "VBN")
     draw.via(d, "Metal2", "Via2", "Metal3", gx, bias["y"], "VBN", "y", "x")
-    draw.track(d, bias)
 
     # --- tail drain up to the emitter strap (Metal2)
     ey1, ey2 = qy - 0.25, qy + 0.25

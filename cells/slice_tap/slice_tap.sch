@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
-* tap_x1: slice-end tap cell. TN (ntap1) ties the NWell to VCC, TP (ptap1) ties
-* the substrate to VSS; both at the kit default size w=l=0.78u (cells/tap_x1/cell.toml).
+* slice_tap: slice-end tap cell. TN (ntap1) ties the NWell to VCC, TP (ptap1) ties
+* the substrate to VSS; both at the kit default size w=l=0.78u (cells/slice_tap/cell.toml).
 * WELL (the NWell behind ntap1) and SUB (the substrate behind ptap1) are local
 * labels, not ports: the LVS deck extracts each tap as a device between its tie
 * net and the well or substrate.
@@ -10,7 +10,7 @@ K {}
 V {}
 S {}
 E {}
-T {tap_x1: NWell to VCC, substrate to VSS} -80 -200 0 0 0.3 0.3 {}
+T {slice_tap: NWell to VCC, substrate to VSS} -80 -200 0 0 0.3 0.3 {}
 N -80 -130 0 -130 {lab=VCC}
 N 0 -70 0 -50 {lab=WELL}
 N 0 -50 40 -50 {lab=WELL}

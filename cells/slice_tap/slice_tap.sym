@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
-* tap_x1 symbol. The order of the pin boxes (B 5 lines) below is the port
-* order of the .subckt line: VCC VSS (cells/tap_x1/cell.toml).
+* slice_tap symbol. The order of the pin boxes (B 5 lines) below is the port
+* order of the .subckt line: VCC VSS (cells/slice_tap/cell.toml).
 }
 G {}
 K {type=subcircuit

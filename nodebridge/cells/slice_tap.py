@@ -1,4 +1,4 @@
-"""tap_x1: the slice-end tap cell of the tap policy (slice.toml [taps]):
+"""slice_tap: the slice-end tap cell of the tap policy (slice.toml [taps]):
 a ptap1 tied to its rail at the bottom and an ntap1 tied to its rail at the
 top, as small as the slice's edge keep-outs allow.
 
@@ -24,7 +24,7 @@ def draw_cell(layout, spec, cell):
     W = g * -(-round(need / g, 6) // 1)
     d = draw.Drawing(layout, cell["name"], W, H)
     draw.boundary(d)
-    draw.rails(d, s, {taps["ptap1"], taps["ntap1"]})
+    draw.rails(d, s)
     rail_y = {r["net"]: r["y"] for r in s["rails"] if r["layer"] == "Metal1"}
 
     ax = W / 2 - 0.39                       # both taps centred in x
@@ -33,7 +33,7 @@ def draw_cell(layout, spec, cell):
     # ntap1: NWell keeps edges.nwell from the rail edge
     ny_top = H - s["edges"]["nwell"] - NTAP_NWELL[1]
     if py is None or rail_y[taps["ntap1"]] != H:
-        raise ValueError("tap_x1 expects the ptap1 rail at y = 0 and the ntap1 rail at the top")
+        raise ValueError("slice_tap expects the ptap1 rail at y = 0 and the ntap1 rail at the top")
     p = pcell(layout, "ptap1", {})
     draw.place(d, p, ax, py)
     draw.rect(d, "Metal1", ax + 0.14, 0, ax + 0.64, py + 0.69, taps["ptap1"])

@@ -52,7 +52,7 @@ the unmet list with everything else not yet built (`make unmet`).
 | cell | what | figures |
 |---|---|---|
 | `cml_buf_x1` | npn13G2 pair (Nx=1), rppd loads (0.5 x 1.2 um), sg13_lv_nmos tail (4/0.5 um, 2 fingers) on `VBN` | `cells/cml_buf_x1/datasheet.md` |
-| `tap_x1` | slice-end tap cell (ntap1 to VCC, ptap1 to VSS) | DRC and LVS alone and in the array |
+| `slice_tap` | slice-end tap cell (ntap1 to VCC, ptap1 to VSS) | DRC and LVS alone and in the array |
 
 `cml_buf_x1`, from `python -m nodebridge.build` (`make cells`) on 2026-12-17,
 post-layout, typical / slow corner: 17.28 x 7.56 um (130.64 um2); least
