@@ -1,5 +1,5 @@
-"""Build a cell through every sign-off stage, each leaving its reports in a
-numbered folder of build/<cell>/:
+"""Build every cell through every sign-off stage, then the slice; each stage
+leaves its reports in a numbered folder of build/<cell>/ (build/slice/):
 
   <cell>.gds, <cell>_array.gds   01 drawing (and the tap cell's GDS)
   01_netlist/                    xschem netlists (LVS reference, simulation)
@@ -9,6 +9,12 @@ numbered folder of build/<cell>/:
   05_sim/<corner>[_schematic]/   bench per corner, post-layout and schematic level
   06_xcheck/<corner>[_schematic]/  independent second bench, the same runs
   07_views/                      LEF, Verilog, datasheet, results.json
+
+The cells are built in the order of CELLS: a bench that needs another cell's
+netlist (ecl_buf_x1 is driven by cml_buf_x1; cml_bias_sleep biases a
+cml_buf_x1 tail) comes after it.  The slice (build/slice/) comes last: the
+slice row SLICE in a column of three slices, its kit DRC and LVS, the slice
+bench on the cells' netlists joined, and the standby gate.
 
 Usage: python -m nodebridge.build [CELL ...] [--corners ci|all] [--out build]
 The spec files are read and checked before anything is written.  Exit code
@@ -26,21 +32,34 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import array, crosscheck, drc, edges, lvs, pex, schematic, sim, verdict, views
+from . import array, bench_slice, drc, edges, lvs, pex, schematic, standby, views
+from . import kinds
 from .cells import DRAW
 from .draw import write_gds
 from .spec import ROOT, SpecError, load_cell, load_spec
 
-CML_CELLS = ["cml_buf_x1"]
+CELLS = ["cml_buf_x1", "cml_bias_sleep", "ecl_buf_x1"]
+SLICE = ["slice_tap", "cml_bias_sleep", "cml_buf_x1", "ecl_buf_x1", "slice_tap"]
+SLICE_ROWS = 3
+
+
+def gate(results, name, ok, detail):
+    results["gates"][name] = {"pass": bool(ok), "detail": detail}
+
+
+def drawn(ly, spec, name):
+    desc = load_cell(name, spec)
+    return DRAW[name](ly, spec, desc), desc
 
 
 def draw_all(spec, cell, tap, out):
-    """01: the cell, the tap cell and the abutment array, written as GDS."""
+    """01: the cell, the tap cell and the cell's abutment array, written as GDS."""
     ly = db.Layout()
     ly.dbu = 0.001
     d = DRAW[cell["name"]](ly, spec, cell)
     t = DRAW[tap["name"]](ly, spec, tap)
-    top, ref, ports = array.build(ly, spec, d, cell["ports"], t, tap["ports"])
+    row = [(t, tap["ports"]), (d, cell["ports"]), (d, cell["ports"]), (t, tap["ports"])]
+    top, ref, _ = array.build(ly, spec, row, rows=SLICE_ROWS, name=f"{cell['name']}_array")
     gds = {
         cell["name"]: out / f"{cell['name']}.gds",
         tap["name"]: out.parent / tap["name"] / f"{tap['name']}.gds",
@@ -52,44 +71,30 @@ def draw_all(spec, cell, tap, out):
     return d, t, top.name, ref, gds
 
 
-def array_reference(cell_cdl, tap_cdl, array_text, path):
-    """Reference of the array: the hand-drawn cell netlists with their local
-    substrate label SUB turned into a last pin (the array's one substrate
-    joins every instance), and the array subckt instantiating them by
-    position (array.build)."""
-    parts = []
-    for f in (cell_cdl, tap_cdl):
-        lines = []
-        for line in Path(f).read_text().splitlines():
-            if line.startswith("**"):
-                continue
-            if line.lower().startswith(".subckt "):
-                line += " SUB"
-            lines.append(line)
-        parts.append("\n".join(lines))
-    body = []
-    for line in array_text.splitlines():
-        if line.startswith("X"):
-            *nets, sub = line.split()
-            line = " ".join(nets + ["SUB_ARRAY", sub])
-        body.append(line)
-    path.write_text("\n".join(parts) + "\n" + "\n".join(body) + "\n")
-    return path
+def signoff(jobs_in, results):
+    """Run DRC/LVS/pex jobs side by side (one thread each) and record the gates."""
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        futures = {k: ex.submit(*v) for k, v in jobs_in.items()}
+        done = {k: f.result() for k, f in futures.items()}
+    for k, v in done.items():
+        if k.startswith("drc:"):
+            gate(results, k, not v, v or "clean")
+        elif k.startswith("lvs:"):
+            gate(results, k, v, "match" if v else "netlists do not match")
+    return done
 
 
-def gate(results, name, ok, detail):
-    results["gates"][name] = {"pass": bool(ok), "detail": detail}
-
-
-def build_cell(name, spec, out_root, corners, argv):
+def build_cell(name, spec, out_root, corners, argv, shared):
+    """One cell through every stage; its netlists go into shared[name] for
+    the cells and the slice built after it."""
     cell = load_cell(name, spec)
     tap = load_cell(spec["slice"]["taps"]["cell"], spec)
     out = Path(out_root) / name
     if out.exists():
         shutil.rmtree(out)          # every stage starts from an empty run folder
     out.mkdir(parents=True)
-    results = {"cell": name, "command": argv, "date": datetime.date.today().isoformat(),
-               "gates": {}, "figures": {}, "xcheck": {}}
+    results = {"cell": name, "kind": cell["kind"], "command": argv,
+               "date": datetime.date.today().isoformat(), "gates": {}, "figures": {}, "xcheck": {}}
 
     d, t, array_top, array_text, gds = draw_all(spec, cell, tap, out)
     for dd in (d, t):
@@ -99,44 +104,25 @@ def build_cell(name, spec, out_root, corners, argv):
     results["width_um"], results["height_um"] = d.width, d.height
 
     nl = out / "01_netlist"
-    sch = ROOT / "cells" / name / f"{name}.sch"
-    tap_sch = ROOT / "cells" / tap["name"] / f"{tap['name']}.sch"
-    cdl = schematic.netlist(sch, nl, "lvs")
-    tap_cdl = schematic.netlist(tap_sch, nl, "lvs")
-    sim_net = schematic.netlist(sch, nl, "sim")
-    arr_ref = array_reference(cdl, tap_cdl, array_text, nl / f"{array_top}.cdl")
+    cdl = schematic.netlist(ROOT / "cells" / name / f"{name}.sch", nl, "lvs")
+    tap_cdl = schematic.netlist(ROOT / "cells" / tap["name"] / f"{tap['name']}.sch", nl, "lvs")
+    sim_net = schematic.netlist(ROOT / "cells" / name / f"{name}.sch", nl, "sim")
+    arr_ref = array.reference({name: cdl, tap["name"]: tap_cdl}, array_text, nl / f"{array_top}.cdl")
 
-    # 02 DRC and 03 LVS and 04 extraction, side by side (one thread each)
-    jobs = {}
-    with ThreadPoolExecutor(max_workers=4) as ex:
-        for top in (name, tap["name"], array_top):
-            jobs["drc:" + top] = ex.submit(drc.check, gds[top], top, out / "02_drc" / top)
-        jobs["lvs:" + name] = ex.submit(lvs.check, gds[name], name, cdl, out / "03_lvs" / name)
-        jobs["lvs:" + tap["name"]] = ex.submit(lvs.check, gds[tap["name"]], tap["name"], tap_cdl,
-                                                out / "03_lvs" / tap["name"])
-        jobs["lvs:" + array_top] = ex.submit(lvs.check, gds[array_top], array_top, arr_ref,
-                                              out / "03_lvs" / array_top, True)
-        jobs["pex"] = ex.submit(pex.run_pex, gds[name], name, out / "04_pex")
-        done = {k: f.result() for k, f in jobs.items()}
-    for top in (name, tap["name"], array_top):
-        v = done["drc:" + top]
-        gate(results, f"drc:{top}", not v, v or "clean")
-        m = done["lvs:" + top]
-        gate(results, f"lvs:{top}", m, "match" if m else "netlists do not match")
-
+    jobs = {f"drc:{top}": (drc.check, gds[top], top, out / "02_drc" / top)
+            for top in (name, tap["name"], array_top)}
+    jobs[f"lvs:{name}"] = (lvs.check, gds[name], name, cdl, out / "03_lvs" / name)
+    jobs[f"lvs:{tap['name']}"] = (lvs.check, gds[tap["name"]], tap["name"], tap_cdl,
+                                  out / "03_lvs" / tap["name"])
+    jobs[f"lvs:{array_top}"] = (lvs.check, gds[array_top], array_top, arr_ref,
+                                out / "03_lvs" / array_top, True)
+    jobs["pex"] = (pex.run_pex, gds[name], name, out / "04_pex")
+    done = signoff(jobs, results)
     dut = pex.to_ngspice(done["pex"], out / "04_pex" / f"{name}_pex.spice", name, cell["ports"])
+    shared[name] = {"pex": dut, "sch": sim_net, "cdl": cdl, "tap_cdl": tap_cdl}
 
-    # 05 simulation and 06 the independent bench: post-layout (the extracted
-    # netlist) and schematic level (the xschem netlist), every CI corner
-    sch = results["schematic"] = {"figures": {}, "xcheck": {}}
-    for corner in corners:
-        for netlist, res, tag in ((dut, results, corner), (sim_net, sch, f"{corner}_schematic")):
-            res["figures"][corner] = sim.run_corner(netlist, name, corner, spec, out / "05_sim" / tag)
-            res["xcheck"][corner] = crosscheck.measure(netlist, name, corner, spec, out / "06_xcheck" / tag)
-    fails = verdict.judge(results["figures"], spec, cell["function"])
-    gate(results, "sim", not fails, fails or "all limits met")
-    fails = verdict.judge(sch["figures"], spec, cell["function"])
-    gate(results, "sim:schematic", not fails, fails or "all limits met")
+    # 05 simulation and 06 the independent bench, post-layout and schematic level
+    kinds.simulate(cell, spec, corners, shared, out, results)
 
     # 07 views
     vdir = out / "07_views"
@@ -154,12 +140,68 @@ def build_cell(name, spec, out_root, corners, argv):
     return results
 
 
+def build_slice(spec, out_root, corners, argv, shared):
+    """The slice row SLICE abutted, in a column of SLICE_ROWS slices oriented
+    as slice.toml says: kit DRC, kit LVS against a reference that
+    instantiates the cells' hand-drawn netlists by position, the slice bench
+    on the cells' netlists joined (post-layout and schematic level), and the
+    standby gate at the typical and slow corners."""
+    out = Path(out_root) / "slice"
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    results = {"cell": "slice", "kind": "slice", "command": argv, "row": SLICE,
+               "date": datetime.date.today().isoformat(), "gates": {}, "figures": {}}
+    ly = db.Layout()
+    ly.dbu = 0.001
+    made = {}
+    for name in dict.fromkeys(SLICE):
+        made[name] = drawn(ly, spec, name)
+    row = [(made[n][0], made[n][1]["ports"]) for n in SLICE]
+    top, ref_text, _ = array.build(ly, spec, row, rows=SLICE_ROWS, name="slice_column")
+    gds = out / "slice_column.gds"
+    write_gds(ly, top, gds)
+    results["width_um"] = round(sum(made[n][0].width for n in SLICE), 4)
+    results["height_um"] = SLICE_ROWS * spec["slice"]["slice"]["height"]
+    cdl = {n: shared[n]["cdl"] if n in shared else None for n in dict.fromkeys(SLICE)}
+    tap = spec["slice"]["taps"]["cell"]
+    cdl[tap] = next(v["tap_cdl"] for v in shared.values())
+    missing = [n for n, p in cdl.items() if p is None]
+    if missing:
+        raise RuntimeError(f"slice: cells {missing} were not built before the slice")
+    ref = array.reference(cdl, ref_text, out / "01_netlist" / "slice_column.cdl")
+    signoff({"drc:slice_column": (drc.check, gds, "slice_column", out / "02_drc"),
+             "lvs:slice_column": (lvs.check, gds, "slice_column", ref, out / "03_lvs", True)}, results)
+
+    level = {"post-layout": "pex", "schematic": "sch"}
+    figs = {lv: {} for lv in level}
+    for lv, key in level.items():
+        nets = {k: shared[c][key] for k, c in bench_slice.CELLS.items()}
+        for corner in corners:
+            tag = corner if lv == "post-layout" else f"{corner}_schematic"
+            figs[lv][corner] = bench_slice.run_corner(nets, corner, spec, out / "05_sim" / tag)
+        fails = bench_slice.judge(figs[lv], spec)
+        gate(results, "sim" if lv == "post-layout" else "sim:schematic", not fails, fails or "all limits met")
+        fails = standby.judge(figs[lv], spec)
+        gate(results, "standby" if lv == "post-layout" else "standby:schematic", not fails,
+             fails or f"below {spec['supply']['standby']['slice_max'] * 1e9:.0f} nA at "
+                       f"{', '.join(standby.REQUIRED)}")
+    results["figures"] = figs["post-layout"]
+    results["schematic"] = {"figures": figs["schematic"]}
+    vdir = out / "07_views"
+    vdir.mkdir(parents=True, exist_ok=True)
+    (vdir / "slice.md").write_text(views.slice_report(spec, results))
+    (vdir / "results.json").write_text(json.dumps(results, indent=1, default=str))
+    return results
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     ap = argparse.ArgumentParser(prog="python -m nodebridge.build")
-    ap.add_argument("cells", nargs="*", default=CML_CELLS)
+    ap.add_argument("cells", nargs="*", default=CELLS)
     ap.add_argument("--corners", choices=["ci", "all"], default="ci")
     ap.add_argument("--out", default=str(ROOT / "build"))
+    ap.add_argument("--no-slice", action="store_true", help="build the cells only")
     a = ap.parse_args(argv)
     try:
         spec = load_spec()
@@ -171,9 +213,14 @@ def main(argv=None):
     corners = [k for k, c in spec["supply"]["corners"].items() if a.corners == "all" or c["ci"]]
     command = " ".join(["python -m nodebridge.build"] + ([shlex.join(argv)] if argv else []))
     bad = False
-    for c in a.cells:
+    shared = {}
+    steps = [(c, build_cell) for c in sorted(a.cells, key=lambda c: CELLS.index(c) if c in CELLS else 99)]
+    if not a.no_slice and set(CELLS) <= set(a.cells):
+        steps.append(("slice", None))
+    for c, fn in steps:
         try:
-            r = build_cell(c, spec, a.out, corners, command)
+            r = fn(c, spec, a.out, corners, command, shared) if fn else \
+                build_slice(spec, a.out, corners, command, shared)
         except Exception as e:  # a stage that cannot run is a failure, never a pass
             print(f"{c}: a stage could not run: {type(e).__name__}: {e}", file=sys.stderr)
             return 3

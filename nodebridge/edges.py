@@ -7,6 +7,7 @@ cell, so that any two cells abut DRC-clean whatever their neighbours are.
   TRANS      bottom and top      >= edges.trans_topbottom
   N+Activ    bottom and top      >= edges.nplus_topbottom   (Activ outside pSD)
   NWell      bottom and top      >= edges.nplus_topbottom
+  ThickGateOx every side         >= edges.tgo
 """
 from .layers import region
 
@@ -20,14 +21,15 @@ def keep_outs(spec):
             ("TRANS", "TRANS", "lr", e["trans_side"]),
             ("TRANS", "TRANS", "bt", e["trans_topbottom"]),
             ("N+Activ", "N+Activ", "bt", e["nplus_topbottom"]),
-            ("NWell", "NWell", "bt", e["nplus_topbottom"])]
+            ("NWell", "NWell", "bt", e["nplus_topbottom"]),
+            ("ThickGateOx", "ThickGateOx", "lrbt", e["tgo"])]
 
 
 def check(layout, cell, width, height, spec):
     """Faults (empty when every keep-out holds) of `cell` drawn in a width x height slice."""
     if cell.bbox().empty():
         raise ValueError(f"{cell.name}: nothing drawn, no edge to check")
-    regions = {name: region(layout, cell, name) for name in ("pSD", "NWell", "TRANS")}
+    regions = {name: region(layout, cell, name) for name in ("pSD", "NWell", "TRANS", "ThickGateOx")}
     regions["N+Activ"] = region(layout, cell, "Activ") - regions["pSD"]
     faults = []
     for label, name, sides, keep in keep_outs(spec):

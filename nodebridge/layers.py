@@ -19,6 +19,7 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "NWell": (31, 0),
     "TRANS": (26, 0),
+    "ThickGateOx": (44, 0),
     "SalBlock": (28, 0),
     "prBoundary": (189, 4),
 }

@@ -48,16 +48,32 @@ def shapes(layout, cell, layer):
                   key=lambda b: (b.left, b.bottom))
 
 
+# Device model (netlist name) -> the kit PCell that draws it.  The thin-oxide
+# PCells take the model as a parameter; the thick-oxide ones (nmosHV, pmosHV)
+# draw ThickGateOx over the device as well.
+MOS_PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos",
+              "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+
 def checked_mos(layout, w, l, ng, model="sg13_lv_nmos"):
-    """An nmos/pmos PCell of total width w, length l (um) and ng fingers, read
-    back: the kit ignores an unknown parameter without a word, so the drawn
-    channels must be ng of l x w/ng."""
-    name = "nmos" if model.endswith("nmos") else "pmos"
+    """A MOS PCell of total width w, length l (um) and ng fingers, read back:
+    the kit ignores an unknown parameter without a word, so the drawn channels
+    must be ng of l x w/ng, and a thick-oxide model's channels must lie inside
+    its ThickGateOx (a thin-oxide one draws none)."""
+    if model not in MOS_PCELLS:
+        raise ValueError(f"no kit MOS PCell for model {model!r} (known: {sorted(MOS_PCELLS)})")
+    name = MOS_PCELLS[model]
     cell = pcell(layout, name, {"model": model, "w": f"{w}u", "l": f"{l}u", "ng": ng})
     gate = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
     ch = sorted((p.bbox().to_dtype(layout.dbu) for p in gate.merged().each()), key=lambda b: b.left)
     if len(ch) != ng or any(abs(b.width() - l) > 1e-6 or abs(b.height() - w / ng) > 1e-6 for b in ch):
         raise RuntimeError(f"{name} PCell drew channels {[str(b) for b in ch]}, asked {ng} x {l} x {w / ng} um")
+    tgo = region(layout, cell, "ThickGateOx")
+    if model.startswith("sg13_hv_"):
+        if tgo.is_empty() or not (gate - tgo).is_empty():
+            raise RuntimeError(f"{name} PCell: channels not inside ThickGateOx for model {model}")
+    elif not tgo.is_empty():
+        raise RuntimeError(f"{name} PCell drew ThickGateOx for the thin-oxide model {model}")
     return cell
 
 

@@ -29,13 +29,16 @@ SUBSTRATE = "SUB"
 # the instance parameters kpex writes that the converter accepts.
 #   npn13G2 c b e bn        (.param Nx le we ...; ngspice's own m multiplier)
 #   rppd 1 2 bn             (.param w l b ps m ...)
-#   sg13_lv_nmos d g s b    (.param w l ng m as ad ps pd rfmode ...)
+#   sg13_lv_nmos d g s b    (.param w l ng m as ad ps pd rfmode ...; sg13_lv_pmos,
+#                           sg13_hv_nmos and sg13_hv_pmos alike)
 #   ptap1 1 2 / ntap1 1 2   (.param R w l: a resistor between tie and substrate/well)
 DEVICES = {
     "npn13G2": (4, {"Nx", "le", "we", "m"}, {"Nx"}),
     "rppd": (3, {"w", "l", "ps", "b", "m"}, {"w", "l"}),
     "sg13_lv_nmos": (4, {"w", "l", "ng", "m", "as", "ad", "ps", "pd", "rfmode"}, {"w", "l"}),
     "sg13_lv_pmos": (4, {"w", "l", "ng", "m", "as", "ad", "ps", "pd", "rfmode"}, {"w", "l"}),
+    "sg13_hv_nmos": (4, {"w", "l", "ng", "m", "as", "ad", "ps", "pd", "rfmode"}, {"w", "l"}),
+    "sg13_hv_pmos": (4, {"w", "l", "ng", "m", "as", "ad", "ps", "pd", "rfmode"}, {"w", "l"}),
     "ptap1": (2, {"A", "P"}, set()),
     "ntap1": (2, {"A", "P"}, set()),
 }
@@ -177,7 +180,7 @@ def _device(name, tokens, line):
     elif model == "npn13G2":
         if params.get("m") is not None and _number(params["m"], line) == 1:
             del params["m"]          # m=1 is the default multiplier
-    elif model.startswith("sg13_lv_"):
+    elif model.startswith(("sg13_lv_", "sg13_hv_")):
         params.setdefault("ng", "1")  # kpex writes each finger as its own device
     inst = "X" + re.sub(r"[^A-Za-z0-9_]", "_", name[1:])
     text = " ".join([inst] + nets + [model] + [f"{k}={v}" for k, v in params.items()])

@@ -21,8 +21,13 @@ def pin_use(port, cell, spec):
         return "INOUT", "GROUND"
     if port in (nets["cml"], nets["cmos"]):
         return "INOUT", "POWER"
+    bias_nets = {spec["slice"]["tracks"]["bias"]["net"]}
+    if port in cell.get("passthrough", []):        # drawn through, reaching no device
+        return "INOUT", "ANALOG" if port in bias_nets else "SIGNAL"
     if port == cell.get("bias"):
         return "INPUT", "ANALOG"
+    if port in cell["outputs"] and port in bias_nets:  # the bias cell drives VBN
+        return "OUTPUT", "ANALOG"
     if port in cell["inputs"]:
         return "INPUT", "SIGNAL"
     if port in cell["outputs"]:
@@ -132,20 +137,38 @@ def drift(committed, regenerated):
 def verilog(cell, figures):
     """Behavioural model with specify delays (typical corner) from the run's figures."""
     f = figures["typical"]
-    r, fa = f["tpd_rise_s"] * 1e12, f["tpd_fall_s"] * 1e12
-    a, an = cell["inputs"]
-    y, yn = cell["outputs"]
     ports = cell["ports"]
-    inouts = [p for p in ports if p not in cell["inputs"] + cell["outputs"]]
+    ins, outs = cell["inputs"], cell["outputs"]
+    inouts = [p for p in ports if p not in ins + outs]
+    head = [f"`timescale 1ps/1fs", f"module {cell['name']} ({', '.join(ports)});",
+            f"  input {', '.join(ins)};", f"  output {', '.join(outs)};",
+            f"  inout {', '.join(inouts)};"]
+    if cell["kind"] == "bias":
+        (s,), (b,) = ins, outs
+        w, o = f["t_wake_s"] * 1e12, f["t_off_s"] * 1e12
+        return "\n".join([
+            f"// {cell['name']}: tail reference with sleep switch; {s} low = standby.",
+            "// Written by nodebridge.views from the datasheet figures of the build (datasheet.md).",
+            f"// {b} is an analog bias; as a logic level 1 = bias on (awake), 0 = held at VSS.",
+            "// specify delays: typical corner; rise = wake-up (SLEEP rising 50 % to the tail",
+            "// current within the settle band), fall = turn-off (to 1 % of the awake tail current).",
+            *head,
+            f"  assign {b} = {s};",
+            "  specify",
+            f"    ({s} => {b}) = ({w:.2f}, {o:.2f});",
+            "  endspecify",
+            "endmodule",
+            "",
+        ])
+    r, fa = f["tpd_rise_s"] * 1e12, f["tpd_fall_s"] * 1e12
+    a, an = ins
+    y, yn = outs
+    what = {"cml": "CML buffer", "ecl": "ECL buffer (CML pair and emitter followers)"}[cell["kind"]]
     return "\n".join([
-        f"// {cell['name']}: CML buffer, {y} follows {a} ({yn} its complement).",
+        f"// {cell['name']}: {what}, {y} follows {a} ({yn} its complement).",
         "// Written by nodebridge.views from the datasheet figures of the build (datasheet.md);",
         "// specify delays: typical corner, differential zero crossing to zero crossing.",
-        "`timescale 1ps/1fs",
-        f"module {cell['name']} ({', '.join(ports)});",
-        f"  input {a}, {an};",
-        f"  output {y}, {yn};",
-        f"  inout {', '.join(inouts)};",
+        *head,
         f"  // a differential input with both legs equal is undefined",
         f"  assign {y} = ({a} ^ {an}) ? {a} : 1'bx;",
         f"  assign {yn} = ({a} ^ {an}) ? {an} : 1'bx;",
@@ -160,25 +183,44 @@ def verilog(cell, figures):
     ])
 
 
-# datasheet rows: (figure key of the benches, label, unit, scale)
-ROWS = [
+# datasheet rows by cell kind: (figure key of the benches, label, unit, scale)
+STAGE_ROWS = [
     ("swing_min_V", "differential swing at the load's input, least of both states", "mV", 1e3),
     ("itail_A", "tail current (mean of both states)", "uA", 1e6),
     ("power_W", "power from the CML supply", "mW", 1e3),
-    ("istandby_A", "standby supply current, bias off (VBN at VSS), A = 1", "nA", 1e9),
+    ("istandby_A", "standby current, all supplies, bias off (VBN at VSS)", "nA", 1e9),
+    ("istandby_vcc_A", "standby current from the CML supply VCC", "nA", 1e9),
+    ("istandby_vdd_A", "standby current from the CMOS supply VDD", "nA", 1e9),
     ("tpd_rise_s", "delay, output rising (diff. zero crossing to zero crossing)", "ps", 1e12),
     ("tpd_fall_s", "delay, output falling", "ps", 1e12),
     ("trise_s", "output Y rise, 20-80 % of its own swing (single-ended)", "ps", 1e12),
     ("tfall_s", "output Y fall, 80-20 % (single-ended)", "ps", 1e12),
-    ("vbc_max_V", "greatest VBC, any HBT of DUT and load, any state", "V", 1),
-    ("vce_max_V", "greatest VCE, any HBT, any time", "V", 1),
-    ("mos_max_V", "greatest tail-nmos terminal-pair voltage", "V", 1),
+    ("max_rate_bps", "max rate: alternating bits with the least swing above ln(99) kT/q at 125 C", "Gb/s", 1e-9),
+    ("vbc_max_V", "greatest VBC, any HBT of driver, DUT and load, any state", "V", 1),
+    ("vce_max_V", "greatest VCE, any HBT judged, any time", "V", 1),
+    ("mos_hv_max_V", "greatest thick-oxide MOS terminal-pair voltage, awake", "V", 1),
+    ("headroom_V", "least VDS - VDSAT of the tail and follower sources", "V", 1),
 ]
+BIAS_ROWS = [
+    ("vbn_awake_V", "VBN awake (SLEEP high)", "V", 1),
+    ("vbn_sleep_V", "VBN asleep (SLEEP low)", "mV", 1e3),
+    ("itail_awake_A", "cml_buf_x1 tail current awake", "uA", 1e6),
+    ("itail_sleep_A", "cml_buf_x1 tail current asleep", "nA", 1e9),
+    ("swing_min_V", "cml_buf_x1 swing with this bias, least of both states", "mV", 1e3),
+    ("t_wake_s", "wake-up: SLEEP rising 50 % to the tail current within the settle band", "ns", 1e9),
+    ("t_off_s", "turn-off: SLEEP falling 50 % to the tail current below 1 % of awake", "ns", 1e9),
+    ("istandby_A", "standby current, all supplies (cell and one cml_buf_x1 pair with load)", "nA", 1e9),
+    ("istandby_vcc_A", "standby current from the CML supply VCC", "nA", 1e9),
+    ("istandby_vdd_A", "standby current from the CMOS supply VDD", "nA", 1e9),
+    ("mos_hv_max_V", "greatest thick-oxide MOS terminal-pair voltage, any state or transition", "V", 1),
+]
+ROWS_BY_KIND = {"cml": STAGE_ROWS, "ecl": STAGE_ROWS, "bias": BIAS_ROWS}
+ROWS = STAGE_ROWS
 
 
-def headline(fig):
+def headline(fig, kind="cml"):
     """The datasheet's figures of one corner from the bench's figure dict."""
-    return {key: fig[key] for key, *_ in ROWS}
+    return {key: fig[key] for key, *_ in ROWS_BY_KIND[kind]}
 
 
 def columns(results):
@@ -188,7 +230,20 @@ def columns(results):
     return cols
 
 
+def design_notes(cell):
+    """The leading comment block of the cell's description (cell.toml): its
+    topology and the reasons for it."""
+    lines = []
+    for line in open(cell["path"]).read().splitlines():
+        if not line.startswith("#"):
+            break
+        lines.append(line[1:].strip())
+    return " ".join(l for l in lines if l) if lines else ""
+
+
 def datasheet(cell, spec, results):
+    kind = cell["kind"]
+    rows = ROWS_BY_KIND[kind]
     cols = columns(results)
     corners = [c for c, _ in cols]
     date = results["date"]
@@ -198,10 +253,11 @@ def datasheet(cell, spec, results):
              "Post-layout columns: the klayout-pex netlist (2.5D coupling capacitance only, no wire resistance "
              "in HBT cells); schematic columns: the xschem netlist of the same cell, the same benches.",
              "", f"Area: {results['width_um']:.2f} um x {results['height_um']:.2f} um = {results['area_um2']:.2f} um2.", "",
+             "Design (from the cell's description, cells/" + cell["name"] + "/cell.toml): " + design_notes(cell), "",
              "| figure | unit | " + " | ".join(corners) + " |",
              "|---|---|" + "---|" * len(corners)]
-    heads = {c: headline(f) for c, f in cols}
-    for key, label, unit, scale in ROWS:
+    heads = {c: headline(f, kind) for c, f in cols}
+    for key, label, unit, scale in rows:
         lines.append(f"| {label} | {unit} | " + " | ".join(f"{heads[c][key] * scale:.4g}" for c in corners) + " |")
     lines += ["", "Runs:", ""]
     for c in corners:
@@ -212,13 +268,14 @@ def datasheet(cell, spec, results):
     return "\n".join(lines)
 
 
-def read_datasheet(text):
+def read_datasheet(text, kind="cml"):
     """{corner: {key: value in SI}} from a datasheet; raises on a row it cannot read."""
+    rows_of_kind = ROWS_BY_KIND[kind]
     rows = [l for l in text.splitlines() if l.startswith("|")]
     if len(rows) < 3:
         raise ValueError("datasheet has no figure table")
     corners = [c.strip() for c in rows[0].strip("|").split("|")][2:]
-    by_label = {label: (key, scale) for key, label, unit, scale in ROWS}
+    by_label = {label: (key, scale) for key, label, unit, scale in rows_of_kind}
     out = {c: {} for c in corners}
     for row in rows[2:]:
         cells = [c.strip() for c in row.strip("|").split("|")]
@@ -228,7 +285,7 @@ def read_datasheet(text):
         for c, v in zip(corners, cells[2:]):
             out[c][key] = float(v) / scale
     for c in corners:
-        missing = [k for k, *_ in ROWS if k not in out[c]]
+        missing = [k for k, *_ in rows_of_kind if k not in out[c]]
         if missing:
             raise ValueError(f"datasheet lacks {missing} for {c}")
     return out
@@ -243,3 +300,24 @@ def write_all(d, cell, spec, results, out):
     for name, text in files.items():
         (out / name).write_text(text)
     return sorted(files)
+
+
+def slice_report(spec, results):
+    """The slice's short report: its row, size, gates and figures per corner."""
+    lim = spec["supply"]["standby"]["slice_max"]
+    lines = [f"# Slice report", "",
+             f"Written by `{results['command']}` on {results['date']} (nodebridge.views).", "",
+             f"Row: {' | '.join(results['row'])}; {results['width_um']:.2f} um x "
+             f"{spec['slice']['slice']['height']:.2f} um per slice, a column of "
+             f"{round(results['height_um'] / spec['slice']['slice']['height'])} slices.", "",
+             "| gate | verdict |", "|---|---|"]
+    lines += [f"| {g} | {'pass' if v['pass'] else 'FAIL'} |" for g, v in results["gates"].items()]
+    lines += ["", f"Standby limit (spec/supply.toml [standby]): {lim * 1e9:.0f} nA per slice, all supplies.", "",
+              "| corner | level | least swing (mV) | standby VCC (nA) | standby VDD (nA) | standby total (nA) |",
+              "|---|---|---|---|---|---|"]
+    for level, figs in (("post-layout", results["figures"]), ("schematic", results["schematic"]["figures"])):
+        for c, f in figs.items():
+            lines.append(f"| {c} | {level} | {f['swing_min_V'] * 1e3:.1f} | {f['istandby_vcc_A'] * 1e9:.4g} | "
+                         f"{f['istandby_vdd_A'] * 1e9:.4g} | {f['istandby_A'] * 1e9:.4g} |")
+    lines.append("")
+    return "\n".join(lines)

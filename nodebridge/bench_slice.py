@@ -1,0 +1,268 @@
+"""Bench of one slice: its cells' netlists joined as the slice joins them,
+at one corner, with the slice's own bias (no ideal bias source).
+
+    cml_bias_sleep  drives VBN of cml_buf_x1 and ecl_buf_x1
+    cml_buf_x1      takes the ideal differential input A, AN (high = the CML
+                    supply, low = supply - cml.swing); its Y, YN drive
+    ecl_buf_x1      whose outputs Y, YN are left open (the slice holds no next
+                    stage until the CML-to-CMOS converter is built)
+
+Every supply is one source (VCC the CML supply, VDD the CMOS supply); the
+current from each is read from it.  Runs, each an ngspice operating point
+(.op) in a deck of its own, at the corner's temperature and supplies:
+
+  awake_A1, awake_A0   SLEEP at VDD, the input in state A=1 / A=0
+  standby              SLEEP at VSS, both inputs at the CML supply (the
+                       driving stage asleep), run with GMIN = STANDBY_GMIN
+  vdd_off              VDD at 0 V, SLEEP at 0 V (its driver unpowered), VCC up,
+                       both inputs at the CML supply
+  vcc_off              VCC at 0 V, VDD up, SLEEP at VDD, both inputs at 0 V
+
+Figures (SI units):
+  states        {"A=1": {"Y1", "YN1", "Y2", "YN2"}, "A=0": {...}}: outputs of
+                cml_buf_x1 (1) and ecl_buf_x1 (2)
+  swing_min_V   least |V(Y) - V(YN)| over both cells' outputs and both states
+  vbc_V, vce_V  {"<inst>.<device>@<run>": V} of every npn13G2, awake runs
+  mos_V         {"<inst>.<device>@<run>": V} greatest terminal-pair voltage
+                (GS GD DS GB DB SB) of every MOS, every run
+  mos_lv_max_V, mos_hv_max_V   greatest of mos_V over thin / thick oxide
+  vbc_max_V, vce_max_V
+  i_V           {"<run>": {"vcc": A, "vdd": A}}: current from each supply
+                (positive = out of the supply into the slice)
+  istandby_vcc_A, istandby_vdd_A, istandby_A   the standby run's currents
+                and their sum
+
+An operating point holds no edge: the slice bench judges levels, the cell
+benches judge transients.  Every failure raises SimError: a missing netlist
+or device, an ngspice error, a measurement missing from the printed block.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+from .sim import SimError, parse_measurements, run_deck, spiceinit
+from .spec import load_cell
+from .spice import statements
+
+CELLS = {"bias": "cml_bias_sleep", "cml": "cml_buf_x1", "ecl": "ecl_buf_x1"}
+INST = {"bias": "xb", "cml": "xc", "ecl": "xe"}
+RUNS = ("awake_A1", "awake_A0", "standby", "vdd_off", "vcc_off")
+AWAKE = ("awake_A1", "awake_A0")
+STANDBY_GMIN = 1e-15      # S; the standby run only (leakage of pA to nA)
+VBN_GUESS, VBE_GUESS = 1.0, 0.85   # V, starting guesses of the awake operating point only
+MOS_PAIRS = (("g", "s"), ("g", "d"), ("d", "s"), ("g", "b"), ("d", "b"), ("s", "b"))
+MODELS = {"npn13G2": "hbt", "sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv",
+          "sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv"}
+
+
+def devices(netlist: Path, cell: str) -> tuple[list[str], list[tuple[str, str, list[str]]]]:
+    """(ports, [(instance, model, nets)]) of the npn13G2 and MOS calls inside
+    `.subckt <cell>` of a netlist (nets in the model's terminal order:
+    c b e bn / d g s b)."""
+    text = Path(netlist).read_text()
+    ports, out, inside = None, [], False
+    for _, st in statements(text, str(netlist)):
+        tok = st.split()
+        key = tok[0].lower()
+        if key == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            ports, inside = [t for t in tok[2:] if "=" not in t], True
+        elif key.startswith(".ends") and inside:
+            inside = False
+        elif inside and key.startswith("x"):
+            names = [t for t in tok[1:] if "=" not in t]
+            if names and names[-1] in MODELS:
+                out.append((tok[0].lower(), names[-1], names[:-1]))
+    if ports is None:
+        raise SimError(f"{netlist}: no .subckt {cell}")
+    if not out:
+        raise SimError(f"{netlist}: .subckt {cell} calls no npn13G2 or MOS model")
+    return ports, out
+
+
+def node(inst: str, net: str, ports: list[str], conn: dict) -> str:
+    """Bench node of a subcircuit net: the top net a port is joined to, else
+    ngspice's hierarchical name."""
+    return conn[net] if net in ports else f"{inst}.{net.lower()}"
+
+
+def connections(spec: dict) -> dict:
+    """Top-level nets of each instance's ports, by port name."""
+    n = spec["supply"]["nets"]
+    common = {n["cml"]: "vcc", n["cmos"]: "vdd", n["ground"]: "0", "VBN": "vbn", "SLEEP": "sleep"}
+    return {"bias": dict(common),
+            "cml": dict(common, A="a", AN="an", Y="y1", YN="yn1"),
+            "ecl": dict(common, A="y1", AN="yn1", Y="y2", YN="yn2")}
+
+
+def run_levels(run: str, c: dict, swing: float) -> dict:
+    """Source values of one run: vcc, vdd, sleep, a, an."""
+    vcc, vdd = c["cml_supply"], c["cmos_supply"]
+    if run in AWAKE:
+        hi, lo = vcc, vcc - swing
+        a, an = (hi, lo) if run == "awake_A1" else (lo, hi)
+        return {"vcc": vcc, "vdd": vdd, "sleep": vdd, "a": a, "an": an}
+    if run == "standby":
+        return {"vcc": vcc, "vdd": vdd, "sleep": 0.0, "a": vcc, "an": vcc}
+    if run == "vdd_off":
+        return {"vcc": vcc, "vdd": 0.0, "sleep": 0.0, "a": vcc, "an": vcc}
+    if run == "vcc_off":
+        return {"vcc": 0.0, "vdd": vdd, "sleep": vdd, "a": 0.0, "an": 0.0}
+    raise SimError(f"unknown run {run!r}")
+
+
+def _v(n: str) -> str:
+    return "0" if n == "0" else f"v({n})"
+
+
+def plan(netlists: dict, spec: dict) -> dict:
+    """Device terminals as bench nodes and the vectors to print."""
+    conn = connections(spec)
+    lines, names, hbt, mos = [], [], {}, {}
+
+    def vec(name: str, expr: str) -> None:
+        lines.append(f"let {name} = {expr}")
+        names.append(name)
+
+    for kind, cell in CELLS.items():
+        desc = load_cell(cell, spec)
+        ports, devs = devices(netlists[kind], cell)
+        if ports != desc["ports"]:
+            raise SimError(f"{netlists[kind]}: ports {ports} differ from cell.toml {desc['ports']}")
+        inst = INST[kind]
+        for dev, model, nets in devs:
+            key = f"{inst}.{dev}"
+            tag = re.sub(r"\W", "_", key)
+            nd = [node(inst, x, ports, conn[kind]) for x in nets]
+            if MODELS[model] == "hbt":
+                c, b, e = nd[:3]
+                hbt[key] = tag
+                vec(f"vbc_{tag}", f"{_v(b)} - {_v(c)}")
+                vec(f"vce_{tag}", f"{_v(c)} - {_v(e)}")
+            else:
+                t = dict(zip("dgsb", nd))
+                mos[key] = (tag, MODELS[model])
+                pairs = [f"abs({_v(t[p])} - {_v(t[q])})" for p, q in MOS_PAIRS]
+                expr = pairs[0]
+                for p in pairs[1:]:
+                    expr = f"max({expr}, {p})"
+                vec(f"mos_{tag}", expr)
+    for net in ("y1", "yn1", "y2", "yn2"):
+        vec(f"v_{net}", f"v({net})")
+    vec("i_vcc", "-i(vsup_cc)")
+    vec("i_vdd", "-i(vsup_dd)")
+    return {"lines": lines, "names": names, "hbt": hbt, "mos": mos, "conn": conn}
+
+
+def deck(netlists: dict, spec: dict, corner: str, run: str, pl: dict) -> str:
+    c = spec["supply"]["corners"][corner]
+    lv = run_levels(run, c, spec["supply"]["cml"]["swing"])
+    conn = pl["conn"]
+    inc = [f".include {Path(p).resolve()}" for p in netlists.values()]
+    inst = []
+    for kind, cell in CELLS.items():
+        ports = load_cell(cell, spec)["ports"]
+        inst.append(f"{INST[kind]} " + " ".join(conn[kind][p] for p in ports) + f" {cell}")
+    gmin = f"option gmin={STANDBY_GMIN:g}" if run == "standby" else ""
+    nodeset = ""
+    if run in AWAKE:
+        # starting guess only (the slow corner at 125 C otherwise needs gmin stepping)
+        vcc, sw = lv["vcc"], spec["supply"]["cml"]["swing"]
+        y1, yn1 = (vcc, vcc - sw) if run == "awake_A1" else (vcc - sw, vcc)
+        nodeset = (f".nodeset v(vbn)={VBN_GUESS:g} v(y1)={y1:g} v(yn1)={yn1:g} "
+                   f"v(y2)={y1 - VBE_GUESS:g} v(yn2)={yn1 - VBE_GUESS:g} "
+                   f"v(xc.tail)={vcc - VBE_GUESS:g} v(xe.tail)={vcc - VBE_GUESS:g}")
+    return "\n".join([
+        f"* node-bridge slice bench: corner {corner}, run {run} (nodebridge/bench_slice.py)",
+        f".lib cornerMOSlv.lib {c['mos']}", f".lib cornerMOShv.lib {c['mos']}",
+        f".lib cornerHBT.lib {c['hbt']}", f".lib cornerRES.lib {c['res']}",
+        *inc, f".temp {c['temp']:g}",
+        f"vsup_cc vcc 0 {lv['vcc']:g}", f"vsup_dd vdd 0 {lv['vdd']:g}",
+        f"vsleep sleep 0 {lv['sleep']:g}", f"va a 0 {lv['a']:g}", f"van an 0 {lv['an']:g}",
+        *inst, nodeset,
+        ".control", "set num_threads=1", gmin, "op", *pl["lines"],
+        "echo NB_BEGIN", *[f"print {n}" for n in pl["names"]], "echo NB_END",
+        ".endc", ".end", ""])
+
+
+def figures(values: dict, pl: dict) -> dict:
+    """Figures from the parsed values of every run ({run: {name: value}})."""
+    for r in RUNS:
+        if r not in values:
+            raise SimError(f"slice bench: run {r} missing")
+    states = {}
+    for r, st in (("awake_A1", "A=1"), ("awake_A0", "A=0")):
+        states[st] = {k.upper(): values[r][f"v_{k}"] for k in ("y1", "yn1", "y2", "yn2")}
+    swing = min(abs(s[y] - s[yn]) for s in states.values() for y, yn in (("Y1", "YN1"), ("Y2", "YN2")))
+    vbc = {f"{k}@{r}": values[r][f"vbc_{t}"] for k, t in pl["hbt"].items() for r in AWAKE}
+    vce = {f"{k}@{r}": values[r][f"vce_{t}"] for k, t in pl["hbt"].items() for r in AWAKE}
+    mos = {f"{k}@{r}": values[r][f"mos_{t}"] for k, (t, _) in pl["mos"].items() for r in RUNS}
+    oxide = {k: ox for k, (_, ox) in pl["mos"].items()}
+    by_ox = {ox: [v for key, v in mos.items() if oxide[key.split("@")[0]] == ox] for ox in ("lv", "hv")}
+    i = {r: {"vcc": values[r]["i_vcc"], "vdd": values[r]["i_vdd"]} for r in RUNS}
+    sb = i["standby"]
+    return {
+        "states": states, "swing_min_V": swing,
+        "vbc_V": vbc, "vce_V": vce, "mos_V": mos,
+        "vbc_max_V": max(vbc.values()), "vce_max_V": max(vce.values()),
+        "mos_lv_max_V": max(by_ox["lv"]) if by_ox["lv"] else None,     # None: no thin-oxide MOS
+        "mos_hv_max_V": max(by_ox["hv"]) if by_ox["hv"] else None,
+        "i_A": i,
+        "istandby_vcc_A": sb["vcc"], "istandby_vdd_A": sb["vdd"],
+        "istandby_A": sb["vcc"] + sb["vdd"],
+    }
+
+
+def judge(figs_by_corner: dict, spec: dict) -> list[str]:
+    """Failure lines of the awake slice at every corner (empty: pass): both
+    cells' outputs follow A by at least ln(99) kT/q at cml.steer_temp in both
+    states; greatest VBC <= vbc_max; VCE < bvceo; MOS terminal pairs below
+    their oxide's limit in every run."""
+    from .spec import steering_limit
+    if not figs_by_corner:
+        raise SimError("slice verdict: no corners")
+    s = spec["supply"]
+    steer = steering_limit(s["cml"]["steer_temp"])
+    lim = s["limits"]
+    out = []
+    for corner, f in figs_by_corner.items():
+        for state, lv in f["states"].items():
+            sign = 1 if state == "A=1" else -1
+            for y, yn in (("Y1", "YN1"), ("Y2", "YN2")):
+                d = sign * (lv[y] - lv[yn])
+                if not d >= steer:
+                    out.append(f"slice {corner} {state}: {y}-{yn} = {sign * d * 1e3:.1f} mV, "
+                               f"function needs {'+' if sign > 0 else '-'}{steer * 1e3:.1f} mV")
+        for fig, key, limit, strict in (("vbc_V", "VBC", lim["vbc_max"], False),
+                                        ("vce_V", "VCE", lim["bvceo"], True)):
+            dev = max(f[fig], key=f[fig].get)
+            v = f[fig][dev]
+            if (v >= limit) if strict else (v > limit):
+                out.append(f"slice {corner} {key} {dev}: {v:.4f} V past {limit:.4f} V")
+        ox = {"lv": lim["mos_lv_max"], "hv": lim["mos_hv_max"]}
+        for o, limit in ox.items():
+            v = f[f"mos_{o}_max_V"]
+            if v is not None and not v < limit:
+                out.append(f"slice {corner} MOS ({o}): {v:.4f} V >= {limit:.4f} V")
+    return out
+
+
+def run_corner(netlists: dict, corner: str, spec: dict, run_dir: Path) -> dict:
+    """netlists: {"bias": path, "cml": path, "ecl": path} (post-layout or
+    schematic level, each holding its cell's .subckt)."""
+    for k in CELLS:
+        if k not in netlists or not Path(netlists[k]).is_file():
+            raise SimError(f"slice bench: no {k} netlist ({netlists.get(k)})")
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise SimError("ngspice not found")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit(), run_dir / ".spiceinit")
+    pl = plan(netlists, spec)
+    values = {}
+    for r in RUNS:
+        log = run_deck(ngspice, run_dir, f"slice_{corner}_{r}", deck(netlists, spec, corner, r, pl))
+        values[r] = parse_measurements(log, pl["names"])
+    return figures(values, pl)
