@@ -20,6 +20,7 @@ test: cells
 	$(PY) -m nodebridge.unmet
 
 unmet:
+	$(PY) -c "import pytest" 2>/dev/null || $(PY) -m pip install -q "pytest==9.2.0"
 	$(PY) -m nodebridge.unmet
 
 clean:

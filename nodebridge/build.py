@@ -68,7 +68,8 @@ def draw_all(spec, cell, tap, out):
     write_gds(ly, d.cell, gds[cell["name"]])
     write_gds(ly, t.cell, gds[tap["name"]])
     write_gds(ly, top, gds[top.name])
-    return d, t, top.name, ref, gds
+    rails = array.rail_faults(ly, top, spec, row, SLICE_ROWS)
+    return d, t, top.name, ref, gds, rails
 
 
 def signoff(jobs_in, results):
@@ -96,7 +97,11 @@ def build_cell(name, spec, out_root, corners, argv, shared):
     results = {"cell": name, "kind": cell["kind"], "command": argv,
                "date": datetime.date.today().isoformat(), "gates": {}, "figures": {}, "xcheck": {}}
 
-    d, t, array_top, array_text, gds = draw_all(spec, cell, tap, out)
+    d, t, array_top, array_text, gds, rails = draw_all(spec, cell, tap, out)
+    # The kit LVS deck purges nets that reach no device, so a pass-through
+    # rail or track cut in one cell is invisible to it: this gate extracts
+    # the drawn metal and wants one net per rail and track in each slice.
+    gate(results, f"rails:{array_top}", not rails, rails or "one net per rail and track in each slice")
     for dd in (d, t):
         bad = edges.check(dd.layout, dd.cell, dd.width, dd.height, spec)
         gate(results, f"edges:{dd.name}", not bad, bad or "every keep-out held")
@@ -161,6 +166,8 @@ def build_slice(spec, out_root, corners, argv, shared):
     top, ref_text, _ = array.build(ly, spec, row, rows=SLICE_ROWS, name="slice_column")
     gds = out / "slice_column.gds"
     write_gds(ly, top, gds)
+    rails = array.rail_faults(ly, top, spec, row, SLICE_ROWS)
+    gate(results, "rails:slice_column", not rails, rails or "one net per rail and track in each slice")
     results["width_um"] = round(sum(made[n][0].width for n in SLICE), 4)
     results["height_um"] = SLICE_ROWS * spec["slice"]["slice"]["height"]
     cdl = {n: shared[n]["cdl"] if n in shared else None for n in dict.fromkeys(SLICE)}

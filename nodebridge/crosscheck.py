@@ -1,44 +1,86 @@
-"""Independent second measurement of a CML buffer cell's figures.
+"""Independent second measurement of a CML-kind cell's figures (kinds "cml"
+and "ecl": cml_buf_x1, ecl_buf_x1).
 
-Written apart from the main simulation bench, with a different method, so
-that a test can compare every datasheet figure with this one:
+Written apart from the main bench, with a different method, so that a test
+can compare every datasheet figure with this one.
 
-* Swing, tail current and power come from one ngspice `op` run per held
-  input state, not from transient plateaus.  Power is the CML supply voltage
-  times the current of a 0 V source in the DUT's VCC lead, mean of the two
-  states.
-* Timing comes from a transient with PWL inputs whose waveforms are written
-  with ngspice `wrdata` and measured here with numpy (linear interpolation of
-  threshold crossings), not with `.meas`.  Delays are differential
-  (V(A)-V(AN) zero crossing to V(Y)-V(YN) zero crossing); rise and fall
-  times are single-ended on V(Y) (20-80 % and 80-20 % between its own settled
-  levels).  Every edge is named by the output's direction.
-* Device stress (greatest VBC and VCE of the four npn13G2, greatest
-  terminal-pair magnitude of the tail sg13_lv_nmos of DUT and load) is the
-  maximum over every sample of the whole transient, edges included; the op
-  values of both held states must not exceed it.
-* Standby current (istandby_A, returned beside the keys of FIGURES) is the
-  current of the same 0 V source in the DUT's VCC lead from one more `op`
-  run with the bias off: the reference mirror left out, VBN of DUT and load
-  held on the ground net by a 0 V source (the sleep switch), input held at
-  A=1.  Sign: positive when current flows from the supply into the DUT's VCC
-  pin (ngspice counts a voltage source's current positive from its + node
-  through the source to its - node; VCCMEAS runs from the supply to the DUT
-  pin), the same sign as the current behind power_W.  It is leakage (pA to
-  nA); a negative, zero or non-finite value raises.  This run alone lowers
-  ngspice's GMIN to STANDBY_GMIN (1e-15 S, default 1e-12 S), so that the
-  solver's own conductances add under 0.01 % to the leakage.
+Bench (benches/crosscheck.sp, filled in here): the DUT's outputs drive one
+identical stage (the load); a cell of kind "cml" takes the ideal
+differential input (high = CML supply, low = supply - cml.swing); a cell of
+kind "ecl" is driven by a cml_buf_x1 netlist of the same level (the driver,
+DRIVER), which takes the ideal input.  VBN of every stage comes from an
+ideal current of cml.tail_current into a diode-connected device of the DUT
+tail's model and size (the reference mirror).  VCC = the corner's
+cml_supply, VDD = its cmos_supply; every pass-through port other than VDD
+(SLEEP) is tied to the stage's VDD node when awake and to the ground net in
+the standby run.  The DUT's VCC, VDD and VSS leads run through 0 V sources
+(VCCMEAS, VDDMEAS, VMEAS).  Kit corner libraries (cornerMOSlv.lib and
+cornerMOShv.lib with the same section, cornerHBT.lib, cornerRES.lib),
+`.temp` and supplies from the spec corner; the kit's `.spiceinit` beside
+the deck; PDK=ihp-sg13g2; one ngspice thread; batch mode; no time limit.
 
-Bench conditions (benches/crosscheck.sp): ideal differential input, high =
-CML supply, low = supply - swing; the DUT outputs drive one identical stage;
-VBN from a diode-connected sg13_lv_nmos of the tail device's size fed by an
-ideal current of the spec's tail current; kit corner libraries, `.temp` and
-supply from the spec corner; the kit's `.spiceinit` beside the deck;
-PDK=ihp-sg13g2; one ngspice thread; batch mode.
+Figures (SI units) and how each is measured here:
+
+* swing_min_V, itail_A, power_W, headroom_V, states: one ngspice `op` per
+  held input state (A=1, A=0), not transient plateaus.  swing_min_V = least
+  |V(Y)-V(YN)| of the DUT over both states.  itail_A = the DUT tail's
+  drain current, the PSP operating-point value `ids` summed over every
+  model call of the tail (the MOS gated by the bias pin whose channel ends
+  on the pair's emitter net), mean of both states; for a cml cell it must
+  agree with the current of the DUT's VSS lead within VSS_LEAD_TOL, for an
+  ecl cell that lead must carry the tail plus both follower sources.
+  power_W = CML supply x current of VCCMEAS, mean of both states.
+  headroom_V = least |V(D)-V(S)| (node voltages) - vdss (PSP's drain
+  saturation voltage) over every model call of every MOS gated by the bias
+  pin (tails and follower sources) of DUT and load, both states.
+* tpd_rise_s, tpd_fall_s, trise_s, tfall_s: a transient with PWL inputs
+  (INPUT_EDGE_S linear edges) whose waveforms are written with ngspice
+  `wrdata` and measured here with numpy (linear interpolation of threshold
+  crossings), not with `.meas`.  Delays are differential, from the DUT's
+  input V(A)-V(AN) zero crossing (for an ecl cell the driver's output) to
+  its output V(Y)-V(YN) zero crossing; rise and fall times are
+  single-ended on V(Y), 20-80 % and 80-20 % between its own settled levels.
+  Every edge is named by the output's direction.
+* vbc_max_V, vce_max_V, mos_hv_max_V (and mos_lv_max_V when the cell has
+  thin-oxide devices): greatest VBC = V(B)-V(C) and VCE = V(C)-V(E) over
+  every npn13G2 of DUT and load, and greatest |V| between any two
+  terminals (MOS_PAIRS, bulk = the net the netlist gives) of every MOS of
+  that oxide of DUT and load, over every sample of the whole transient,
+  edges included; the op values of both held states must not exceed them.
+* istandby_vcc_A, istandby_vdd_A, istandby_A: one more `op` with the bias
+  off: the reference mirror left out, VBN held on the ground net by a 0 V
+  source, SLEEP of every stage at the ground net, both ideal inputs at the
+  CML supply (the driving stage asleep; in the ecl bench the driver's own
+  tail is off too).  The currents of VCCMEAS and VDDMEAS, positive from the
+  supply into the DUT pin (ngspice counts a source's current positive from
+  its + node through the source to its - node; both run from the supply to
+  the DUT); istandby_A is their sum.  This run alone lowers GMIN to
+  STANDBY_GMIN (1e-15 S, default 1e-12 S).  The VCC part must be positive;
+  the VDD part must not be negative (a pass-through VDD carries exactly 0 A
+  at DC).  mos_standby_V = {oxide: greatest MOS terminal-pair |V| of DUT
+  and load} of the same run.
+* max_rate_bps: the DUT's input (the ideal source, or the driver's input in
+  the ecl bench) is an alternating pattern 0101... (PULSE sources, the
+  same INPUT_EDGE_S linear edges starting at each bit boundary, the first
+  bit 0 held from the op) at each bit rate of the fixed list RATES_BPS, in
+  one deck (`alter` between transients), RATE_BITS bits per rate.  From the
+  wrdata samples of the last RATE_JUDGED_BITS bits, cut into whole periods
+  (two bits) with no alignment to the input: the least swing at the load's
+  input is the least over those periods of min(max V(Y)-V(YN), -min
+  V(Y)-V(YN)).  It must agree between the first and the second half of
+  those bits within RATE_STEADY_TOL of the limit (steady state).  The
+  limit is ln(99) kT/q at cml.steer_temp (nodebridge.spec.steering_limit).
+  max_rate_bps is the bit rate where the least swing meets the limit,
+  interpolated linearly in log(bit rate) between the last rate of the list
+  above the limit and the next one; it raises when the lowest rate is not
+  above it, the highest rate still is, or the swing comes back above the
+  limit at a higher rate.  The main bench bisects over the bit rate on
+  .meas of its transient swing; this is a grid, wrdata and numpy.
 
 Every failure raises CrosscheckError: a missing tool or file, an ngspice
 error or non-zero exit, a missing or empty wrdata file, a waveform without
-the expected crossing, a plateau that has not settled, a non-finite value.
+the expected crossing, a plateau that has not settled, a non-finite value,
+a DUT netlist whose devices differ from its cell.toml.
 """
 from __future__ import annotations
 
@@ -53,11 +95,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .spec import kit_file, load_cell
+from .spec import kit_file, load_cell, steering_limit
 from .spice import statements
 
 REPO = Path(__file__).resolve().parents[1]
 TEMPLATE = REPO / "benches" / "crosscheck.sp"
+KIT = "ihp-sg13g2"
+
+# The stage that drives a DUT of each kind (None: the ideal source).
+DRIVER = {"cml": None, "ecl": "cml_buf_x1"}
 
 # Transient: the input holds its low state (from the DC solution) until
 # EDGE_RISE_S, ramps up in INPUT_EDGE_S (0-100 %, linear), holds until
@@ -78,21 +124,47 @@ DC_TRAN_TOL = 0.01
 # the transient's maximum by at most this much (numerical difference between
 # the op and the transient's settled solution), else the runs disagree.
 OP_STRESS_TOL_V = 1e-3
-NGSPICE_TIMEOUT_S = 900
-KIT = "ihp-sg13g2"
+# The DUT's VSS lead against the sum of its bias-gated MOS currents.
+VSS_LEAD_TOL = 1e-3
 
-FIGURES = ("swing_min_V", "itail_A", "power_W", "vbc_max_V", "vce_max_V", "mos_max_V",
-           "tpd_rise_s", "tpd_fall_s", "trise_s", "tfall_s")
-# Returned by measure() beside FIGURES: DUT supply current with the bias off.
-STANDBY = "istandby_A"
+# Maximum rate: bit rates of the alternating pattern, in b/s (fixed list:
+# neighbours at most 1.15 apart from 10 to 200 Gb/s, a factor 2 or less
+# below).  Input edges (0-100 %, linear) of RATE_EDGE of the bit, as the
+# main bench's pattern.
+RATES_BPS = tuple(r * 1e9 for r in (1, 2, 4, 7, 10, 11, 12, 13, 14, 16, 18, 20, 22, 25, 28, 32, 36,
+                                     40, 45, 50, 56, 63, 71, 80, 90, 100, 112, 125, 140, 160, 180, 200))
+RATE_EDGE = 0.2
+RATE_BITS = 32            # bits per rate, the first held from the op
+RATE_JUDGED_BITS = 16     # the last bits, judged in whole periods
+RATE_POINTS_PER_BIT = 200  # transient maximum step = bit / this
+RATE_STEADY_TOL = 0.005   # of the limit: halves of the judged bits must agree
+
 # The standby current is a leakage of pA to nA: the solver's own conductance
 # to ground (GMIN, 1e-12 S by default) is lowered so that it adds under 0.01 %.
 STANDBY_GMIN = 1e-15
 # VBN of the standby run must sit on the ground net within this.
 STANDBY_VBN_TOL_V = 1e-9
-STRESS = ("vbc_max_V", "vce_max_V", "mos_max_V")
-# Terminal pairs of a MOS device whose voltage magnitude counts for mos_max_V.
+VBE_GUESS = 0.85          # V, starting guesses for .nodeset only
+VGS_GUESS = 1.0
+
+HBT = "npn13G2"
+MOS_OXIDE = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv"}
+# Terminal pairs of a MOS device whose voltage magnitude counts for mos_*_max_V.
 MOS_PAIRS = (("G", "S"), ("G", "D"), ("D", "S"), ("D", "B"), ("G", "B"), ("S", "B"))
+
+BASE = ("swing_min_V", "itail_A", "power_W", "tpd_rise_s", "tpd_fall_s", "trise_s", "tfall_s",
+        "vbc_max_V", "vce_max_V", "istandby_A", "istandby_vcc_A", "istandby_vdd_A",
+        "max_rate_bps", "headroom_V")
+STANDBY = ("istandby_A", "istandby_vcc_A", "istandby_vdd_A")
+
+
+def mos_key(ox: str) -> str:
+    return f"mos_{ox}_max_V"
+
+
+def figure_keys(oxides) -> tuple[str, ...]:
+    """Scalar figures of a cell whose MOS devices have these oxides ("lv", "hv")."""
+    return BASE + tuple(mos_key(o) for o in ("lv", "hv") if o in set(oxides))
 
 
 class CrosscheckError(RuntimeError):
@@ -108,7 +180,8 @@ def corner_conditions(spec: dict, corner: str) -> dict:
         raise CrosscheckError(f"spec has no corner {corner!r}")
     c = sup["corners"][corner]
     return {"mos": c["mos"], "hbt": c["hbt"], "res": c["res"], "temp_c": c["temp"],
-            "vcc": c["cml_supply"], "swing": sup["cml"]["swing"], "itail": sup["cml"]["tail_current"]}
+            "vcc": c["cml_supply"], "vdd": c["cmos_supply"], "swing": sup["cml"]["swing"],
+            "itail": sup["cml"]["tail_current"], "limit": steering_limit(sup["cml"]["steer_temp"])}
 
 
 # ----------------------------------------------------------- netlists ----
@@ -127,7 +200,7 @@ def _logical_lines(text: str) -> list[str]:
 def read_subckt(path: Path, cell: str) -> tuple[list[str], list[list[str]]]:
     """Ports and element lines (as token lists) of `.subckt <cell>` in a file."""
     if not Path(path).is_file():
-        raise CrosscheckError(f"DUT netlist {path} not found")
+        raise CrosscheckError(f"netlist {path} not found")
     lines = _logical_lines(Path(path).read_text())
     ports: list[str] | None = None
     body: list[list[str]] = []
@@ -146,18 +219,23 @@ def read_subckt(path: Path, cell: str) -> tuple[list[str], list[list[str]]]:
     raise CrosscheckError(f"no complete .subckt {cell} in {path}")
 
 
-def hbt_terminals(body: list[list[str]]) -> list[tuple[str, str, str, str]]:
-    """(instance, C, B, E) nets of every npn13G2 subcircuit call in a body."""
-    out = []
+def _calls(body: list[list[str]], model: str):
+    """(token list, positional names without the model) of every X call of model."""
     for tok in body:
         if not tok[0].lower().startswith("x"):
             continue
         names = [t for t in tok[1:] if "=" not in t]
-        if names and names[-1].lower() == "npn13g2":
-            nets = names[:-1]
-            if len(nets) != 4:
-                raise CrosscheckError(f"npn13G2 call {tok[0]} has {len(nets)} nets, expected 4 (c b e bn)")
-            out.append((tok[0], nets[0], nets[1], nets[2]))
+        if names and names[-1].lower() == model.lower():
+            yield tok, names[:-1]
+
+
+def hbt_terminals(body: list[list[str]]) -> list[tuple[str, str, str, str]]:
+    """(instance, C, B, E) nets of every npn13G2 subcircuit call in a body."""
+    out = []
+    for tok, nets in _calls(body, HBT):
+        if len(nets) != 4:
+            raise CrosscheckError(f"npn13G2 call {tok[0]} has {len(nets)} nets, expected 4 (c b e bn)")
+        out.append((tok[0], nets[0], nets[1], nets[2]))
     return out
 
 
@@ -174,49 +252,81 @@ def spice_number(text: str) -> float:
     return float(m.group(1)) * _SCALE[(m.group(2) or "").lower()]
 
 
-def mos_terminals(body: list[list[str]]) -> list[tuple[str, str, str, str, str, float, float]]:
-    """(instance, D, G, S, B, w x m, l) of every sg13_lv_nmos subcircuit call
-    in a body; w is the call's total width over its fingers, in metres."""
+def mos_terminals(body: list[list[str]]) -> list[dict]:
+    """Every MOS subcircuit call of the kit (MOS_OXIDE) in a body:
+    {"inst", "model", "D", "G", "S", "B", "w" (x m, total over fingers, m), "l" (m)}."""
     out = []
-    for tok in body:
-        if not tok[0].lower().startswith("x"):
-            continue
-        names = [t for t in tok[1:] if "=" not in t]
-        if not (names and names[-1].lower() == "sg13_lv_nmos"):
-            continue
-        nets = names[:-1]
-        if len(nets) != 4:
-            raise CrosscheckError(f"sg13_lv_nmos call {tok[0]} has {len(nets)} nets, expected 4 (d g s b)")
-        params = {}
-        for t in tok[1:]:
-            if "=" in t:
-                k, v = t.split("=", 1)
-                params[k.lower()] = v
-        for k in ("w", "l"):
-            if k not in params:
-                raise CrosscheckError(f"sg13_lv_nmos call {tok[0]} has no {k}=")
-        w = spice_number(params["w"]) * spice_number(params.get("m", "1"))
-        out.append((tok[0], nets[0], nets[1], nets[2], nets[3], w, spice_number(params["l"])))
+    for model in MOS_OXIDE:
+        for tok, nets in _calls(body, model):
+            if len(nets) != 4:
+                raise CrosscheckError(f"{model} call {tok[0]} has {len(nets)} nets, expected 4 (d g s b)")
+            params = {}
+            for t in tok[1:]:
+                if "=" in t:
+                    k, v = t.split("=", 1)
+                    params[k.lower()] = v
+            for k in ("w", "l"):
+                if k not in params:
+                    raise CrosscheckError(f"{model} call {tok[0]} has no {k}=")
+            w = spice_number(params["w"]) * spice_number(params.get("m", "1"))
+            out.append({"inst": tok[0], "model": model, **dict(zip("DGSB", nets)),
+                        "w": w, "l": spice_number(params["l"])})
     return out
 
 
-def read_cell(cell: str, spec: dict) -> dict:
-    """Ports, bias-device size and HBT count of a cell from its checked description."""
-    desc = load_cell(cell, spec)
+def _channel(d: dict) -> frozenset:
+    return frozenset((d["D"].upper(), d["S"].upper()))
+
+
+def cell_structure(desc: dict) -> dict:
+    """From a checked cell description (nodebridge.spec.load_cell): the HBT
+    count, its MOS devices ({name: {model, D, G, S, w, l, ng}}, sizes in m),
+    the tail (the MOS gated by the bias pin whose channel ends on the
+    emitter net of the HBTs whose base is an input) and the bias-gated MOS."""
     bias = desc["bias"]
-    tails = [d for d in desc["devices"].values()
-             if d["model"] == "sg13_lv_nmos" and d["nets"].get("G") == bias]
+    devs = desc["devices"]
+    hbts = {n: d for n, d in devs.items() if d["model"] == HBT}
+    moss = {n: {"model": d["model"], **d["nets"], "w": d["w"] * 1e-6, "l": d["l"] * 1e-6,
+                "ng": int(d.get("ng", 1))}
+            for n, d in devs.items() if d["model"] in MOS_OXIDE}
+    emitters = {d["nets"]["E"] for d in hbts.values() if d["nets"]["B"] in desc["inputs"]}
+    if len(emitters) != 1:
+        raise CrosscheckError(f"{desc['path']}: the input HBTs share no one emitter net ({sorted(emitters)})")
+    tail_net = emitters.pop()
+    biased = sorted(n for n, d in moss.items() if d["G"] == bias)
+    tails = [n for n in biased if tail_net in (moss[n]["D"], moss[n]["S"])]
     if len(tails) != 1:
-        raise CrosscheckError(f"{desc['path']}: expected one sg13_lv_nmos with G={bias}, found {len(tails)}")
-    t = tails[0]
-    return {"ports": list(desc["ports"]), "bias": bias,
-            "mos_w": t["w"] * 1e-6, "mos_l": t["l"] * 1e-6, "mos_ng": int(t.get("ng", 1)),
-            "n_hbt": sum(1 for d in desc["devices"].values() if d["model"] == "npn13G2")}
+        raise CrosscheckError(f"{desc['path']}: expected one MOS with G={bias} on {tail_net}, found {tails}")
+    return {"n_hbt": len(hbts), "mos": moss, "tail": tails[0], "biased": biased,
+            "oxides": sorted({MOS_OXIDE[d["model"]] for d in moss.values()})}
 
 
-# Nets of the bench at the pins of the DUT and of its load stage.
-DUT_PINS = {"A": "a", "AN": "an", "Y": "y", "YN": "yn", "VBN": "vbn", "VCC": "vcc_dut", "VSS": "vss_dut"}
-LOAD_PINS = {"A": "y", "AN": "yn", "Y": "ly", "YN": "lyn", "VBN": "vbn", "VCC": "vcc", "VSS": "vss_load"}
+def match_mos(calls: list[dict], struct: dict) -> dict:
+    """{description device: [netlist calls]}: every MOS call of the netlist
+    belongs to the description's device of the same model, gate and channel
+    nets (drain and source either way round, as an extractor writes
+    fingers); the calls' widths add up to the device's and each has its l.
+    Raises on a call without a device or a device whose calls differ."""
+    out = {n: [] for n in struct["mos"]}
+    for c in calls:
+        hit = [n for n, d in struct["mos"].items()
+               if d["model"] == c["model"] and d["G"].upper() == c["G"].upper()
+               and _channel(d) == _channel(c)]
+        if len(hit) != 1:
+            raise CrosscheckError(f"{c['model']} call {c['inst']} ({c['D']} {c['G']} {c['S']}) "
+                                  f"matches {len(hit)} devices of the cell description")
+        out[hit[0]].append(c)
+    for n, d in struct["mos"].items():
+        cs = out[n]
+        if not cs:
+            raise CrosscheckError(f"device {n} ({d['model']}) has no call in the netlist")
+        w = sum(c["w"] for c in cs)
+        if abs(w - d["w"]) > 1e-6 * d["w"]:
+            raise CrosscheckError(f"device {n}: width {w} m over its calls, cell.toml {d['w']} m")
+        for c in cs:
+            if abs(c["l"] - d["l"]) > 1e-6 * d["l"]:
+                raise CrosscheckError(f"device {n}: call {c['inst']} has l={c['l']}, cell.toml {d['l']}")
+    return out
 
 
 def bench_node(net: str, ports: list[str], pins: dict, instance: str) -> str:
@@ -225,6 +335,47 @@ def bench_node(net: str, ports: list[str], pins: dict, instance: str) -> str:
         if p.lower() == net.lower():
             return pins[p.upper()]
     return f"{instance}.{net.lower()}"
+
+
+def stage_pins(desc: dict, spec: dict, nodes: dict, awake: bool) -> dict:
+    """{PORT: bench node} of one stage.  nodes gives the bench nodes of the
+    stage's inputs "A", "AN", outputs "Y", "YN" and its "VCC", "VSS", "VDD"
+    nodes; the bias pin goes to vbn; every other pass-through port (SLEEP)
+    to the VDD node when awake, to the ground net asleep."""
+    nets = spec["supply"]["nets"]
+    (a, an), (y, yn) = desc["inputs"], desc["outputs"]
+    role = {a: nodes["A"], an: nodes["AN"], y: nodes["Y"], yn: nodes["YN"], desc["bias"]: "vbn",
+            nets["cml"]: nodes["VCC"], nets["ground"]: nodes["VSS"], nets["cmos"]: nodes["VDD"]}
+    out = {}
+    for p in desc["ports"]:
+        if p in role:
+            out[p.upper()] = role[p]
+        elif p in desc["passthrough"]:
+            out[p.upper()] = nodes["VDD"] if awake else "0"
+        else:
+            raise CrosscheckError(f"{desc['name']}: port {p} has no place in the bench")
+    return out
+
+
+def level_guess(desc: dict, spec: dict, inputs: dict, vcc: float, swing: float) -> dict:
+    """Starting guesses of one stage's nets for .nodeset: {net: V} for the
+    given input levels, the CML supply on the loads, each emitter one
+    VBE_GUESS below its highest base, each input HBT's collector a swing
+    below the supply when its base is the higher input, else at it."""
+    nets = spec["supply"]["nets"]
+    g = {nets["cml"]: vcc, nets["ground"]: 0.0, **inputs}
+    hbts = [d["nets"] for d in desc["devices"].values() if d["model"] == HBT]
+    for _ in range(len(hbts) + 1):
+        for e in {h["E"] for h in hbts} - set(g):
+            bases = [h["B"] for h in hbts if h["E"] == e]
+            if all(b in g for b in bases):
+                g[e] = max(g[b] for b in bases) - VBE_GUESS
+        for h in hbts:
+            if h["C"] in g or h["B"] not in inputs:
+                continue
+            peers = [p["B"] for p in hbts if p["E"] == h["E"] and p["B"] in inputs]
+            g[h["C"]] = vcc - swing if g[h["B"]] >= max(g[b] for b in peers) else vcc
+    return g
 
 
 # -------------------------------------------------------------- ngspice ----
@@ -248,15 +399,13 @@ def check_log(text: str, temp_c: float) -> None:
 
 
 def run_ngspice(deck: Path, temp_c: float) -> None:
+    """ngspice -b on the deck in its folder (no time limit); log beside it."""
     exe = shutil.which("ngspice")
     if exe is None:
         raise CrosscheckError("ngspice not found on PATH")
     env = dict(os.environ, PDK=KIT)
-    try:
-        proc = subprocess.run([exe, "-b", deck.name], cwd=deck.parent, env=env,
-                              capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired as e:
-        raise CrosscheckError(f"ngspice timed out after {NGSPICE_TIMEOUT_S} s on {deck}") from e
+    proc = subprocess.run([exe, "-b", deck.name], cwd=deck.parent, env=env,
+                          capture_output=True, text=True)
     text = proc.stdout + proc.stderr
     deck.with_suffix(".log").write_text(text)
     if proc.returncode != 0:
@@ -291,7 +440,7 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
 def crossing(t: np.ndarray, v: np.ndarray, level: float, direction: str,
              t_from: float, t_to: float) -> float:
     """First time in [t_from, t_to] where v crosses level going up or down,
-    by linear interpolation between samples."""
+    by linear interpolation between the two samples either side."""
     t = np.asarray(t, dtype=float)
     d = np.asarray(v, dtype=float) - level
     if direction == "up":
@@ -400,66 +549,92 @@ def _vector(values: dict, node: str) -> np.ndarray:
     return a
 
 
-def stress_figures(values: dict, hbts: list[tuple[str, str, str, str]],
-                   moss: list[tuple[str, str, str, str, str]]) -> dict:
+def mos_stress(values: dict, moss: list[tuple]) -> dict:
+    """{oxide: greatest |V| between any two terminals (MOS_PAIRS)} over every
+    MOS (name, D, G, S, B, oxide) and every sample."""
+    out: dict[str, float] = {}
+    for m in moss:
+        node = dict(zip("DGSB", m[1:5]))
+        for x, z in MOS_PAIRS:
+            v = float(np.max(np.abs(_vector(values, node[x]) - _vector(values, node[z]))))
+            out[m[5]] = max(out.get(m[5], -math.inf), v)
+    return out
+
+
+def stress_figures(values: dict, hbts: list[tuple[str, str, str, str]], moss: list[tuple],
+                   vce_hbts: list[tuple[str, str, str, str]] | None = None) -> dict:
     """Greatest device stress over every device and every sample.
 
     values maps 'v(node)' to a float (an op state) or to an array (a
     waveform, all of one length); hbts lists (name, C, B, E) nodes of every
-    npn13G2, moss (name, D, G, S, B) nodes of every tail sg13_lv_nmos.
-    Returns the greatest VBC = V(B)-V(C), the greatest VCE = V(C)-V(E) and
-    the greatest |V| between any two MOS terminals (MOS_PAIRS)."""
-    if not hbts or not moss:
+    npn13G2, moss (name, D, G, S, B, oxide) of every MOS; vce_hbts the HBTs
+    whose VCE counts (default: hbts).  Returns the greatest VBC =
+    V(B)-V(C), the greatest VCE = V(C)-V(E) and, per oxide present, the
+    greatest |V| between any two MOS terminals (mos_<ox>_max_V)."""
+    vce_hbts = hbts if vce_hbts is None else vce_hbts
+    if not hbts or not vce_hbts or not moss:
         raise CrosscheckError("need at least one HBT and one MOS device")
     vbc = max(float(np.max(_vector(values, b) - _vector(values, c))) for _, c, b, _e in hbts)
-    vce = max(float(np.max(_vector(values, c) - _vector(values, e))) for _, c, _b, e in hbts)
-    mos = -math.inf
-    for m in moss:
-        node = dict(zip("DGSB", m[1:5]))
-        for x, z in MOS_PAIRS:
-            mos = max(mos, float(np.max(np.abs(_vector(values, node[x]) - _vector(values, node[z])))))
-    return {"vbc_max_V": vbc, "vce_max_V": vce, "mos_max_V": mos}
+    vce = max(float(np.max(_vector(values, c) - _vector(values, e))) for _, c, _b, e in vce_hbts)
+    out = {"vbc_max_V": vbc, "vce_max_V": vce}
+    out.update({mos_key(ox): v for ox, v in mos_stress(values, moss).items()})
+    return out
 
 
 def check_op_within(op: dict, tran: dict, tol: float = OP_STRESS_TOL_V) -> None:
     """Raise if a stress figure of a held op state exceeds the transient's."""
-    for k in STRESS:
-        if not op[k] <= tran[k] + tol:
-            raise CrosscheckError(f"op {k} {op[k]} V exceeds the transient's maximum {tran[k]} V")
+    for k, v in op.items():
+        if k not in tran:
+            raise CrosscheckError(f"op stress {k} has no transient counterpart")
+        if not v <= tran[k] + tol:
+            raise CrosscheckError(f"op {k} {v} V exceeds the transient's maximum {tran[k]} V")
 
 
 def dc_figures(states: list[dict], vcc: float) -> dict:
     """Swing, tail current and power from op results, one dict per input state.
 
-    states[i] maps 'v(y)', 'v(yn)', 'i(vmeas)' (DUT VSS lead) and
+    states[i] maps 'v(y)', 'v(yn)', 'itail' (DUT tail current) and
     'i(vccmeas)' (DUT VCC lead) to floats; vcc is the CML supply voltage."""
     if len(states) < 2:
         raise CrosscheckError("need two input states")
     for s in states:
-        for k in ("v(y)", "v(yn)", "i(vmeas)", "i(vccmeas)"):
+        for k in ("v(y)", "v(yn)", "itail", "i(vccmeas)"):
             if k not in s or not math.isfinite(s[k]):
                 raise CrosscheckError(f"op state lacks {k} or it is not finite")
     swing = min(abs(s["v(y)"] - s["v(yn)"]) for s in states)
-    itail = sum(s["i(vmeas)"] for s in states) / len(states)
+    itail = sum(s["itail"] for s in states) / len(states)
     isupply = sum(s["i(vccmeas)"] for s in states) / len(states)
     return {"swing_min_V": swing, "itail_A": itail, "power_W": vcc * isupply}
 
 
-def standby_current(state: dict) -> float:
-    """DUT supply current with the bias off, from the standby op state.
+def headroom(per_call: dict) -> float:
+    """Least VDS - VDSAT of {label: (vds, vdsat)}; raises on none or a non-finite one."""
+    if not per_call:
+        raise CrosscheckError("no bias-gated MOS for the headroom")
+    vals = []
+    for k, (vds, vdsat) in per_call.items():
+        if not (math.isfinite(vds) and math.isfinite(vdsat)):
+            raise CrosscheckError(f"headroom of {k}: vds {vds}, vdsat {vdsat}")
+        vals.append(vds - vdsat)
+    return min(vals)
 
-    state maps 'v(vbn)' and 'i(vccmeas)' (0 V source in the DUT VCC lead,
-    positive from the supply into the DUT pin) to floats.  Raises unless VBN
-    sits on the ground net and the current is finite and positive."""
-    for k in ("v(vbn)", "i(vccmeas)"):
+
+def standby_currents(state: dict) -> dict:
+    """istandby_vcc_A, istandby_vdd_A and their sum istandby_A from the
+    standby op state ('v(vbn)', 'i(vccmeas)', 'i(vddmeas)').  Raises unless
+    VBN sits on the ground net, the VCC current is positive and the VDD
+    current is not negative."""
+    for k in ("v(vbn)", "i(vccmeas)", "i(vddmeas)"):
         if k not in state or not math.isfinite(state[k]):
             raise CrosscheckError(f"standby op state lacks {k} or it is not finite")
     if abs(state["v(vbn)"]) > STANDBY_VBN_TOL_V:
         raise CrosscheckError(f"standby VBN is {state['v(vbn)']} V, not on the ground net: bias not off")
-    i = float(state["i(vccmeas)"])
-    if not i > 0:
-        raise CrosscheckError(f"standby supply current {i} A is not positive")
-    return i
+    icc, idd = float(state["i(vccmeas)"]), float(state["i(vddmeas)"])
+    if not icc > 0:
+        raise CrosscheckError(f"standby VCC current {icc} A is not positive")
+    if not idd >= 0:
+        raise CrosscheckError(f"standby VDD current {idd} A is negative")
+    return {"istandby_vcc_A": icc, "istandby_vdd_A": idd, "istandby_A": icc + idd}
 
 
 def op_state(cols: dict, keys: list[str]) -> dict:
@@ -473,44 +648,193 @@ def op_state(cols: dict, keys: list[str]) -> dict:
     return state
 
 
+def least_swing(t, vout, t_from: float, period: float, n: int) -> float:
+    """Least swing of a periodic differential waveform: vout over n whole
+    periods from t_from; per period min(max vout, -min vout); the least over
+    the periods.  Raises when the samples do not reach the last period's end
+    or a period holds fewer than 20 samples."""
+    t, vout = np.asarray(t, dtype=float), np.asarray(vout, dtype=float)
+    if n < 1 or t[-1] < (t_from + n * period) * (1 - 1e-9):
+        raise CrosscheckError(f"samples end at {t[-1]} s, before {n} periods of {period} s from {t_from} s")
+    out = math.inf
+    for k in range(n):
+        a, b = t_from + k * period, t_from + (k + 1) * period
+        sel = (t >= a) & (t <= b)
+        if np.count_nonzero(sel) < 20:
+            raise CrosscheckError(f"fewer than 20 samples in the period from {a} s")
+        w = vout[sel]
+        out = min(out, float(w.max()), float(-w.min()))
+    return out
+
+
+def max_rate(rates, swings, limit: float) -> float:
+    """Bit rate where the least swing meets the limit: linear interpolation
+    in log(rate) between the last rate above the limit and the next one.
+    Rates in any order (sorted here, each once).  Raises when the lowest rate
+    is not above the limit, the highest still is, or the swing comes back
+    above it at a higher rate."""
+    pts = sorted(zip((float(r) for r in rates), (float(s) for s in swings)))
+    if len(pts) < 2 or len({r for r, _ in pts}) != len(pts):
+        raise CrosscheckError(f"need distinct rates, got {[r for r, _ in pts]}")
+    if not all(math.isfinite(s) and r > 0 for r, s in pts):
+        raise CrosscheckError(f"non-finite swing or rate in {pts}")
+    above = [s > limit for _, s in pts]
+    if not above[0]:
+        raise CrosscheckError(f"least swing {pts[0][1]} V at the lowest rate {pts[0][0]:g} b/s "
+                              f"is not above the limit {limit} V")
+    if above[-1]:
+        raise CrosscheckError(f"least swing {pts[-1][1]} V at the highest rate {pts[-1][0]:g} b/s "
+                              f"is still above the limit {limit} V")
+    k = above.index(False)
+    if any(above[k:]):
+        raise CrosscheckError(f"least swing comes back above the limit above {pts[k][0]:g} b/s: {pts}")
+    (r0, s0), (r1, s1) = pts[k - 1], pts[k]
+    x = math.log(r0) + (s0 - limit) / (s0 - s1) * (math.log(r1) - math.log(r0))
+    return math.exp(x)
+
+
+def rate_swing(cols: dict, rate: float, bits: int = RATE_BITS, judged: int = RATE_JUDGED_BITS,
+               limit: float = 0.0, steady_tol: float = RATE_STEADY_TOL) -> float:
+    """Least swing of one rate run (wrdata columns time, v(y), v(yn)) over
+    its last `judged` bits; the two halves of those bits must agree within
+    steady_tol x limit."""
+    for k in ("time", "v(y)", "v(yn)"):
+        if k not in cols:
+            raise CrosscheckError(f"rate wrdata lacks {k}")
+    t, v = cols["time"], cols["v(y)"] - cols["v(yn)"]
+    tb = 1.0 / rate
+    stop = bits * tb
+    if not (t[0] == 0 and t[-1] >= stop * (1 - 1e-9) and np.all(np.diff(t) > 0)):
+        raise CrosscheckError(f"rate {rate:g} b/s: time axis incomplete or not increasing")
+    if judged % 4 or judged > bits - 4:
+        raise CrosscheckError(f"judged bits {judged} must be a multiple of 4 and leave 4 bits to settle")
+    t0 = stop - judged * tb
+    half = judged // 4                      # periods of two bits in each half
+    first = least_swing(t, v, t0, 2 * tb, half)
+    second = least_swing(t, v, t0 + 2 * half * tb, 2 * tb, half)
+    if abs(first - second) > steady_tol * limit:
+        raise CrosscheckError(f"rate {rate:g} b/s: least swing {first} V then {second} V: not steady")
+    return min(first, second)
+
+
 # ---------------------------------------------------------------- bench ----
 
 def _render(template: str, **fields) -> str:
     return string.Template(template).substitute(fields)
 
 
+def _check_ports(ports: list[str], desc: dict, what: str) -> None:
+    if [p.upper() for p in ports] != [p.upper() for p in desc["ports"]]:
+        raise CrosscheckError(f"{what} ports {ports} differ from cell.toml {desc['ports']}")
+
+
+# Bench nodes of each stage's inputs, outputs and supply pins.
+STAGE_NODES = {
+    "drv": {"A": "ia", "AN": "ian", "Y": "a", "YN": "an", "VCC": "vcc", "VSS": "0", "VDD": "vdd"},
+    "dut": {"A": "a", "AN": "an", "Y": "y", "YN": "yn", "VCC": "vcc_dut", "VSS": "vss_dut", "VDD": "vdd_dut"},
+    "load": {"A": "y", "AN": "yn", "Y": "ly", "YN": "lyn", "VCC": "vcc", "VSS": "vss_load", "VDD": "vdd"},
+}
+
+
+def read_stage(name: str, desc: dict, netlist: Path, spec: dict) -> dict:
+    """One stage of the bench: its cell description, netlist ports and
+    devices checked against cell.toml, and the bench nodes of its devices
+    (awake): hbts [(label, C, B, E)], pair [labels of the HBTs whose base is
+    an input], moss [(label, D, G, S, B, oxide)], biased [{label, dev, D, S,
+    opvar}] for every MOS call gated by the bias pin.  Labels are
+    "<stage>.<netlist instance>"."""
+    struct = cell_structure(desc)
+    ports, body = read_subckt(Path(netlist), desc["name"])
+    _check_ports(ports, desc, f"{name} netlist {netlist}")
+    calls = hbt_terminals(body)
+    if len(calls) != struct["n_hbt"]:
+        raise CrosscheckError(f"{netlist}: {len(calls)} npn13G2 calls, cell.toml {struct['n_hbt']}")
+    by_dev = match_mos(mos_terminals(body), struct)
+    inst = f"x{name}"
+    pins = stage_pins(desc, spec, STAGE_NODES[name], True)
+    node = lambda net: bench_node(net, ports, pins, inst)
+    inputs = {i.upper() for i in desc["inputs"]}
+    st = {"name": name, "desc": desc, "struct": struct, "ports": ports, "netlist": Path(netlist),
+          "hbts": [], "pair": [], "moss": [], "biased": []}
+    for q, c, b, e in calls:
+        st["hbts"].append((f"{name}.{q}", node(c), node(b), node(e)))
+        if b.upper() in inputs:
+            st["pair"].append(f"{name}.{q}")
+    for dev, cs in by_dev.items():
+        for c in cs:
+            d, g, s, bulk = (node(c[t]) for t in "DGSB")
+            label = f"{name}.{c['inst']}"
+            st["moss"].append((label, d, g, s, bulk, MOS_OXIDE[c["model"]]))
+            if dev in struct["biased"]:
+                st["biased"].append({"label": label, "dev": dev, "D": d, "S": s,
+                                     "opvar": f"@n.{inst}.{c['inst'].lower()}.n{c['model']}"})
+    return st
+
+
+def instance_lines(stages: list[dict], spec: dict, awake: bool) -> str:
+    """X lines of the stages; SLEEP on the stage's VDD node awake, at the ground net asleep."""
+    lines = []
+    for st in stages:
+        p = stage_pins(st["desc"], spec, STAGE_NODES[st["name"]], awake)
+        lines.append(f"X{st['name'].upper()} " + " ".join(p[q.upper()] for q in st["ports"]) +
+                     f" {st['desc']['name']}")
+    return "\n".join(lines)
+
+
+def chain_nodeset(stages: list[dict], spec: dict, vhi: float, swing: float, a_high: bool,
+                  awake: bool = True) -> str:
+    """.nodeset of the stages' output and inner nets for the first stage's
+    input state A=a_high (awake), or for the whole chain off (no tail
+    current: every collector at the supply, both inputs at it)."""
+    guess: dict[str, float] = {}
+    vin = (vhi, vhi) if not awake else ((vhi, vhi - swing) if a_high else (vhi - swing, vhi))
+    for st in stages:
+        d = st["desc"]
+        (a, an), (y, yn) = d["inputs"], d["outputs"]
+        g = level_guess(d, spec, {a: vin[0], an: vin[1]}, vhi, swing if awake else 0.0)
+        p = stage_pins(d, spec, STAGE_NODES[st["name"]], awake)
+        for net in [y, yn] + list(d["internal"]):
+            if net in g:
+                guess[bench_node(net, st["ports"], p, f"x{st['name']}")] = g[net]
+        vin = (g[y], g[yn])
+    if awake:
+        guess["vbn"] = VGS_GUESS
+    return " ".join(f"v({n})={v:.6g}" for n, v in sorted(guess.items()))
+
+
 def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
-            *, input_edge_s: float = INPUT_EDGE_S) -> dict:
+            *, driver: Path | None = None, input_edge_s: float = INPUT_EDGE_S,
+            rates=RATES_BPS) -> dict:
     """Measure the figures of `cell` (netlist file `dut`) at a spec corner.
 
-    Runs four ngspice decks in run_dir: op with A low, op with A high, op
-    in standby (bias off, A high) and a PWL transient.  Returns FIGURES and
-    STANDBY (istandby_A) in SI units."""
+    driver: the netlist of the stage DRIVER[kind] of the same level (kind
+    "ecl"), None for kind "cml".  Runs in run_dir: op with A low, op with A
+    high, op in standby, the PWL transient and the rate deck.  Returns the
+    scalar figures of figure_keys (SI units) and beside them "states",
+    "mos_standby_V" ({oxide: V}), "headroom_per_V" ({stage.call@state: V}),
+    "load_vce_max_V" (ecl: the load pair's greatest VCE, left out of
+    vce_max_V) and "rate_swing" ([[bit rate, least swing], ...])."""
     cond = corner_conditions(spec, corner)
-    desc = read_cell(cell, spec)
-    ports, body = read_subckt(Path(dut), cell)
-    if sorted(p.upper() for p in ports) != sorted(p.upper() for p in desc["ports"]):
-        raise CrosscheckError(f"DUT ports {ports} differ from cell.toml {desc['ports']}")
-    dut_hbts = hbt_terminals(body)
-    if len(dut_hbts) != desc["n_hbt"]:
-        raise CrosscheckError(f"DUT has {len(dut_hbts)} npn13G2 calls, cell.toml {desc['n_hbt']}")
-    dut_mos = mos_terminals(body)
-    if not dut_mos:
-        raise CrosscheckError("DUT has no sg13_lv_nmos call")
-    for inst, _d, g, _s, _b, _w, l in dut_mos:
-        if g.upper() != desc["bias"].upper():
-            raise CrosscheckError(f"sg13_lv_nmos {inst} has gate {g}, not the bias pin {desc['bias']}")
-        if abs(l - desc["mos_l"]) > 1e-6 * desc["mos_l"]:
-            raise CrosscheckError(f"sg13_lv_nmos {inst} has l={l}, cell.toml {desc['mos_l']}")
-    w_sum = sum(m[5] for m in dut_mos)
-    if abs(w_sum - desc["mos_w"]) > 1e-6 * desc["mos_w"]:
-        raise CrosscheckError(f"DUT tail width {w_sum} m over its sg13_lv_nmos calls, cell.toml {desc['mos_w']}")
-    hbts, moss = [], []
-    for inst, pins in (("xdut", DUT_PINS), ("xload", LOAD_PINS)):
-        for name, *nets in dut_hbts:
-            hbts.append((f"{inst}.{name.lower()}",) + tuple(bench_node(n, ports, pins, inst) for n in nets))
-        for name, *rest in dut_mos:
-            moss.append((f"{inst}.{name.lower()}",) + tuple(bench_node(n, ports, pins, inst) for n in rest[:4]))
+    desc = load_cell(cell, spec)
+    kind = desc["kind"]
+    if kind not in DRIVER:
+        raise CrosscheckError(f"{cell}: kind {kind!r} is not a CML-kind cell")
+    drv_cell = DRIVER[kind]
+    if (drv_cell is None) != (driver is None):
+        raise CrosscheckError(f"{cell} (kind {kind}) takes driver {drv_cell}, given {driver}")
+    dut_st = read_stage("dut", desc, dut, spec)
+    load_st = read_stage("load", desc, dut, spec)
+    stages = ([read_stage("drv", load_cell(drv_cell, spec), driver, spec)] if drv_cell else []) + [dut_st, load_st]
+    # the rate deck of a cml cell: a copy of the DUT drives it (no ideal input at its pins)
+    rate_stages = stages if drv_cell else [read_stage("drv", desc, dut, spec)] + stages
+    struct = dut_st["struct"]
+
+    hbts = [h for st in stages for h in st["hbts"]]
+    # An ecl load's pair takes its input at ECL levels: its VCE is kept apart (load_vce_max_V).
+    load_pair = set(load_st["pair"]) if kind == "ecl" else set()
+    vce_hbts = [h for h in hbts if h[0] not in load_pair]
+    moss = [m for st in stages for m in st["moss"]]
+    biased = [b for st in stages for b in st["biased"]]
 
     spiceinit = kit_file("libs.tech", "ngspice", ".spiceinit")
     if not TEMPLATE.is_file():
@@ -519,64 +843,97 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(spiceinit, run_dir / ".spiceinit")
     shutil.copyfile(dut, run_dir / "dut.sp")
+    if drv_cell:
+        shutil.copyfile(driver, run_dir / "driver.sp")
     template = TEMPLATE.read_text()
 
-    vhi, vlo = cond["vcc"], cond["vcc"] - cond["swing"]
+    vhi, vlo, swing = cond["vcc"], cond["vcc"] - cond["swing"], cond["swing"]
+    src = lambda sts: ("ia", "ian") if sts[0]["name"] == "drv" else ("a", "an")
+    src_p, src_n = src(stages)
+    tail = struct["mos"][struct["tail"]]
     common = dict(cell=cell, corner=corner, mos=cond["mos"], hbt=cond["hbt"], res=cond["res"],
-                  temp=f"{cond['temp_c']:g}", vcc=f"{vhi:.9g}", itail=f"{cond['itail']:.9g}",
-                  mos_w=f"{desc['mos_w']:.9g}", mos_l=f"{desc['mos_l']:.9g}", mos_ng=desc["mos_ng"],
-                  dut_nets=" ".join(DUT_PINS[p.upper()] for p in ports),
-                  load_nets=" ".join(LOAD_PINS[p.upper()] for p in ports))
-    # Bias on: the reference mirror feeds VBN; the sleep source is a comment.
-    bias_on = dict(mirror="", sleep="* ")
-
-    def nodeset(a_high: bool) -> str:
-        y, yn = (vhi, vlo) if a_high else (vlo, vhi)
-        # emitters one vBE (0.85 V guess) below the input high, bias near a VGS (0.75 V guess);
-        # without them the fast corner at -40 C needs gmin stepping
-        inner = " ".join(f"v({e})={vhi - 0.85:.6g}" for e in sorted({h[3] for h in hbts}))
-        return f"v(y)={y:.6g} v(yn)={yn:.6g} v(ly)={y:.6g} v(lyn)={yn:.6g} v(vbn)=0.75 {inner}"
+                  temp=f"{cond['temp_c']:g}", vcc=f"{vhi:.9g}", vdd=f"{cond['vdd']:.9g}",
+                  itail=f"{cond['itail']:.9g}", tail_model=tail["model"],
+                  mos_w=f"{tail['w']:.9g}", mos_l=f"{tail['l']:.9g}", mos_ng=tail["ng"],
+                  driver_include=".include driver.sp" if drv_cell else "* no driver stage",
+                  src_p=src_p, src_n=src_n, mirror="", sleep="* ", stages=instance_lines(stages, spec, True))
 
     def run(name: str, out: str, **fields) -> dict[str, np.ndarray]:
         deck = run_dir / f"{name}.sp"
         outfile = run_dir / out
         outfile.unlink(missing_ok=True)
-        deck.write_text(_render(template, analysis=name, outfile=out, **{**common, **bias_on, **fields}))
+        deck.write_text(_render(template, analysis=name, **{**common, **fields}))
         run_ngspice(deck, cond["temp_c"])
         return read_wrdata(outfile)
 
+    def control(analysis: str, outfile: str, vectors: list[str], lets: list[str] = ()) -> str:
+        return "\n".join([analysis, *lets, f"wrdata {outfile} {' '.join(vectors)}"])
+
     start = time.monotonic()
-    stress_nodes = {n for d in hbts + moss for n in d[1:]}
-    nodes = sorted({"a", "an", "y", "yn", DUT_PINS["VCC"], DUT_PINS["VBN"]} | stress_nodes)
-    dc_vectors = " ".join(f"v({n})" for n in nodes) + " i(vmeas) i(vccmeas)"
-    states, op_stress = [], []
+    stress_nodes = {n for h in hbts for n in h[1:]} | {n for m in moss for n in m[1:5]}
+    if "0" in stress_nodes:
+        stress_nodes.discard("0")
+    nodes = sorted({src_p, src_n, "a", "an", "y", "yn", "vbn", "vcc_dut", "vdd_dut"} | stress_nodes)
+    currents = ["i(vmeas)", "i(vccmeas)", "i(vddmeas)"]
+    lets, mos_vecs = [], []
+    for k, b in enumerate(biased):
+        lets += [f"let mb{k}_ids = {b['opvar']}[ids]", f"let mb{k}_vdss = {b['opvar']}[vdss]"]
+        mos_vecs += [f"mb{k}_ids", f"mb{k}_vdss"]
+    op_vectors = [f"v({n})" for n in nodes] + currents + mos_vecs
+
+    def with_ground(values: dict) -> dict:
+        """values with v(0) (the driver's VSS pin) added: 0 V, the shape of v(a)."""
+        return {**values, "v(0)": np.zeros_like(np.asarray(values["v(a)"], dtype=float))}
+
+    states, op_stress, head = [], [], {}
     for a_high in (False, True):
         va, van = (vhi, vlo) if a_high else (vlo, vhi)
-        cols = run(f"op_a_{'high' if a_high else 'low'}", f"op_a_{'high' if a_high else 'low'}.txt",
-                   va=f"DC {va:.9g}", van=f"DC {van:.9g}", nodeset=nodeset(a_high),
-                   command="op", vectors=dc_vectors)
-        state = op_state(cols, [f"v({n})" for n in nodes] + ["i(vmeas)", "i(vccmeas)"])
-        if abs(state["v(a)"] - va) > 1e-9 or abs(state["v(an)"] - van) > 1e-9:
+        tag = "high" if a_high else "low"
+        cols = run(f"op_a_{tag}", f"op_a_{tag}.txt", va=f"DC {va:.9g}", van=f"DC {van:.9g}",
+                   nodeset=chain_nodeset(stages, spec, vhi, swing, a_high),
+                   command=control("op", f"op_a_{tag}.txt", op_vectors, lets))
+        state = with_ground(op_state(cols, op_vectors))
+        if abs(state[f"v({src_p})"] - va) > 1e-9 or abs(state[f"v({src_n})"] - van) > 1e-9:
             raise CrosscheckError("op input levels differ from the held state")
-        if abs(state[f"v({DUT_PINS['VCC']})"] - vhi) > 1e-9:
-            raise CrosscheckError("DUT VCC pin differs from the CML supply in op")
+        if abs(state["v(vcc_dut)"] - vhi) > 1e-9 or abs(state["v(vdd_dut)"] - cond["vdd"]) > 1e-9:
+            raise CrosscheckError("DUT supply pins differ from the supplies in op")
+        ids = {b["label"]: abs(state[f"mb{k}_ids"]) for k, b in enumerate(biased)}
+        state["itail"] = sum(ids[b["label"]] for b in dut_st["biased"] if b["dev"] == struct["tail"])
+        dut_biased = sum(ids[b["label"]] for b in dut_st["biased"])
+        if abs(state["i(vmeas)"] - dut_biased) > VSS_LEAD_TOL * dut_biased:
+            raise CrosscheckError(f"DUT VSS lead {state['i(vmeas)']} A differs from its bias-gated "
+                                  f"MOS currents {dut_biased} A")
+        for k, b in enumerate(biased):
+            vds = abs(state[f"v({b['D']})"] - state[f"v({b['S']})"])
+            head[f"{b['label']}@A={int(a_high)}"] = (vds, state[f"mb{k}_vdss"])
         states.append(state)
-        op_stress.append(stress_figures(state, hbts, moss))
+        op_stress.append(stress_figures(state, hbts, moss, vce_hbts))
     figures = dc_figures(states, vhi)
+    figures["headroom_V"] = headroom(head)
+    y, yn = desc["outputs"]
+    dut_pins = stage_pins(desc, spec, STAGE_NODES["dut"], True)
+    figures["states"] = {
+        f"{desc['inputs'][0]}={int(h)}": {
+            **{net: s[f"v({bench_node(net, dut_st['ports'], dut_pins, 'xdut')})"] for net in [y, yn] + desc["internal"]},
+            "itail": s["itail"]}
+        for h, s in zip((False, True), states)}
 
-    # Standby: mirror left out, VBN held on the ground net, A=1.  Start guess:
-    # no tail current, so no drop on the loads; VBN is fixed by its source.
-    cols = run("op_standby", "op_standby.txt", va=f"DC {vhi:.9g}", van=f"DC {vlo:.9g}",
-               mirror="* ", sleep="",
-               nodeset=f"v(y)={vhi:.6g} v(yn)={vhi:.6g} v(ly)={vhi:.6g} v(lyn)={vhi:.6g}",
-               command=f"option gmin={STANDBY_GMIN:g}\nop", vectors=dc_vectors)
-    sb = op_state(cols, [f"v({n})" for n in nodes] + ["i(vmeas)", "i(vccmeas)"])
-    if abs(sb["v(a)"] - vhi) > 1e-9 or abs(sb["v(an)"] - vlo) > 1e-9:
-        raise CrosscheckError("standby op input levels differ from the held state A=1")
-    if abs(sb[f"v({DUT_PINS['VCC']})"] - vhi) > 1e-9:
+    # Standby: mirror left out, VBN held on the ground net, SLEEP at the
+    # ground net, both inputs at the CML supply.
+    sb_vectors = [f"v({n})" for n in nodes] + currents
+    cols = run("op_standby", "op_standby.txt", va=f"DC {vhi:.9g}", van=f"DC {vhi:.9g}",
+               mirror="* ", sleep="", stages=instance_lines(stages, spec, False),
+               nodeset=chain_nodeset(stages, spec, vhi, swing, True, awake=False),
+               command=control(f"option gmin={STANDBY_GMIN:g}\nop", "op_standby.txt", sb_vectors))
+    sb = with_ground(op_state(cols, sb_vectors))
+    if abs(sb[f"v({src_p})"] - vhi) > 1e-9 or abs(sb[f"v({src_n})"] - vhi) > 1e-9:
+        raise CrosscheckError("standby op input levels differ from the CML supply")
+    if abs(sb["v(vcc_dut)"] - vhi) > 1e-9:
         raise CrosscheckError("DUT VCC pin differs from the CML supply in the standby op")
-    istandby = standby_current(sb)
+    figures.update(standby_currents(sb))
+    figures["mos_standby_V"] = mos_stress(sb, moss)
 
+    # Transient for timing and stress.
     e = input_edge_s
     ta, tb = EDGE_RISE_S, EDGE_FALL_S
 
@@ -585,37 +942,72 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         return "PWL(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in pts) + ")"
 
     tran_nodes = sorted({"a", "an", "y", "yn"} | stress_nodes)
-    cols = run("tran", "tran.txt", va=pwl(vlo, vhi), van=pwl(vhi, vlo), nodeset=nodeset(False),
-               command=f"tran {TRAN_STEP_S:.6g} {STOP_S:.6g} 0 {TRAN_MAX_STEP_S:.6g}",
-               vectors=" ".join(f"v({n})" for n in tran_nodes))
+    cols = run("tran", "tran.txt", va=pwl(vlo, vhi), van=pwl(vhi, vlo),
+               nodeset=chain_nodeset(stages, spec, vhi, swing, False),
+               command=control(f"tran {TRAN_STEP_S:.6g} {STOP_S:.6g} 0 {TRAN_MAX_STEP_S:.6g}", "tran.txt",
+                               [f"v({n})" for n in tran_nodes]))
     for k in ["time"] + [f"v({n})" for n in tran_nodes]:
         if k not in cols:
             raise CrosscheckError(f"tran wrdata lacks {k}")
+    cols = with_ground(cols)
     t = cols["time"]
-    y = cols["v(y)"]
-    vin, vout = cols["v(a)"] - cols["v(an)"], y - cols["v(yn)"]
+    yv = cols["v(y)"]
+    vin, vout = cols["v(a)"] - cols["v(an)"], yv - cols["v(yn)"]
     if not (t[0] == 0 and t[-1] >= STOP_S * (1 - 1e-9) and np.all(np.diff(t) > 0)):
         raise CrosscheckError("tran time axis incomplete or not increasing")
-    # The transient's settled states must match the op solutions.
     for t_end, state in ((ta, states[0]), (tb, states[1]), (STOP_S, states[0])):
         dc = state["v(y)"] - state["v(yn)"]
         lvl, _ = plateau(t, vout, t_end - SETTLE_SPAN_S, t_end)
         if abs(lvl - dc) > DC_TRAN_TOL * abs(dc):
             raise CrosscheckError(f"tran plateau {lvl} V before {t_end} s differs from op {dc} V")
-        lvl_y, _ = plateau(t, y, t_end - SETTLE_SPAN_S, t_end)
+        lvl_y, _ = plateau(t, yv, t_end - SETTLE_SPAN_S, t_end)
         if abs(lvl_y - state["v(y)"]) > DC_TRAN_TOL * abs(dc):
             raise CrosscheckError(f"tran V(Y) {lvl_y} V before {t_end} s differs from op {state['v(y)']} V")
-    figures.update(timing_figures(t, vin, vout, y, [ta, tb], STOP_S))
-    stress = stress_figures(cols, hbts, moss)
+    figures.update(timing_figures(t, vin, vout, yv, [ta, tb], STOP_S))
+    stress = stress_figures(cols, hbts, moss, vce_hbts)
     for op in op_stress:
         check_op_within(op, stress)
     figures.update(stress)
+    if load_pair:
+        figures["load_vce_max_V"] = stress_figures(cols, [h for h in hbts if h[0] in load_pair], moss)["vce_max_V"]
 
-    for k in FIGURES:
+    # Maximum rate: every rate of the list in one deck, input edges RATE_EDGE
+    # of the bit, the DUT driven by a stage of its own kind.
+    rates = sorted(rates)
+    rsrc_p, rsrc_n = src(rate_stages)
+    rate_cmds = ["save v(y) v(yn)"]
+    for k, r in enumerate(rates):
+        tbit = 1.0 / r
+        re_ = RATE_EDGE * tbit
+        for name, (v0, v1) in (("va", (vlo, vhi)), ("van", (vhi, vlo))):
+            rate_cmds.append(f"alter @{name}[pulse] = [ {v0:.15g} {v1:.15g} {tbit:.15g} {re_:.15g} "
+                             f"{re_:.15g} {tbit - re_:.15g} {2 * tbit:.15g} ]")
+        rate_cmds += [f"tran {tbit / (2 * RATE_POINTS_PER_BIT):.15g} {RATE_BITS * tbit:.15g} 0 "
+                      f"{tbit / RATE_POINTS_PER_BIT:.15g}",
+                      f"wrdata rate_{k:02d}.txt v(y) v(yn)", "destroy all"]
+    for k in range(len(rates)):
+        (run_dir / f"rate_{k:02d}.txt").unlink(missing_ok=True)
+    first, fe = 1.0 / rates[0], RATE_EDGE / rates[0]
+    pulse = lambda v0, v1: f"PULSE({v0:.15g} {v1:.15g} {first:.15g} {fe:.15g} {fe:.15g} {first - fe:.15g} {2 * first:.15g})"
+    deck = run_dir / "rate.sp"
+    deck.write_text(_render(template, analysis="rate", **{
+        **common, "src_p": rsrc_p, "src_n": rsrc_n, "stages": instance_lines(rate_stages, spec, True),
+        "driver_include": common["driver_include"], "va": pulse(vlo, vhi), "van": pulse(vhi, vlo),
+        "nodeset": chain_nodeset(rate_stages, spec, vhi, swing, False), "command": "\n".join(rate_cmds)}))
+    run_ngspice(deck, cond["temp_c"])
+    swings = [rate_swing(read_wrdata(run_dir / f"rate_{k:02d}.txt"), r, limit=cond["limit"])
+              for k, r in enumerate(rates)]
+    figures["max_rate_bps"] = max_rate(rates, swings, cond["limit"])
+    figures["rate_swing"] = [[r, s] for r, s in zip(rates, swings)]
+    figures["headroom_per_V"] = {k: v[0] - v[1] for k, v in head.items()}
+
+    keys = figure_keys(sorted({m[5] for m in moss}))
+    for k in keys:
         if k not in figures or not math.isfinite(figures[k]):
             raise CrosscheckError(f"figure {k} missing or not finite: {figures.get(k)}")
-    if figures["itail_A"] <= 0 or figures["swing_min_V"] <= 0 or figures["power_W"] <= 0 \
-            or figures["mos_max_V"] <= 0:
-        raise CrosscheckError(f"implausible sign: {figures}")
+    for k in ("itail_A", "swing_min_V", "power_W", "max_rate_bps") + tuple(k for k in keys if k.startswith("mos_")):
+        if not figures[k] > 0:
+            raise CrosscheckError(f"implausible sign: {k} = {figures[k]}")
     (run_dir / "wall_time_s.txt").write_text(f"{time.monotonic() - start:.3f}\n")
-    return {**{k: float(figures[k]) for k in FIGURES}, STANDBY: istandby}
+    extra = ("states", "mos_standby_V", "headroom_per_V", "rate_swing") + (("load_vce_max_V",) if load_pair else ())
+    return {**{k: float(figures[k]) for k in keys}, **{k: figures[k] for k in extra}}

@@ -21,6 +21,7 @@ LAYERS = {
     "TRANS": (26, 0),
     "ThickGateOx": (44, 0),
     "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
     "prBoundary": (189, 4),
 }
 

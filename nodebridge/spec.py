@@ -254,6 +254,7 @@ def load_cell(name, spec, cells_dir=None):
         for k in ("inputs", "outputs", "function", "bias"):
             get(raw, k, path)
     cell["internal"] = raw.get("internal", [])
+    cell["checks"] = raw.get("checks", [])
     # Rails and tracks of the slice that the cell draws but does not use:
     # ports of the cell (LEF pins, .subckt pins) that reach no device.
     cell["passthrough"] = raw.get("passthrough", [])

@@ -1,17 +1,36 @@
-"""Verdict over the figures of nodebridge.sim.run_corner, per corner.
+"""Verdict over the figures of a CML-kind bench (nodebridge.sim.run_corner),
+shared by every bench that returns the same figure keys.
 
-Checks (each failure line names the corner, the device or state, the value
-and the limit):
-  logic    in every state the output that the cell's function sets to 1 is
-           above its complement by at least the steering limit
-  swing    least swing over all corners > ln(99) kT/q at the spec's steer_temp
-           (full steering of an emitter-coupled pair, 99:1)
-  VBC      greatest base-collector voltage over corners, states, devices
-           <= vbc_max
-  VCE      greatest collector-emitter voltage < bvceo
-  MOS      greatest terminal-pair voltage of a tail nmos < mos_lv_max
-Limits come from the spec (supply.toml, [cml] and [limits]), which cites
-their sources.
+Checks (each failure line starts with the check's name, names the corner, the
+device or state, the value and the limit):
+  logic      in every state the output that the cell's function sets to 1 is
+             above its complement by at least ln(99) kT/q at cml.steer_temp
+  swing      least swing over all corners > ln(99) kT/q at cml.steer_temp
+             (full steering of an emitter-coupled pair, 99:1)
+  swing_tol  in every state of every corner the swing |V(Y)-V(YN)| within
+             cml.swing_tol of cml.swing
+  itail      at every corner the tail current within cml.tail_current_tol of
+             cml.tail_current
+  VBC        greatest base-collector voltage over corners, states, devices
+             <= limits.vbc_max
+  VCE        greatest collector-emitter voltage of vce_V < limits.bvceo
+             (the figures' vce_V: a bench leaves out what it reports apart,
+             see nodebridge.bench_cml load_vce_V)
+  MOS        greatest terminal-pair voltage of thin-oxide MOS <= limits.
+             mos_lv_max, of thick-oxide MOS <= limits.mos_hv_max: awake
+             (mos_v_V), in standby (mos_standby_V) and with one supply off
+             (mos_supply_off_V), every corner
+  region     every HBT's region from its own terminal voltages (hbt_region)
+             equals the expected one (hbt_expected), every corner and state
+  headroom   at the corner "slow": least VDS - VDSAT of the tail and follower
+             sources (headroom_V) > 0; at the other corners it is reported,
+             not judged
+  standby    at every corner the DUT's standby current from all supplies
+             (istandby_A) <= standby.slice_max (one cell alone within the
+             whole slice's limit)
+Limits come from the spec (supply.toml [cml], [limits], [standby]), which
+cites their sources.  A missing figure or a value that is not a finite
+number raises (KeyError, ValueError): a check that cannot run never passes.
 """
 from __future__ import annotations
 
@@ -20,12 +39,14 @@ import re
 
 from nodebridge.spec import steering_limit
 
+GATED_HEADROOM_CORNER = "slow"
+
 
 def _finite(values: dict) -> dict:
     if not values:
         raise ValueError("no values to compare")
     for k, v in values.items():
-        if not isinstance(v, (int, float)) or not math.isfinite(v):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
             raise ValueError(f"{k}: not a finite number: {v!r}")
     return values
 
@@ -47,6 +68,22 @@ def per_device(figures_by_corner: dict, figure: str) -> dict:
     return {(corner, key): v
             for corner, fig in figures_by_corner.items()
             for key, v in fig[figure].items()}
+
+
+def hbt_region(vbe: float, vbc: float, partner_vbe: list, vbc_max: float) -> str:
+    """"on" when an HBT is forward-active from its own terminal voltages:
+    VBE > VBC, VBC <= vbc_max and VBE above the VBE of every other device of
+    its emitter-coupled pair (partner_vbe; empty for a follower); else "off"."""
+    _finite({"vbe": vbe, "vbc": vbc, **{f"partner{i}": v for i, v in enumerate(partner_vbe)}})
+    on = vbe > vbc and vbc <= vbc_max and all(vbe > p for p in partner_vbe)
+    return "on" if on else "off"
+
+
+def oxide_of(model: str) -> str:
+    m = re.fullmatch(r"sg13_(lv|hv)_[np]mos", model)
+    if not m:
+        raise ValueError(f"{model!r} is not a MOS model of the kit")
+    return m.group(1)
 
 
 def parse_state(state: str) -> dict:
@@ -88,15 +125,36 @@ def _states_complete(states: dict, function: dict) -> None:
         raise ValueError(f"states {sorted(states)} do not cover {sorted(want)}")
 
 
+def _mos_limits(s: dict) -> dict:
+    return {"lv": ("mos_lv_max", s["limits"]["mos_lv_max"]),
+            "hv": ("mos_hv_max", s["limits"]["mos_hv_max"])}
+
+
+def _mos_oxide_dict(corner: str, what: str, volts: dict, limits: dict) -> list[str]:
+    """Failures of one {oxide: V} dict against the oxide limits."""
+    if not volts:
+        raise ValueError(f"corner {corner}: {what}: no MOS values")
+    out = []
+    for ox, v in _finite(dict(volts)).items():
+        if ox not in limits:
+            raise ValueError(f"corner {corner}: {what}: unknown oxide {ox!r}")
+        name, lim = limits[ox]
+        if not v <= lim:
+            out.append(f"MOS: corner {corner} {what}: {ox} {v:.4f} V > {name} {lim:.4f} V")
+    return out
+
+
 def judge(figures_by_corner: dict, spec: dict, function: dict) -> list[str]:
     """Failure lines over all corners; an empty list is a pass."""
     if not figures_by_corner:
         raise ValueError("no corners to judge")
     s = spec["supply"]
     steer = steering_limit(s["cml"]["steer_temp"])
-    vbc_max = s["limits"]["vbc_max"]
-    bvceo = s["limits"]["bvceo"]
-    mos_max = s["limits"]["mos_lv_max"]
+    vbc_max, bvceo = s["limits"]["vbc_max"], s["limits"]["bvceo"]
+    i_nom, i_tol = s["cml"]["tail_current"], s["cml"]["tail_current_tol"]
+    sw_nom, sw_tol = s["cml"]["swing"], s["cml"]["swing_tol"]
+    standby_max = s["standby"]["slice_max"]
+    mos_lim = _mos_limits(s)
     failures = []
 
     for corner, fig in figures_by_corner.items():
@@ -109,6 +167,14 @@ def judge(figures_by_corner: dict, spec: dict, function: dict) -> list[str]:
                 failures.append(
                     f"logic: corner {corner} state {state}: V({high})-V({low}) = "
                     f"{diff * 1e3:.1f} mV, function needs >= +{steer * 1e3:.1f} mV")
+            if not abs(abs(diff) - sw_nom) <= sw_tol * sw_nom:
+                failures.append(
+                    f"swing_tol: corner {corner} state {state}: swing {abs(diff) * 1e3:.1f} mV "
+                    f"outside {sw_nom * 1e3:.1f} mV +- {sw_tol * 100:g} %")
+        itail = _finite({"itail_A": fig["itail_A"]})["itail_A"]
+        if not abs(itail - i_nom) <= i_tol * i_nom:
+            failures.append(f"itail: corner {corner}: tail current {itail * 1e6:.2f} uA outside "
+                            f"{i_nom * 1e6:.1f} uA +- {i_tol * 100:g} %")
 
     (corner,), v = least({(c,): f["swing_min_V"] for c, f in figures_by_corner.items()})
     if not v > steer:
@@ -123,7 +189,123 @@ def judge(figures_by_corner: dict, spec: dict, function: dict) -> list[str]:
     if not v < bvceo:
         failures.append(f"VCE: corner {corner} {dev}: {v:.4f} V >= bvceo {bvceo:.4f} V")
 
-    (corner, dev), v = greatest(per_device(figures_by_corner, "mos_v_V"))
-    if not v < mos_max:
-        failures.append(f"MOS: corner {corner} {dev}: {v:.4f} V >= mos_lv_max {mos_max:.4f} V")
+    by_ox: dict[str, dict] = {}
+    for (corner, key), v in per_device(figures_by_corner, "mos_v_V").items():
+        model = figures_by_corner[corner]["mos_model"][key.split("@")[0]]
+        by_ox.setdefault(oxide_of(model), {})[(corner, key)] = v
+    if not by_ox:
+        raise ValueError("no MOS voltages to judge")
+    for ox in sorted(by_ox):
+        (corner, dev), v = greatest(by_ox[ox])
+        name, lim = mos_lim[ox]
+        if not v <= lim:
+            failures.append(f"MOS: corner {corner} {dev}: {v:.4f} V > {name} {lim:.4f} V (awake)")
+
+    for corner, fig in figures_by_corner.items():
+        failures += _mos_oxide_dict(corner, "standby", fig["mos_standby_V"], mos_lim)
+        off = fig["mos_supply_off_V"]
+        if set(off) != {"vdd_off", "vcc_off"}:
+            raise ValueError(f"corner {corner}: supply-off cases {sorted(off)}")
+        for case in ("vdd_off", "vcc_off"):
+            failures += _mos_oxide_dict(corner, case, off[case], mos_lim)
+
+        region, expected = fig["hbt_region"], fig["hbt_expected"]
+        if not region or set(region) != set(expected):
+            raise ValueError(f"corner {corner}: HBT regions {sorted(region)} "
+                             f"vs expected {sorted(expected)}")
+        for key in sorted(region):
+            if region[key] not in ("on", "off") or expected[key] not in ("on", "off"):
+                raise ValueError(f"corner {corner} {key}: region {region[key]!r} / {expected[key]!r}")
+            if region[key] != expected[key]:
+                failures.append(f"region: corner {corner} {key}: {region[key]}, expected "
+                                f"{expected[key]} (VBE {fig['hbt_vbe_V'][key]:.4f} V, "
+                                f"VBC {fig['hbt_vbc_V'][key]:.4f} V)")
+
+        _finite({"headroom_V": fig["headroom_V"]})
+        if corner == GATED_HEADROOM_CORNER:
+            dev, v = least(fig["headroom_dev_V"])
+            if not v > 0:
+                failures.append(f"headroom: corner {corner} {dev}: VDS - VDSAT = "
+                                f"{v * 1e3:.1f} mV, not > 0 (source out of saturation)")
+
+        i_sb = _finite({"istandby_A": fig["istandby_A"]})["istandby_A"]
+        if not i_sb <= standby_max:
+            failures.append(f"standby: corner {corner}: {i_sb * 1e9:.2f} nA > "
+                            f"standby.slice_max {standby_max * 1e9:.1f} nA")
+    return failures
+
+
+# ------------------------------------------------ bias cell (cml_bias_sleep)
+# Stated tolerance of V(VBN) asleep (the project's choice, no kit document
+# gives one).  Asleep, MPD (on, VGS = the CML supply) holds VBN and carries
+# only the off leakage of the sleep switch: on hand-written schematic
+# netlists V(VBN) asleep was 1.4 nV (typical) and 0.83 uV (slow).  10 mV is a
+# thousand times the slow value and a tenth of the ~0.1 V at which the
+# reference diode holds VBN when MPD does not conduct (0.10 V typical, 0.15 V
+# slow in the same runs with MPD's gate on VSS).
+BIAS_VBN_SLEEP_TOL_V = 10e-3
+
+
+def judge_bias(figures_by_corner: dict, spec: dict) -> list[str]:
+    """Failure lines of the bias bench (nodebridge.bench_bias.run_corner) over
+    all corners; an empty list is a pass.  Every corner is judged alone:
+      vbn_sleep    |V(VBN)| asleep <= BIAS_VBN_SLEEP_TOL_V
+      tail_off     |tail current| asleep <= standby.slice_max (one tail
+                   within the whole slice's standby limit; 0.25 % of
+                   cml.tail_current)
+      itail        awake tail current within bias.tail_current_tol of
+                   cml.tail_current
+      swing        least swing awake > ln(99) kT/q at cml.steer_temp
+      MOS          greatest terminal-pair voltage of thin- / thick-oxide MOS
+                   <= limits.mos_lv_max / mos_hv_max awake, asleep and over
+                   both SLEEP transients, and with either supply off
+      standby      current from both supplies asleep (bias cell and both
+                   buffers) <= standby.slice_max
+      timing       a wake or off time the bench could not measure (its
+                   "unmeasured" entries) fails with the bench's reason
+    A missing figure or a value that is not a finite number raises."""
+    if not figures_by_corner:
+        raise ValueError("no corners to judge")
+    s = spec["supply"]
+    steer = steering_limit(s["cml"]["steer_temp"])
+    tail, tol = s["cml"]["tail_current"], s["bias"]["tail_current_tol"]
+    off_max = s["standby"]["slice_max"]
+    mos_lim = _mos_limits(s)
+    failures = []
+    for corner, fig in figures_by_corner.items():
+        v = _finite({k: fig[k] for k in ("vbn_sleep_V", "itail_sleep_A", "itail_awake_A",
+                                         "swing_min_V", "istandby_A")})
+        if not abs(v["vbn_sleep_V"]) <= BIAS_VBN_SLEEP_TOL_V:
+            failures.append(f"vbn_sleep: corner {corner}: V(VBN) asleep {v['vbn_sleep_V'] * 1e3:.3f} mV,"
+                            f" not within {BIAS_VBN_SLEEP_TOL_V * 1e3:.1f} mV of VSS")
+        if not abs(v["itail_sleep_A"]) <= off_max:
+            failures.append(f"tail_off: corner {corner}: tail current asleep "
+                            f"{v['itail_sleep_A'] * 1e9:.2f} nA > standby.slice_max "
+                            f"{off_max * 1e9:.1f} nA")
+        i = v["itail_awake_A"]
+        if not abs(i - tail) <= tol * tail:
+            failures.append(f"itail: corner {corner}: tail current awake {i * 1e6:.2f} uA, not "
+                            f"within {tol * 100:g} % of {tail * 1e6:.1f} uA "
+                            f"({(1 - tol) * tail * 1e6:.1f}..{(1 + tol) * tail * 1e6:.1f} uA)")
+        if not v["swing_min_V"] > steer:
+            failures.append(f"swing: corner {corner}: least swing {v['swing_min_V'] * 1e3:.1f} mV <= "
+                            f"ln(99) kT/q = {steer * 1e3:.1f} mV")
+        ox = {o: fig[f"mos_{o}_max_V"] for o in ("lv", "hv") if f"mos_{o}_max_V" in fig}
+        failures += _mos_oxide_dict(corner, "awake, asleep and SLEEP transients", ox, mos_lim)
+        off = fig["mos_supply_off_V"]
+        if set(off) != {"vdd_off", "vcc_off"}:
+            raise ValueError(f"corner {corner}: supply-off cases {sorted(off)}")
+        for case in ("vdd_off", "vcc_off"):
+            if set(off[case]) != set(ox):
+                raise ValueError(f"corner {corner}: {case} oxides {sorted(off[case])} vs {sorted(ox)}")
+            failures += _mos_oxide_dict(corner, case, off[case], mos_lim)
+        if not v["istandby_A"] <= off_max:
+            failures.append(f"standby: corner {corner}: {v['istandby_A'] * 1e9:.2f} nA > "
+                            f"standby.slice_max {off_max * 1e9:.1f} nA")
+        for key in ("t_wake_s", "t_off_s"):
+            why = fig["unmeasured"].get(key)
+            if why is not None:
+                failures.append(f"timing: corner {corner}: {key}: {why}")
+            else:
+                _finite({key: fig[key]})
     return failures

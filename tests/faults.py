@@ -1,5 +1,6 @@
 """Harness for planted faults: a copy of the repository with one patch of
 tests/patches applied, drawn and checked by the project's own stages."""
+import json
 import os
 import shutil
 import subprocess
@@ -32,6 +33,17 @@ def draw(copy, cell, gds):
     env = dict(os.environ, PYTHONPATH=str(copy))
     subprocess.run([sys.executable, "-m", "nodebridge.cells", cell, str(gds)], cwd=copy, env=env, check=True)
     return Path(gds)
+
+
+def draw_array(copy, name, cells, out, rows=3):
+    """Draw the abutment array of `cells` (one row, left to right) in `rows`
+    slices with the copy's own code (python -m nodebridge.array); returns
+    (GDS, LVS reference, the rail check's faults)."""
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    out = Path(out)
+    subprocess.run([sys.executable, "-m", "nodebridge.array", name, str(out), *cells, "--rows", str(rows)],
+                   cwd=copy, env=env, check=True)
+    return out / f"{name}.gds", out / f"{name}.cdl", json.loads((out / f"{name}_rails.json").read_text())
 
 
 def patched_gds(tmp, patch, cell="cml_buf_x1"):

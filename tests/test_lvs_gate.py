@@ -3,7 +3,7 @@ copy matches; a run without a verdict is a failure.
 
 Layout faults (patches to a copy of the drawer or the cell description):
 the only contact of the tail gate removed, the tail net cut, the tail
-sg13_lv_nmos W and the load rppd l one drawable step past the deck's
+sg13_hv_nmos W and the load rppd l one drawable step past the deck's
 tolerance (it sets none for these).  Reference fault: ports A and AN
 swapped in the cell's .subckt line; the kit deck compares top-level ports
 by name, so the swap is caught where the array instantiates the cell by

@@ -20,9 +20,9 @@ CASES = [  # (file, old text, new text, key named in the error)
     ("spec/supply.toml", 'kit = "ihp-sg13g2"', 'kit = "nokit"', "kit"),
     ("spec/bounds.toml", 'kit = "ihp-sg13g2"', 'kit = "nokit"', "kit"),
     ("spec/slice.toml", 'kit = "ihp-sg13g2"', "", "kit"),
-    ("cells/cml_buf_x1/cell.toml", 'l = "0.50 um"', 'l = "2.50 um"', "devices.MT.l"),
+    ("cells/cml_buf_x1/cell.toml", 'l = "0.60 um"', 'l = "12.00 um"', "devices.MT.l"),
     ("cells/cml_buf_x1/cell.toml", 'w = "0.50 um"\nl = "1.20 um"', 'w = "0.50 um"\nl = "1.203 um"', "devices.RL1.l"),
-    ("cells/cml_buf_x1/cell.toml", 'w = "4.00 um"', 'w = "4.00 V"', "devices.MT.w"),
+    ("cells/cml_buf_x1/cell.toml", 'w = "24.00 um"', 'w = "24.00 V"', "devices.MT.w"),
 ]
 
 

@@ -109,6 +109,7 @@ def test_thin_oxide_rating_is_process_spec_value():
     ("npnG2.d", ("edges", "trans_side"), 1.0),
     ("pSD.b", ("edges", "psd"), 0.5),
     ("NW.b1", ("edges", "nwell"), 0.5),
+    ("TGO.e", ("edges", "tgo"), 0.5),
     ("Mn.a", ("pins", "width"), 1.0),
 ])
 def test_layout_limits_are_layout_rules(rule, key, scale):
@@ -122,3 +123,37 @@ def test_grid_is_layout_rules_grid():
     t = ref_text("sg13g2-layout-rules.txt")
     assert "All features are on a drawing grid of 5 nm (0.005 µm)" in t
     assert num(SPEC["slice"]["slice"]["mfg_grid"]) == 0.005
+
+
+def test_thick_oxide_rating_and_lengths_are_process_spec_values():
+    """mos_hv_max is the HV-NMOS/HV-PMOS VGS rating, and the thick-oxide gate
+    length minimums of bounds.toml are the lengths the rating holds for."""
+    t = ref_text("sg13g2-process-specification.txt")
+    found = re.findall(r"2\.[45] HV-([NP])MOS VGS ≤ (\d),(\d)V \(Maximum\) @ 27°C for LG ≥ (\d),(\d+) µm", t)
+    assert len(found) == 2, found
+    for kind, v1, v2, l1, l2 in found:
+        assert num(SPEC["supply"]["limits"]["mos_hv_max"]) == float(f"{v1}.{v2}")
+        model = "sg13_hv_nmos" if kind == "N" else "sg13_hv_pmos"
+        assert num(SPEC["bounds"][model]["l"][0]) == float(f"{l1}.{l2}"), model
+
+
+def test_tolerances_and_standby_limit_are_the_spec(spec):
+    s = SPEC["supply"]
+    frac = lambda q: float(q.split()[0]) / 100 if q.split()[1] == "%" else None
+    assert spec["supply"]["cml"]["tail_current_tol"] == pytest.approx(frac(s["cml"]["tail_current_tol"]))
+    assert spec["supply"]["cml"]["swing_tol"] == pytest.approx(frac(s["cml"]["swing_tol"]))
+    assert spec["supply"]["bias"]["tail_current_tol"] == pytest.approx(frac(s["bias"]["tail_current_tol"]))
+    assert spec["supply"]["standby"]["slice_max"] == pytest.approx(num(s["standby"]["slice_max"]))
+
+
+def test_swing_tolerance_covers_the_rppd_sheet_spread():
+    """The swing tolerance is said to come from the rppd sheet resistance
+    spread (SG13G2 Process Specification, section 2.8): it must be at least
+    that spread and not wider than the spread plus the width delta."""
+    t = ref_text("sg13g2-process-specification.txt")
+    m = re.search(r"Sheet Resistance RSRPPD\W*(\d+) (\d+) (\d+)", t)
+    assert m, "RSRPPD row not found"
+    lo, typ, hi = (float(g) for g in m.groups())
+    spread = max(typ - lo, hi - typ) / typ
+    tol = float(SPEC["supply"]["cml"]["swing_tol"].split()[0]) / 100
+    assert spread <= tol <= spread + 0.08, (spread, tol)

@@ -1,8 +1,10 @@
 v {xschem version=3.4.7 file_version=1.2
-* cml_buf_x1: npn13G2 emitter-coupled pair with rppd loads to VCC and an
-* sg13_lv_nmos tail biased by VBN.  Y follows A.  Sizes: cells/cml_buf_x1/cell.toml.
+* cml_buf_x1: npn13G2 emitter-coupled pair with rppd loads to VCC and a
+* thick-oxide sg13_hv_nmos tail biased by VBN.  Y follows A.  Sizes: cells/cml_buf_x1/cell.toml.
 * SUB is the substrate net behind the ptap1 tie TS (the LVS deck extracts ptap1
 * as a device between VSS and the substrate); it is a local label, not a port.
+* VDD and SLEEP are pass-through ports (the slice's rail and track drawn through
+* the cell): their pins connect to nothing here.
 }
 G {}
 K {}
@@ -63,12 +65,12 @@ model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 130 30 0 0 {name=MT
-l=0.5u
-w=4u
-ng=2
+C {sg13g2_pr/sg13_hv_nmos.sym} 130 30 0 0 {name=MT
+l=0.6u
+w=24u
+ng=6
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/ptap1.sym} 300 70 2 0 {name=TS
@@ -89,3 +91,5 @@ C {opin.sym} -80 -150 0 1 {name=p4 lab=YN}
 C {ipin.sym} 60 30 0 0 {name=p5 lab=VBN}
 C {iopin.sym} -80 -230 0 1 {name=p6 lab=VCC}
 C {iopin.sym} 60 100 0 1 {name=p7 lab=VSS}
+C {iopin.sym} 460 -230 0 0 {name=p8 lab=VDD}
+C {iopin.sym} 460 -190 0 0 {name=p9 lab=SLEEP}

@@ -3,7 +3,8 @@ v {xschem version=3.4.7 file_version=1.2
 * the substrate to VSS; both at the kit default size w=l=0.78u (cells/slice_tap/cell.toml).
 * WELL (the NWell behind ntap1) and SUB (the substrate behind ptap1) are local
 * labels, not ports: the LVS deck extracts each tap as a device between its tie
-* net and the well or substrate.
+* net and the well or substrate.  VDD, VBN and SLEEP are pass-through ports (the
+* slice's rail and tracks drawn through the cell): their pins connect to nothing.
 }
 G {}
 K {}
@@ -33,3 +34,6 @@ C {lab_pin.sym} 40 -50 2 0 {name=l1 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} 40 20 2 0 {name=l2 sig_type=std_logic lab=SUB}
 C {iopin.sym} -80 -130 0 1 {name=p1 lab=VCC}
 C {iopin.sym} -80 100 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 160 -130 0 0 {name=p3 lab=VDD}
+C {iopin.sym} 160 -90 0 0 {name=p4 lab=VBN}
+C {iopin.sym} 160 -50 0 0 {name=p5 lab=SLEEP}

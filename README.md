@@ -11,12 +11,14 @@ datasheet).  Every step is a gate.
 ## Two commands (on a fresh machine of the project's `chip` kind)
 
     make cells     # build every cell through all sign-off gates (installs klayout-pex's venv first)
-    make test      # build, then the test suite, then the list of unmet figures
+    make test      # build, then the test suite, then the unmet list
 
 CI runs `bash .ci/run`, which installs what the project uses (Debian packages
 after `apt-get update`, pytest, the klayout-pex venv) and then runs `make test`.
 `make corners` adds the corners beyond typical and slow; `make unmet` prints
-the list of unmet figures.
+the unmet list: each entry of the mission's checklist (`checklist.toml`) not
+built yet, each built entry whose gate did not run or pass, each failed gate
+and unmet figure of the build, and the listed misses.
 
 ## Pipeline (`python -m nodebridge.build`, run folders under `build/<cell>/`)
 
@@ -34,7 +36,8 @@ the list of unmet figures.
 
 The solver placer (z3) and track router (CP-SAT) are not built yet:
 `cml_buf_x1` uses a fixed placement derived from the spec.  They stand on
-the unmet list with everything else not yet built (`make unmet`).
+the unmet list with everything else not yet built (`checklist.toml`,
+`make unmet`).
 
 ## Spec files
 
@@ -81,4 +84,9 @@ tail current 415.0 / 401.8 uA; delay 4.94 / 6.36 ps (output rising),
 `tests/` holds the suite; `tests/patches/` the planted faults (patches a
 test applies to a copy; each says in its first lines that it is a deliberate
 test bug); `tests/cases/` inputs the project wrote; `tests/known_misses.toml`
-planted cases not caught yet, which the unmet list prints.
+planted cases not caught yet, which the unmet list prints.  `checklist.toml`
+holds every item of the mission (cells, views, parts, invariants, proof
+items, planted faults, CI checks, later work), each marked built only where
+the gates it names (a gate of the build's `results.json` or a test of
+`tests/`) run in CI; `tests/test_unmet.py` fails when a built item's gate did
+not run or did not pass.
