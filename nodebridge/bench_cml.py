@@ -138,12 +138,13 @@ TMAXSTEP = 2e-12
 VBE_GUESS = 0.85         # V, starting guesses for .nodeset only
 VGS_GUESS = 0.95
 # GMIN (S) of the operating-point decks; the transients keep ngspice's default
-# (1e-12 S).  GMIN is a conductance ngspice puts in parallel with device
-# junctions; at the default it is not negligible next to leakage: on the
-# extracted cml_buf_x1 (thin-oxide tail) at the fast corner the standby
-# current was 2.000e-10 A with the default and 1.944e-10 A with 1e-15 S;
-# going from 1e-15 S to 1e-18 S changed it by less than 0.003 %.
-OP_GMIN = 1e-15
+# (1e-12 S).  GMIN is a conductance ngspice puts across device junctions; next
+# to the leakage of the thick-oxide tails it is not negligible: on a
+# development extraction of cml_buf_x1 (2026-12-17) the standby CML supply
+# current at the fast corner was 1.785e-14 A with 1e-15 S, 1.341e-14 A with
+# 1e-18 S and 1.352e-14 A with 1e-21 S (typical: 2.306e-13, 2.2665e-13 and
+# 2.2663e-13 A; slow: 2.2152e-10 A with 1e-15 and 1e-18 S).
+OP_GMIN = 1e-18
 OP_VBN_TOL_V = 1e-9      # V(VBN) of the operating-point decks must be 0 within this
 OP_CASES = {             # deck -> (CML supply on, CMOS supply on)
     "standby": (True, True), "vdd_off": (True, False), "vcc_off": (False, True)}

@@ -18,6 +18,8 @@ the standby run.  The DUT's VCC, VDD and VSS leads run through 0 V sources
 cornerMOShv.lib with the same section, cornerHBT.lib, cornerRES.lib),
 `.temp` and supplies from the spec corner; the kit's `.spiceinit` beside
 the deck; PDK=ihp-sg13g2; one ngspice thread; batch mode; no time limit.
+Device figures cover every stage of the bench (driver, DUT, load), labels
+"<stage>.<netlist instance>", as the main bench (nodebridge.bench_cml).
 
 Figures (SI units) and how each is measured here:
 
@@ -26,13 +28,13 @@ Figures (SI units) and how each is measured here:
   |V(Y)-V(YN)| of the DUT over both states.  itail_A = the DUT tail's
   drain current, the PSP operating-point value `ids` summed over every
   model call of the tail (the MOS gated by the bias pin whose channel ends
-  on the pair's emitter net), mean of both states; for a cml cell it must
-  agree with the current of the DUT's VSS lead within VSS_LEAD_TOL, for an
-  ecl cell that lead must carry the tail plus both follower sources.
-  power_W = CML supply x current of VCCMEAS, mean of both states.
-  headroom_V = least |V(D)-V(S)| (node voltages) - vdss (PSP's drain
-  saturation voltage) over every model call of every MOS gated by the bias
-  pin (tails and follower sources) of DUT and load, both states.
+  on the pair's emitter net), mean of both states; the DUT's VSS lead must
+  carry the sum of the `ids` of all its bias-gated MOS (for an ecl cell the
+  tail and both follower sources) within VSS_LEAD_TOL.  power_W = CML
+  supply x current of VCCMEAS, mean of both states.  headroom_V = least
+  |V(D)-V(S)| (node voltages) - vdss (PSP's drain saturation voltage) over
+  every model call of every MOS gated by the bias pin (tails and follower
+  sources) of every stage, both states.
 * tpd_rise_s, tpd_fall_s, trise_s, tfall_s: a transient with PWL inputs
   (INPUT_EDGE_S linear edges) whose waveforms are written with ngspice
   `wrdata` and measured here with numpy (linear interpolation of threshold
@@ -41,12 +43,14 @@ Figures (SI units) and how each is measured here:
   its output V(Y)-V(YN) zero crossing; rise and fall times are
   single-ended on V(Y), 20-80 % and 80-20 % between its own settled levels.
   Every edge is named by the output's direction.
-* vbc_max_V, vce_max_V, mos_hv_max_V (and mos_lv_max_V when the cell has
+* vbc_max_V, vce_max_V, mos_hv_max_V (and mos_lv_max_V when a stage has
   thin-oxide devices): greatest VBC = V(B)-V(C) and VCE = V(C)-V(E) over
-  every npn13G2 of DUT and load, and greatest |V| between any two
-  terminals (MOS_PAIRS, bulk = the net the netlist gives) of every MOS of
-  that oxide of DUT and load, over every sample of the whole transient,
-  edges included; the op values of both held states must not exceed them.
+  every npn13G2, and greatest |V| between any two terminals (MOS_PAIRS,
+  bulk = the net the netlist gives) of every MOS of that oxide, over every
+  sample of the whole transient, edges included; the op values of both
+  held states must not exceed them.  The load's pair HBTs of an ecl bench
+  (input at ECL levels) are left out of vce_max_V and reported apart as
+  load_vce_max_V, as in the main bench.
 * istandby_vcc_A, istandby_vdd_A, istandby_A: one more `op` with the bias
   off: the reference mirror left out, VBN held on the ground net by a 0 V
   source, SLEEP of every stage at the ground net, both ideal inputs at the
@@ -57,16 +61,17 @@ Figures (SI units) and how each is measured here:
   the DUT); istandby_A is their sum.  This run alone lowers GMIN to
   STANDBY_GMIN (1e-15 S, default 1e-12 S).  The VCC part must be positive;
   the VDD part must not be negative (a pass-through VDD carries exactly 0 A
-  at DC).  mos_standby_V = {oxide: greatest MOS terminal-pair |V| of DUT
-  and load} of the same run.
-* max_rate_bps: the DUT's input (the ideal source, or the driver's input in
-  the ecl bench) is an alternating pattern 0101... (PULSE sources, the
-  same INPUT_EDGE_S linear edges starting at each bit boundary, the first
-  bit 0 held from the op) at each bit rate of the fixed list RATES_BPS, in
-  one deck (`alter` between transients), RATE_BITS bits per rate.  From the
-  wrdata samples of the last RATE_JUDGED_BITS bits, cut into whole periods
-  (two bits) with no alignment to the input: the least swing at the load's
-  input is the least over those periods of min(max V(Y)-V(YN), -min
+  at DC).  mos_standby_V = {oxide: greatest MOS terminal-pair |V| of every
+  stage} of the same run.
+* max_rate_bps: the ideal input is an alternating pattern 0101... (PULSE
+  sources, linear edges of RATE_EDGE of the bit starting at each bit
+  boundary, the first bit 0 held from the op) at each bit rate of the fixed
+  list RATES_BPS, in one deck (`alter` between transients), RATE_BITS bits
+  per rate.  As in the main bench the DUT is driven by a stage of the chain
+  (a cml DUT by a copy of itself, an ecl DUT by the driver), not by the
+  ideal source.  From the wrdata samples of the last RATE_JUDGED_BITS bits,
+  cut into whole periods (two bits): the least swing at the load's input
+  is the least over those periods of min(max V(Y)-V(YN), -min
   V(Y)-V(YN)).  It must agree between the first and the second half of
   those bits within RATE_STEADY_TOL of the limit (steady state).  The
   limit is ln(99) kT/q at cml.steer_temp (nodebridge.spec.steering_limit).

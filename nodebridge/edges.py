@@ -8,6 +8,7 @@ cell, so that any two cells abut DRC-clean whatever their neighbours are.
   N+Activ    bottom and top      >= edges.nplus_topbottom   (Activ outside pSD)
   NWell      bottom and top      >= edges.nplus_topbottom
   ThickGateOx every side         >= edges.tgo
+  SalBlock   every side          >= edges.salblock
 """
 from .layers import region
 
@@ -22,14 +23,15 @@ def keep_outs(spec):
             ("TRANS", "TRANS", "bt", e["trans_topbottom"]),
             ("N+Activ", "N+Activ", "bt", e["nplus_topbottom"]),
             ("NWell", "NWell", "bt", e["nplus_topbottom"]),
-            ("ThickGateOx", "ThickGateOx", "lrbt", e["tgo"])]
+            ("ThickGateOx", "ThickGateOx", "lrbt", e["tgo"]),
+            ("SalBlock", "SalBlock", "lrbt", e["salblock"])]
 
 
 def check(layout, cell, width, height, spec):
     """Faults (empty when every keep-out holds) of `cell` drawn in a width x height slice."""
     if cell.bbox().empty():
         raise ValueError(f"{cell.name}: nothing drawn, no edge to check")
-    regions = {name: region(layout, cell, name) for name in ("pSD", "NWell", "TRANS", "ThickGateOx")}
+    regions = {name: region(layout, cell, name) for name in ("pSD", "NWell", "TRANS", "ThickGateOx", "SalBlock")}
     regions["N+Activ"] = region(layout, cell, "Activ") - regions["pSD"]
     faults = []
     for label, name, sides, keep in keep_outs(spec):

@@ -482,10 +482,12 @@ def test_max_rate_raises_outside_the_list_or_when_swing_returns():
         cc.max_rate([10e9, 10e9], [0.3, 0.1], limit)
 
 
-def test_rate_list_fits_the_input_edge():
+def test_rate_list_and_counts():
     rates = sorted(cc.RATES_BPS)
-    assert 1 / rates[-1] > cc.INPUT_EDGE_S
-    assert all(b / a <= 1.15 for a, b in zip(rates, rates[1:]))
+    assert len(set(rates)) == len(rates) and rates[0] <= 1e9 and rates[-1] >= 200e9
+    assert all(b / a <= 1.15 for a, b in zip(rates, rates[1:]) if a >= 10e9)
+    assert all(b / a <= 2.0 for a, b in zip(rates, rates[1:]))
+    assert 0 < cc.RATE_EDGE < 0.5
     assert cc.RATE_JUDGED_BITS % 4 == 0 and cc.RATE_JUDGED_BITS <= cc.RATE_BITS - 4
 
 

@@ -665,7 +665,7 @@ def test_op_decks(case, vcc, vdd):
     act = active(bench_cml.make_deck(st, "ecl_buf_x1", "typical", plan))
     assert f"VCML vcc 0 {vcc}" in act and f"VCMOS vdd 0 {vdd}" in act
     assert f"VIN_P a 0 {vcc}" in act and f"VIN_N a 0 {vcc}".replace(" a ", " an ") in act   # driver asleep
-    assert "VSLEEP vbn 0 0" in act and "op" in act and "option gmin=1e-15" in act
+    assert "VSLEEP vbn 0 0" in act and "op" in act and "option gmin=1e-18" in act
     assert not [ln for ln in act if ln.split()[0] in ("IREF", "XMREF", ".nodeset", "tran")]
     assert "let op_icc = i(vsense_vcc)" in act and "let op_idd = i(vsense_vdd)" in act
     assert len(plan["mos"]) == 7                              # drv tail, dut and load tail and followers
