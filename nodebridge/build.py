@@ -123,7 +123,8 @@ def build_cell(name, spec, out_root, corners, argv, shared):
                                 out / "03_lvs" / array_top, True)
     jobs["pex"] = (pex.run_pex, gds[name], name, out / "04_pex")
     done = signoff(jobs, results)
-    dut = pex.to_ngspice(done["pex"], out / "04_pex" / f"{name}_pex.spice", name, cell["ports"])
+    dut = pex.to_ngspice(done["pex"], out / "04_pex" / f"{name}_pex.spice", name, cell["ports"],
+                         cell["passthrough"])
     shared[name] = {"pex": dut, "sch": sim_net, "cdl": cdl, "tap_cdl": tap_cdl}
 
     # 05 simulation and 06 the independent bench, post-layout and schematic level

@@ -59,27 +59,29 @@ Figures (SI units) and how each is measured here:
   supply into the DUT pin (ngspice counts a source's current positive from
   its + node through the source to its - node; both run from the supply to
   the DUT); istandby_A is their sum.  This run alone lowers GMIN to
-  STANDBY_GMIN (1e-15 S, default 1e-12 S).  The VCC part must be positive;
+  STANDBY_GMIN (1e-18 S, default 1e-12 S; see there).  The VCC part must be positive;
   the VDD part must not be negative (a pass-through VDD carries exactly 0 A
   at DC).  mos_standby_V = {oxide: greatest MOS terminal-pair |V| of every
   stage} of the same run.
 * max_rate_bps: the ideal input is an alternating pattern 0101... (PULSE
   sources, linear edges of RATE_EDGE of the bit starting at each bit
   boundary, the first bit 0 held from the op) at each bit rate of the fixed
-  list RATES_BPS, in one deck (`alter` between transients), RATE_BITS bits
-  per rate.  As in the main bench the DUT is driven by a stage of the chain
+  list RATES_BPS, in one deck (`alter` between transients): RATE_JUDGED_BITS
+  judged bits after RATE_SETTLE_BITS, and at least RATE_SETTLE_S, of
+  settling.  As in the main bench the DUT is driven by a stage of the chain
   (a cml DUT by a copy of itself, an ecl DUT by the driver), not by the
-  ideal source.  From the wrdata samples of the last RATE_JUDGED_BITS bits,
-  cut into whole periods (two bits): the least swing at the load's input
-  is the least over those periods of min(max V(Y)-V(YN), -min
-  V(Y)-V(YN)).  It must agree between the first and the second half of
-  those bits within RATE_STEADY_TOL of the limit (steady state).  The
-  limit is ln(99) kT/q at cml.steer_temp (nodebridge.spec.steering_limit).
-  max_rate_bps is the bit rate where the least swing meets the limit,
-  interpolated linearly in log(bit rate) between the last rate of the list
-  above the limit and the next one; it raises when the lowest rate is not
-  above it, the highest rate still is, or the swing comes back above the
-  limit at a higher rate.  The main bench bisects over the bit rate on
+  ideal source.  From the wrdata samples of the judged bits, cut into whole
+  periods (two bits): the least swing at the load's input is the least over
+  those periods of min(max V(Y)-V(YN), -min V(Y)-V(YN)).  The first and the
+  second half of those bits must lie on the same side of the limit, and
+  for the two rates the interpolation uses agree within RATE_STEADY_TOL of
+  the limit (settled).  The limit is ln(99) kT/q at cml.steer_temp
+  (nodebridge.spec.steering_limit).  max_rate_bps is the bit rate where the
+  least swing meets the limit, interpolated linearly in log(bit rate)
+  between the last rate of the list above the limit and the next one; it
+  raises when the lowest rate is not above it, the highest rate still is,
+  or the swing comes back above the limit at a higher rate.  The main
+  bench bisects over the bit rate on
   .meas of its transient swing; this is a grid, wrdata and numpy.
 
 Every failure raises CrosscheckError: a missing tool or file, an ngspice
@@ -139,14 +141,20 @@ VSS_LEAD_TOL = 1e-3
 RATES_BPS = tuple(r * 1e9 for r in (1, 2, 4, 7, 10, 11, 12, 13, 14, 16, 18, 20, 22, 25, 28, 32, 36,
                                      40, 45, 50, 56, 63, 71, 80, 90, 100, 112, 125, 140, 160, 180, 200))
 RATE_EDGE = 0.2
-RATE_BITS = 32            # bits per rate, the first held from the op
+RATE_SETTLE_BITS = 16     # bits before the judged ones, the first held from the op,
+RATE_SETTLE_S = 400e-12   # and at least this long (the swing still creeps after
+                          # 16 bits at 100 Gb/s and above: 0.1 mV per period)
 RATE_JUDGED_BITS = 16     # the last bits, judged in whole periods
-RATE_POINTS_PER_BIT = 200  # transient maximum step = bit / this
+RATE_POINTS_PER_BIT = 100  # transient maximum step = bit / this (against 200:
+                          # cml_buf_x1's typical max rate 94.64 / 94.73 Gb/s)
 RATE_STEADY_TOL = 0.005   # of the limit: halves of the judged bits must agree
 
-# The standby current is a leakage of pA to nA: the solver's own conductance
-# to ground (GMIN, 1e-12 S by default) is lowered so that it adds under 0.01 %.
-STANDBY_GMIN = 1e-15
+# The standby current is a leakage of 0.2 pA (typical) to 0.4 nA (slow): the
+# solver's own junction conductance (GMIN, 1e-12 S by default) is lowered.
+# Measured on the schematic netlists at typical: 1e-15 S gave 1.9 % (cml_buf_x1)
+# and 2.1 % (ecl_buf_x1) more than 1e-18 S; 1e-18 S and 1e-21 S agree within
+# 0.015 %; at slow 1e-15 S and 1e-18 S agree within 0.002 % (cml_buf_x1).
+STANDBY_GMIN = 1e-18
 # VBN of the standby run must sit on the ground net within this.
 STANDBY_VBN_TOL_V = 1e-9
 VBE_GUESS = 0.85          # V, starting guesses for .nodeset only
@@ -698,11 +706,16 @@ def max_rate(rates, swings, limit: float) -> float:
     return math.exp(x)
 
 
-def rate_swing(cols: dict, rate: float, bits: int = RATE_BITS, judged: int = RATE_JUDGED_BITS,
-               limit: float = 0.0, steady_tol: float = RATE_STEADY_TOL) -> float:
-    """Least swing of one rate run (wrdata columns time, v(y), v(yn)) over
-    its last `judged` bits; the two halves of those bits must agree within
-    steady_tol x limit."""
+def rate_bits(rate: float) -> int:
+    """Bits of the rate run: RATE_JUDGED_BITS after at least
+    RATE_SETTLE_BITS and RATE_SETTLE_S of settling (an even count)."""
+    settle = max(RATE_SETTLE_BITS, math.ceil(RATE_SETTLE_S * rate * (1 - 1e-9)))
+    return settle + settle % 2 + RATE_JUDGED_BITS
+
+
+def rate_halves(cols: dict, rate: float, bits: int, judged: int = RATE_JUDGED_BITS) -> tuple[float, float]:
+    """Least swings (least_swing) of the first and of the second half of the
+    last `judged` bits of one rate run (wrdata columns time, v(y), v(yn))."""
     for k in ("time", "v(y)", "v(yn)"):
         if k not in cols:
             raise CrosscheckError(f"rate wrdata lacks {k}")
@@ -715,11 +728,27 @@ def rate_swing(cols: dict, rate: float, bits: int = RATE_BITS, judged: int = RAT
         raise CrosscheckError(f"judged bits {judged} must be a multiple of 4 and leave 4 bits to settle")
     t0 = stop - judged * tb
     half = judged // 4                      # periods of two bits in each half
-    first = least_swing(t, v, t0, 2 * tb, half)
-    second = least_swing(t, v, t0 + 2 * half * tb, 2 * tb, half)
-    if abs(first - second) > steady_tol * limit:
-        raise CrosscheckError(f"rate {rate:g} b/s: least swing {first} V then {second} V: not steady")
-    return min(first, second)
+    return (least_swing(t, v, t0, 2 * tb, half), least_swing(t, v, t0 + 2 * half * tb, 2 * tb, half))
+
+
+def rate_figure(rates, halves, limit: float, steady_tol: float = RATE_STEADY_TOL) -> tuple[float, list]:
+    """max_rate_bps and the least swing per rate from the two halves of each
+    rate's judged bits.  Both halves of a rate must lie on the same side of
+    the limit, and those of the two rates the interpolation uses must agree
+    within steady_tol x limit (settled); else raises."""
+    if len(rates) != len(halves):
+        raise CrosscheckError("one pair of halves per rate")
+    for r, (a, b) in zip(rates, halves):
+        if (a > limit) != (b > limit):
+            raise CrosscheckError(f"rate {r:g} b/s: least swing {a} V then {b} V across the limit: not settled")
+    swings = [min(a, b) for a, b in halves]
+    rate = max_rate(rates, swings, limit)
+    pts = sorted(zip(rates, halves))
+    lo = max(i for i, (r, _) in enumerate(pts) if r < rate)
+    for r, (a, b) in pts[lo:lo + 2]:
+        if abs(a - b) > steady_tol * limit:
+            raise CrosscheckError(f"rate {r:g} b/s: least swing {a} V then {b} V: not steady")
+    return rate, swings
 
 
 # ---------------------------------------------------------------- bench ----
@@ -987,7 +1016,7 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         for name, (v0, v1) in (("va", (vlo, vhi)), ("van", (vhi, vlo))):
             rate_cmds.append(f"alter @{name}[pulse] = [ {v0:.15g} {v1:.15g} {tbit:.15g} {re_:.15g} "
                              f"{re_:.15g} {tbit - re_:.15g} {2 * tbit:.15g} ]")
-        rate_cmds += [f"tran {tbit / (2 * RATE_POINTS_PER_BIT):.15g} {RATE_BITS * tbit:.15g} 0 "
+        rate_cmds += [f"tran {tbit / (2 * RATE_POINTS_PER_BIT):.15g} {rate_bits(r) * tbit:.15g} 0 "
                       f"{tbit / RATE_POINTS_PER_BIT:.15g}",
                       f"wrdata rate_{k:02d}.txt v(y) v(yn)", "destroy all"]
     for k in range(len(rates)):
@@ -1000,9 +1029,9 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         "driver_include": common["driver_include"], "va": pulse(vlo, vhi), "van": pulse(vhi, vlo),
         "nodeset": chain_nodeset(rate_stages, spec, vhi, swing, False), "command": "\n".join(rate_cmds)}))
     run_ngspice(deck, cond["temp_c"])
-    swings = [rate_swing(read_wrdata(run_dir / f"rate_{k:02d}.txt"), r, limit=cond["limit"])
+    halves = [rate_halves(read_wrdata(run_dir / f"rate_{k:02d}.txt"), r, rate_bits(r))
               for k, r in enumerate(rates)]
-    figures["max_rate_bps"] = max_rate(rates, swings, cond["limit"])
+    figures["max_rate_bps"], swings = rate_figure(rates, halves, cond["limit"])
     figures["rate_swing"] = [[r, s] for r, s in zip(rates, swings)]
     figures["headroom_per_V"] = {k: v[0] - v[1] for k, v in head.items()}
 

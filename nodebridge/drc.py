@@ -21,11 +21,19 @@ class DRCError(RuntimeError):
     pass
 
 
+# One thread per KLayout run (--density_thr sets the thread count of every
+# rule set, not only density): with the default (one per core) a run of the
+# extra rule set on ecl_buf_x1's array crashed once here with signal 11 while
+# other runs shared the cores; the same layout then ran clean twice.  The
+# crash is a failure like any other (the report is missing); one thread
+# lowers its odds and leaves the cores to the runs beside it.
+
+
 def run(gds, top, run_dir):
     """Run the kit DRC on gds/top in a fresh run_dir; return its report path."""
     if not Path(gds).is_file():
         raise DRCError(f"{gds}: no layout")
-    rc, log = run_script(SCRIPT, [f"--path={Path(gds).resolve()}", f"--topcell={top}", "--no_density", "--mp=1"],
+    rc, log = run_script(SCRIPT, [f"--path={Path(gds).resolve()}", f"--topcell={top}", "--no_density", "--mp=1", "--density_thr=1"],
                          run_dir, "drc_stdout.txt", TIMEOUT_S, DRCError)
     if rc not in (0, 1):
         raise DRCError(f"DRC of {top} crashed (exit {rc}); see {log}")

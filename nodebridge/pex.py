@@ -47,7 +47,7 @@ _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?:meg|[fpnumkgt
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 _LABEL = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-_UNNAMED = re.compile(r"\\?\$I(\d+)")       # kpex writes unnamed nets as \$I<n>
+_UNNAMED = re.compile(r"\\?\$(I?)(\d+)")    # kpex writes unnamed nets as \$I<n> or \$<n>
 
 
 def kpex_exe():
@@ -134,10 +134,10 @@ def _net(name, where):
         return SUBSTRATE
     m = _UNNAMED.fullmatch(name)
     if m:
-        return f"n_I{m.group(1)}"
+        return f"n_{m.group(1)}{m.group(2)}"
     if not _LABEL.fullmatch(name) or name.lower() in ("gnd", "0"):
         raise ValueError(f"net name {name!r} not usable in ngspice, in line: {where}")
-    if name.lower() == SUBSTRATE.lower() or re.fullmatch(r"n_I\d+", name, re.I):
+    if name.lower() == SUBSTRATE.lower() or re.fullmatch(r"n_I?\d+", name, re.I):
         raise ValueError(f"net label {name!r} is reserved by the converter, in line: {where}")
     return name
 
@@ -187,7 +187,7 @@ def _device(name, tokens, line):
     return model, nets, text
 
 
-def to_ngspice(pex_netlist, out_path, cell, ports):
+def to_ngspice(pex_netlist, out_path, cell, ports, passthrough=()):
     """Rewrite kpex's netlist as '.subckt <cell> <ports>' for ngspice with the kit models.
 
     - Devices become X instances of the kit's model subcircuits (npn13G2, rppd,
@@ -198,7 +198,7 @@ def to_ngspice(pex_netlist, out_path, cell, ports):
       SUB is held at the tie's potential through the tap resistance as in
       silicon.  A substrate net without a ptap1 raises ValueError (it would float).
       ntap1 likewise stays a resistor from its tie net to the well net.
-    - Labelled nets keep their names; unnamed nets \\$I<n> become n_I<n>.
+    - Labelled nets keep their names; unnamed nets \\$I<n> become n_I<n>, \\$<n> become n_<n>.
     - The port list is exactly `ports`; extracted ports not listed (e.g. the
       labelled inner node TAIL and the substrate) become internal nets.
     Raises ValueError on an empty file, an unknown device or any unparsed line,
@@ -261,7 +261,11 @@ def to_ngspice(pex_netlist, out_path, cell, ports):
     for n in all_nets:
         if lower.setdefault(n.lower(), n) != n:
             raise ValueError(f"{pex_netlist}: nets {n!r} and {lower[n.lower()]!r} collide in ngspice")
-    missing = [p for p in ports if p not in ext_ports]
+    # A pass-through rail or track (cell.toml `passthrough`) reaches no device;
+    # kpex leaves such a net out of its netlist (and with it its coupling to
+    # the cell's nets).  It stays a port that connects to nothing inside.
+    absent = [p for p in ports if p not in ext_ports and p in passthrough]
+    missing = [p for p in ports if p not in ext_ports and p not in passthrough]
     if missing:
         raise ValueError(f"{pex_netlist}: ports {missing} not in the extracted "
                          f"port list {ext_ports}")
@@ -274,6 +278,7 @@ def to_ngspice(pex_netlist, out_path, cell, ports):
            "no wire resistance",
            f"* substrate net {SUBSTRATE} is tied to its rail through the kit's ptap1 resistor",
            f"* extracted ports made internal: {' '.join(internal) or '(none)'}",
+           f"* pass-through ports absent from the extraction (reach no device): {' '.join(absent) or '(none)'}",
            f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}", ""]
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text("\n".join(out))

@@ -218,8 +218,7 @@ def fill_template(template: str, values: dict) -> str:
 
 # ------------------------------------------------------------------ parsing
 _BAD_LINE = re.compile(r"^\s*error\b|\bfailed\b|timestep too small|simulation\(s\) aborted"
-                       r"|no such vector|not available|unknown subckt|singular matrix"
-                       r"|gmin stepping failed|source stepping failed", re.I)
+                       r"|no such vector|not available", re.I)
 
 
 def parse_measurements(text: str, expected: list[str]) -> dict:

@@ -144,10 +144,13 @@ def _mos_oxide_dict(corner: str, what: str, volts: dict, limits: dict) -> list[s
     return out
 
 
-def judge(figures_by_corner: dict, spec: dict, function: dict) -> list[str]:
-    """Failure lines over all corners; an empty list is a pass."""
+def judge(figures_by_corner: dict, spec: dict, cell: dict) -> list[str]:
+    """Failure lines over all corners; an empty list is a pass.  cell is the
+    cell description of nodebridge.spec.load_cell (its "function" is used)
+    or that function itself ({"Y": "A", "YN": "!A"})."""
     if not figures_by_corner:
         raise ValueError("no corners to judge")
+    function = cell["function"] if isinstance(cell.get("function"), dict) else cell
     s = spec["supply"]
     steer = steering_limit(s["cml"]["steer_temp"])
     vbc_max, bvceo = s["limits"]["vbc_max"], s["limits"]["bvceo"]

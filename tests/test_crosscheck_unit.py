@@ -393,7 +393,7 @@ def test_figure_keys_are_the_figure_contract():
 
 # ------------------------------------------------------------ maximum rate ----
 
-def alternating(rate, amp_hi, amp_lo, bits=cc.RATE_BITS, points=400, grow=0.0):
+def alternating(rate, amp_hi, amp_lo, bits=32, points=400, grow=0.0):
     """Samples of a differential alternating output: a sine of period two
     bits peaking at +amp_hi and -amp_lo, times (1 + grow x t/stop)."""
     tb = 1 / rate
@@ -426,16 +426,52 @@ def test_least_swing_is_the_least_period_in_both_orders():
         cc.least_swing(t[::80], v[::80], 0.0, 1e-10, 16)   # 10 or 11 samples per period
 
 
-def test_rate_swing_steady_and_not():
+def test_rate_halves_and_bits():
     t, v = alternating(20e9, 0.25, 0.24)
     cols = {"time": t, "v(y)": 1.85 + v / 2, "v(yn)": 1.85 - v / 2}
-    assert cc.rate_swing(cols, 20e9, limit=0.1577) == pytest.approx(0.24, rel=1e-4, abs=0)
+    assert cc.rate_halves(cols, 20e9, 32) == pytest.approx((0.24, 0.24), rel=1e-4, abs=0)
     t, v = alternating(20e9, 0.25, 0.25, grow=0.2)
     cols = {"time": t, "v(y)": 1.85 + v / 2, "v(yn)": 1.85 - v / 2}
+    a, b = cc.rate_halves(cols, 20e9, 32)
+    assert a < b                                   # growing: the first half is the smaller
     with pytest.raises(cc.CrosscheckError):
-        cc.rate_swing(cols, 20e9, limit=0.1577)
+        cc.rate_halves({k: c[: len(c) // 2] for k, c in cols.items()}, 20e9, 32)
     with pytest.raises(cc.CrosscheckError):
-        cc.rate_swing({k: c[: len(c) // 2] for k, c in cols.items()}, 20e9, limit=0.1577)
+        cc.rate_halves(cols, 20e9, 32, judged=30)
+    # settling: at least RATE_SETTLE_BITS and RATE_SETTLE_S, an even count
+    assert cc.rate_bits(1e9) == cc.RATE_SETTLE_BITS + cc.RATE_JUDGED_BITS
+    assert cc.rate_bits(200e9) == 80 + cc.RATE_JUDGED_BITS          # 400 ps of 5 ps bits
+    assert all(cc.rate_bits(r) % 2 == 0 for r in cc.RATES_BPS)
+
+
+def test_rate_figure_needs_settled_runs():
+    limit = 0.1577
+    rates = list(cc.RATES_BPS)
+    s = rolloff(rates)
+    halves = [(x, x) for x in s]
+    r, sw = cc.rate_figure(rates, halves, limit)
+    assert r == pytest.approx(cc.max_rate(rates, s, limit), rel=1e-12, abs=0) and sw == s
+    # the least of both halves counts, in both orders
+    k = next(i for i, x in enumerate(s) if x < limit) - 1          # last rate above
+    for pair in ((s[k], s[k] + 0.0005), (s[k] + 0.0005, s[k])):
+        h = list(halves)
+        h[k] = pair
+        assert cc.rate_figure(rates, h, limit)[0] == pytest.approx(r, rel=1e-12, abs=0)
+    # a rate of the interpolation not steady: raises; one far from the crossing may creep
+    h = list(halves)
+    h[k] = (s[k], s[k] + 0.002)
+    with pytest.raises(cc.CrosscheckError):
+        cc.rate_figure(rates, h, limit)
+    h = list(halves)
+    h[-1] = (s[-1], s[-1] + 0.002)
+    assert cc.rate_figure(rates, h, limit)[0] == pytest.approx(r, rel=1e-12, abs=0)
+    # halves on both sides of the limit anywhere: raises
+    h = list(halves)
+    h[0] = (limit - 0.001, limit + 0.001)
+    with pytest.raises(cc.CrosscheckError):
+        cc.rate_figure(rates, h, limit)
+    with pytest.raises(cc.CrosscheckError):
+        cc.rate_figure(rates, halves[1:], limit)
 
 
 def rolloff(rates, s0=0.31, rc=45e9):
@@ -488,7 +524,7 @@ def test_rate_list_and_counts():
     assert all(b / a <= 1.15 for a, b in zip(rates, rates[1:]) if a >= 10e9)
     assert all(b / a <= 2.0 for a, b in zip(rates, rates[1:]))
     assert 0 < cc.RATE_EDGE < 0.5
-    assert cc.RATE_JUDGED_BITS % 4 == 0 and cc.RATE_JUDGED_BITS <= cc.RATE_BITS - 4
+    assert cc.RATE_JUDGED_BITS % 4 == 0 and cc.RATE_SETTLE_BITS >= 4
 
 
 # ------------------------------------------------------------ wrdata files ----

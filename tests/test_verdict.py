@@ -669,3 +669,11 @@ def test_op_decks(case, vcc, vdd):
     assert not [ln for ln in act if ln.split()[0] in ("IREF", "XMREF", ".nodeset", "tran")]
     assert "let op_icc = i(vsense_vcc)" in act and "let op_idd = i(vsense_vdd)" in act
     assert len(plan["mos"]) == 7                              # drv tail, dut and load tail and followers
+
+
+def test_judge_takes_the_cell_description():
+    desc = load_cell(CELL, SPEC)
+    assert verdict.judge({"typical": figure()}, SPEC, desc) == []
+    bad = figure()
+    bad["states"]["A=1"]["Y"], bad["states"]["A=1"]["YN"] = 1.7, 2.0
+    assert verdict.judge({"typical": bad}, SPEC, desc) == verdict.judge({"typical": bad}, SPEC, FUNCTION) != []

@@ -4,11 +4,13 @@ against the independent second bench (nodebridge.crosscheck, run on the same
 netlist in the same build: results.json "xcheck").
 
 Tolerances (relative to the second bench's value), each from a measured
-difference between the two methods and small enough to catch a figure off by
-a factor of 2:
-  2 %  swing_min_V, itail_A, power_W, istandby_*: op runs against transient
-       plateaus or op runs (settled levels; equal in method up to the plateau's
-       settling, well under 1 %)
+difference between the two methods (second bench on the schematic netlists,
+typical and slow) and small enough to catch a figure off by a factor of 2:
+  2 %  swing_min_V, itail_A, power_W: op runs against transient plateaus; a
+       plateau 1 ns after an edge was within 0.18 % of the op (ecl_buf_x1)
+  2 %  istandby_*: op runs both; GMIN moves the sub-pA typical figure: 1e-15 S
+       gave 1.9 % (cml_buf_x1) and 2.1 % (ecl_buf_x1) more than 1e-18 S, the
+       second bench's (converged within 0.015 % against 1e-21 S)
   2 %  vbc_max_V, vce_max_V, mos_*_max_V: maxima over a transient; the main
        bench's 2 ps maximum step against this bench's 0.2 ps moved them by up
        to 1.2 % (cml_buf_x1, typical)
@@ -18,8 +20,9 @@ a factor of 2:
   5 %  tpd_rise_s, tpd_fall_s: the main bench's time step moved them by 1.3 %
  10 %  trise_s, tfall_s: the main bench's time step moved cml_buf_x1's 3.1 ps
        fall time by 5.8 %
-  5 %  max_rate_bps: bisection against a fixed list of rates (log-linear
-       interpolation, 0.05 % from a 1 Gb/s grid on cml_buf_x1, typical)
+  5 %  max_rate_bps: bisection (its result the highest passing rate, up to
+       0.6 % under the crossing) against a fixed list of rates with
+       log-linear interpolation (0.05 % from a 1 Gb/s grid, cml_buf_x1 typical)
 
 Planted comparison faults (a factor of 2, a swapped rise and fall or VCC and
 VDD, a least taken for a greatest and the reverse) must be caught at every
@@ -80,15 +83,15 @@ def greatest(per: dict) -> float:
     return max(per.values())
 
 
-def of_oxide(per: dict, cell: dict, ox: str) -> dict:
-    """Entries "<stage>.<device>@<state>" of per whose device (of the cell's
-    cell.toml) is a MOS of oxide ox ("lv", "hv")."""
-    models = {n: d["model"] for n, d in cell["devices"].items()}
+def of_oxide(per: dict, models: dict, ox: str) -> dict:
+    """Entries "<stage>.<instance>@<state>" of per whose MOS (models:
+    {"<stage>.<instance>": model}, the main bench's mos_model) is of oxide
+    ox ("lv", "hv")."""
     out = {}
     for k, v in per.items():
-        dev = k.split("@")[0].split(".", 1)[1]
+        dev = k.split("@")[0]
         if dev not in models:
-            raise KeyError(f"{k}: device {dev} not in {cell['name']}'s cell.toml")
+            raise KeyError(f"{k}: no model for {dev}")
         if MOS_MODELS.get(models[dev]) == ox:
             out[k] = v
     return out
@@ -170,7 +173,8 @@ def faults(cell, sheet_c, fig_c, x_c):
     for ox in ("lv", "hv"):
         key = f"mos_{ox}_max_V"
         if key in sheet_c:
-            out.append((f"{pre}:{key}:minmax", {**sheet_c, key: least(of_oxide(fig_c["mos_v_V"], desc, ox))}))
+            out.append((f"{pre}:{key}:minmax",
+                        {**sheet_c, key: least(of_oxide(fig_c["mos_v_V"], fig_c["mos_model"], ox))}))
     if "headroom_V" in sheet_c:
         out.append((f"{pre}:headroom_V:minmax", {**sheet_c, "headroom_V": greatest(x_c["headroom_per_V"])}))
     return out
@@ -215,14 +219,13 @@ def test_least_and_greatest_on_unequal_values_in_both_orders():
 
 
 def test_of_oxide_picks_devices_by_model():
-    desc = {"name": "c", "devices": {"MT": {"model": "sg13_hv_nmos"}, "MS": {"model": "sg13_lv_nmos"},
-                                     "Q1": {"model": "npn13G2"}}}
-    per = {"dut.MT@A=1": 1.2, "load.MS@A=0": 1.5, "dut.MS@A=1": 0.9}
-    assert of_oxide(per, desc, "hv") == {"dut.MT@A=1": 1.2}
-    assert of_oxide(per, desc, "lv") == {"load.MS@A=0": 1.5, "dut.MS@A=1": 0.9}
-    assert least(of_oxide(per, desc, "lv")) == 0.9 and greatest(of_oxide(per, desc, "lv")) == 1.5
+    models = {"dut.XMT": "sg13_hv_nmos", "load.XMS": "sg13_lv_nmos", "dut.XMS": "sg13_lv_nmos"}
+    per = {"dut.XMT@A=1": 1.2, "load.XMS@A=0": 1.5, "dut.XMS@A=1": 0.9}
+    assert of_oxide(per, models, "hv") == {"dut.XMT@A=1": 1.2}
+    assert of_oxide(per, models, "lv") == {"load.XMS@A=0": 1.5, "dut.XMS@A=1": 0.9}
+    assert least(of_oxide(per, models, "lv")) == 0.9 and greatest(of_oxide(per, models, "lv")) == 1.5
     with pytest.raises(KeyError):
-        of_oxide({"dut.MX@A=1": 1.0}, desc, "hv")
+        of_oxide({"dut.XMX@A=1": 1.0}, models, "hv")
 
 
 def synthetic_ref():
