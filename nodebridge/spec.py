@@ -165,6 +165,7 @@ def load_supply(path):
         "swing_tol": F("cml.swing_tol"),
     }
     out["bias"] = {k: F("bias." + k) for k in ("tail_current_tol", "settle_band")}
+    out["bias"]["vbn_sleep_max"] = V("bias.vbn_sleep_max")
     out["standby"] = {"slice_max": quantity(get(raw, "standby.slice_max", path), "current", path,
                                             "standby.slice_max")}
     if not out["standby"]["slice_max"] > 0:

@@ -246,13 +246,12 @@ def judge(figures_by_corner: dict, spec: dict, cell: dict) -> list[str]:
 # thousand times the slow value and a tenth of the ~0.1 V at which the
 # reference diode holds VBN when MPD does not conduct (0.10 V typical, 0.15 V
 # slow in the same runs with MPD's gate on VSS).
-BIAS_VBN_SLEEP_TOL_V = 10e-3
 
 
 def judge_bias(figures_by_corner: dict, spec: dict) -> list[str]:
     """Failure lines of the bias bench (nodebridge.bench_bias.run_corner) over
     all corners; an empty list is a pass.  Every corner is judged alone:
-      vbn_sleep    |V(VBN)| asleep <= BIAS_VBN_SLEEP_TOL_V
+      vbn_sleep    |V(VBN)| asleep <= bias.vbn_sleep_max
       tail_off     |tail current| asleep <= standby.slice_max (one tail
                    within the whole slice's standby limit; 0.25 % of
                    cml.tail_current)
@@ -273,14 +272,15 @@ def judge_bias(figures_by_corner: dict, spec: dict) -> list[str]:
     steer = steering_limit(s["cml"]["steer_temp"])
     tail, tol = s["cml"]["tail_current"], s["bias"]["tail_current_tol"]
     off_max = s["standby"]["slice_max"]
+    vbn_max = s["bias"]["vbn_sleep_max"]
     mos_lim = _mos_limits(s)
     failures = []
     for corner, fig in figures_by_corner.items():
         v = _finite({k: fig[k] for k in ("vbn_sleep_V", "itail_sleep_A", "itail_awake_A",
                                          "swing_min_V", "istandby_A")})
-        if not abs(v["vbn_sleep_V"]) <= BIAS_VBN_SLEEP_TOL_V:
+        if not abs(v["vbn_sleep_V"]) <= vbn_max:
             failures.append(f"vbn_sleep: corner {corner}: V(VBN) asleep {v['vbn_sleep_V'] * 1e3:.3f} mV,"
-                            f" not within {BIAS_VBN_SLEEP_TOL_V * 1e3:.1f} mV of VSS")
+                            f" not within {vbn_max * 1e3:.1f} mV of VSS")
         if not abs(v["itail_sleep_A"]) <= off_max:
             failures.append(f"tail_off: corner {corner}: tail current asleep "
                             f"{v['itail_sleep_A'] * 1e9:.2f} nA > standby.slice_max "

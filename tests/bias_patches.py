@@ -56,7 +56,7 @@ def cases(spec: dict) -> list[tuple[str, str, dict, str, str | None]]:
     tail, tol = s["cml"]["tail_current"], s["bias"]["tail_current_tol"]
     slice_max = s["standby"]["slice_max"]
     hv = s["limits"]["mos_hv_max"]
-    vtol = verdict.BIAS_VBN_SLEEP_TOL_V
+    vtol = s["bias"]["vbn_sleep_max"]
     out = []
     for c in CORNERS:
         values, pl = parsed((CASES / f"{c}.txt").read_text(), c, spec)
