@@ -248,26 +248,6 @@ def judge(figs_by_corner: dict, spec: dict) -> list[str]:
     return out
 
 
-FALLBACK_FAILED = "Warning: Dynamic gmin stepping failed"
-FALLBACK_DONE = ("Note: True gmin stepping completed", "Note: Source stepping completed",
-                 "Note: Transient op finished successfully")
-
-
-def converged(log: str) -> str:
-    """The log with ngspice's warning that dynamic gmin stepping failed
-    removed where ngspice then reports that a fallback method (true gmin
-    stepping, source stepping) completed the operating point; any other
-    failure line stays and parse_measurements refuses it."""
-    lines = log.splitlines()
-    out = []
-    for i, line in enumerate(lines):
-        if line.strip() == FALLBACK_FAILED and any(
-                l.strip() in FALLBACK_DONE for l in lines[i + 1:]):
-            continue
-        out.append(line)
-    return "\n".join(out)
-
-
 def run_corner(netlists: dict, corner: str, spec: dict, run_dir: Path) -> dict:
     """netlists: {"bias": path, "cml": path, "ecl": path} (post-layout or
     schematic level, each holding its cell's .subckt)."""
@@ -284,5 +264,5 @@ def run_corner(netlists: dict, corner: str, spec: dict, run_dir: Path) -> dict:
     values = {}
     for r in RUNS:
         log = run_deck(ngspice, run_dir, f"slice_{corner}_{r}", deck(netlists, spec, corner, r, pl))
-        values[r] = parse_measurements(converged(log), pl["names"])
+        values[r] = parse_measurements(log, pl["names"])
     return figures(values, pl)

@@ -10,6 +10,9 @@ shared verdict.
   bias  cml_bias_sleep: nodebridge.bench_bias / nodebridge.xcheck_bias, the
         cell biasing one cml_buf_x1 tail (cml_buf_x1's netlist of the same level)
 """
+import os
+from concurrent.futures import ThreadPoolExecutor
+
 from . import bench_bias, crosscheck, sim, verdict, xcheck_bias
 
 LEVELS = (("pex", ""), ("sch", "_schematic"))
@@ -20,28 +23,42 @@ def _gate(results, name, fails):
     results["gates"][name] = {"pass": not fails, "detail": fails or "all limits met"}
 
 
+def _bench(second, kind, name, key, corner, spec, shared, run):
+    """The figures of one level and corner from the main bench (second
+    False) or the independent second bench (second True)."""
+    other = DRIVER.get(kind)
+    dut = shared[name][key]
+    if kind == "bias":
+        fn = xcheck_bias.measure if second else bench_bias.run_corner
+        return fn(dut, shared[other][key], corner, spec, run)
+    drv = shared[other][key] if other else None
+    fn = crosscheck.measure if second else sim.run_corner
+    return fn(dut, name, corner, spec, run, driver=drv)
+
+
 def simulate(cell, spec, corners, shared, out, results):
+    """Every (level, corner) of the cell side by side, one thread each (each
+    ngspice run is single-threaded), then the verdict per level."""
     name, kind = cell["name"], cell["kind"]
     if kind not in ("cml", "ecl", "bias"):
         raise ValueError(f"{name}: no bench for kind {kind!r}")
+    other = DRIVER.get(kind)
+    if other and other not in shared:
+        raise RuntimeError(f"{name}: its bench needs {other}, which was not built before it")
     sch = results["schematic"] = {"figures": {}, "xcheck": {}}
-    for key, suffix in LEVELS:
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=max(1, os.cpu_count() or 1)) as ex:
+        for key, suffix in LEVELS:
+            for corner in corners:
+                for second, folder in ((False, "05_sim"), (True, "06_xcheck")):
+                    jobs[(key, corner, second)] = ex.submit(
+                        _bench, second, kind, name, key, corner, spec, shared, out / folder / (corner + suffix))
+        done = {k: f.result() for k, f in jobs.items()}
+    for key, _ in LEVELS:
         res = results if key == "pex" else sch
-        other = DRIVER.get(kind)
-        if other and other not in shared:
-            raise RuntimeError(f"{name}: its bench needs {other}, which was not built before it")
         for corner in corners:
-            tag = corner + suffix
-            run, xrun = out / "05_sim" / tag, out / "06_xcheck" / tag
-            dut = shared[name][key]
-            if kind == "bias":
-                buf = shared[other][key]
-                res["figures"][corner] = bench_bias.run_corner(dut, buf, corner, spec, run)
-                res["xcheck"][corner] = xcheck_bias.measure(dut, buf, corner, spec, xrun)
-            else:
-                drv = shared[other][key] if other else None
-                res["figures"][corner] = sim.run_corner(dut, name, corner, spec, run, driver=drv)
-                res["xcheck"][corner] = crosscheck.measure(dut, name, corner, spec, xrun, driver=drv)
+            res["figures"][corner] = done[(key, corner, False)]
+            res["xcheck"][corner] = done[(key, corner, True)]
         label = "sim" if key == "pex" else "sim:schematic"
         if kind == "bias":
             _gate(results, label, verdict.judge_bias(res["figures"], spec))

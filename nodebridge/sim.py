@@ -221,12 +221,35 @@ _BAD_LINE = re.compile(r"^\s*error\b|\bfailed\b|timestep too small|simulation\(s
                        r"|no such vector|not available", re.I)
 
 
+FALLBACK_FAILED = "Warning: Dynamic gmin stepping failed"
+FALLBACK_DONE = ("Note: True gmin stepping completed", "Note: Source stepping completed")
+
+
+def converged(text: str) -> str:
+    """The log without ngspice's warning that dynamic gmin stepping failed,
+    where ngspice then reports that the next method it tries for the same
+    operating point (true gmin stepping, source stepping) completed, before
+    any other warning of that kind; every other failure line stays."""
+    lines = text.splitlines()
+    out = []
+    for i, line in enumerate(lines):
+        if line.strip() == FALLBACK_FAILED:
+            nxt = [l.strip() for l in lines[i + 1:] if "stepping" in l]
+            if len(nxt) >= 2 and nxt[0].startswith("Note: Starting") and nxt[1] in FALLBACK_DONE:
+                continue
+        out.append(line)
+    return "\n".join(out)
+
+
 def parse_measurements(text: str, expected: list[str]) -> dict:
     """Values printed between NB_BEGIN and NB_END as `name = number`.
 
     Raises SimError on an ngspice error or failed measurement anywhere in the
-    text, a missing block, a line in the block that is not `name = number`, a
-    non-finite value, a duplicate, an unexpected or a missing name."""
+    text (an operating point that ngspice completed by its fallback after
+    dynamic gmin stepping failed is not an error: see converged), a missing
+    block, a line in the block that is not `name = number`, a non-finite
+    value, a duplicate, an unexpected or a missing name."""
+    text = converged(text)
     for line in text.splitlines():
         if _BAD_LINE.search(line):
             raise SimError(f"ngspice reported: {line.strip()}")

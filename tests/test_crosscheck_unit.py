@@ -669,9 +669,13 @@ def test_template_loads_both_mos_libraries_and_both_supplies():
 def test_corner_conditions_from_spec():
     from nodebridge.spec import load_spec
     spec = load_spec()
+    for name in ("typical", "slow"):
+        c, k = cc.corner_conditions(spec, name), spec["supply"]["corners"][name]
+        assert (c["mos"], c["hbt"], c["res"], c["temp_c"]) == (k["mos"], k["hbt"], k["res"], k["temp"])
+        assert (c["vcc"], c["vdd"]) == (k["cml_supply"], k["cmos_supply"])
+        assert c["itail"] == spec["supply"]["cml"]["tail_current"] and c["swing"] == spec["supply"]["cml"]["swing"]
     c = cc.corner_conditions(spec, "slow")
     assert (c["mos"], c["hbt"], c["res"]) == ("mos_ss", "hbt_wcs", "res_wcs")
-    assert c["vcc"] == pytest.approx(1.8, rel=1e-6, abs=0) and c["vdd"] == pytest.approx(1.08, rel=1e-6, abs=0)
     assert c["temp_c"] == pytest.approx(125, rel=1e-6, abs=0)
     assert c["itail"] == pytest.approx(4e-4, rel=1e-6, abs=0) and c["swing"] == pytest.approx(0.3, rel=1e-6, abs=0)
     assert c["limit"] == pytest.approx(0.157658, abs=1e-6)     # ln(99) kT/q at 125 C

@@ -101,7 +101,7 @@ def sheet_of(cell):
     p = REPO / "cells" / cell / "datasheet.md"
     if not p.is_file():
         pytest.fail(f"{cell}: no committed datasheet {p}")
-    return views.read_datasheet(p.read_text())
+    return views.read_datasheet(p.read_text(), load_cell(cell, SPEC)["kind"])
 
 
 def results_of(cell):
@@ -146,7 +146,7 @@ def test_datasheet_agrees_with_second_bench(cell, column):
 @pytest.mark.parametrize("column", COLUMNS)
 def test_datasheet_is_this_builds(cell, column):
     """The committed datasheet holds the figures this build made (4 digits)."""
-    built = views.headline(run_of(results_of(cell), column)[0])
+    built = views.headline(run_of(results_of(cell), column)[0], load_cell(cell, SPEC)["kind"])
     for k, v in sheet_of(cell)[column].items():
         assert v == pytest.approx(built[k], rel=1e-3, abs=0), k
 
