@@ -42,3 +42,14 @@ def judge(figs_by_corner: dict, spec: dict, required=REQUIRED) -> list[str]:
                        f"(VCC {parts['istandby_vcc_A'] * 1e9:.2f} nA, VDD {parts['istandby_vdd_A'] * 1e9:.2f} nA) "
                        f">= limit {limit * 1e9:.1f} nA")
     return out
+
+
+def figures_from_block(text):
+    """The standby figures of one corner from a measurement block that holds
+    the slice bench's standby supply currents alone (i_vcc, i_vdd; the
+    planted cases of tests/cases/standby are such blocks, trimmed from the
+    slice bench's standby logs)."""
+    from .sim import parse_measurements
+    v = parse_measurements(text, ["i_vcc", "i_vdd"])
+    return {"istandby_vcc_A": v["i_vcc"], "istandby_vdd_A": v["i_vdd"],
+            "istandby_A": abs(v["i_vcc"]) + abs(v["i_vdd"])}

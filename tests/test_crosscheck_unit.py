@@ -808,3 +808,26 @@ def test_check_log():
         cc.check_log(good + "doAnalyses: TRAN:  Timestep too small\n", 125.0)
     with pytest.raises(cc.CrosscheckError):
         cc.check_log("No. of Data Rows : 1\n", 125.0)
+
+
+def test_read_stage_labels_pair_and_bias_devices(tmp_path):
+    spec, s = structures()
+    desc = s["ecl_buf_x1"][0]
+    p = tmp_path / "pex.sp"
+    p.write_text(EXTRACTED_ECL.replace("X_11 CN A TAIL SUB npn13G2 le=9e-07 we=7e-08 Nx=1\n",
+                                       "X_11 CN A TAIL SUB npn13G2 Nx=1\nX_12 CP AN TAIL SUB npn13G2 Nx=1\n"
+                                       "X_13 VCC CP Y SUB npn13G2 Nx=1\nX_14 VCC CN YN SUB npn13G2 Nx=1\n"))
+    st = cc.read_stage("load", desc, p, spec)
+    assert st["pair"] == ["load.X_11", "load.X_12"]                  # bases on the inputs A, AN
+    assert ("load.X_13", "vcc", "xload.cp", "ly") in st["hbts"]       # follower: C on the supply, E the output
+    assert [b["label"] for b in st["biased"]] == ["load.X_4", "load.X_5", "load.X_6", "load.X_7",
+                                                  "load.X_8", "load.X_9", "load.X_10"]
+    b5 = next(b for b in st["biased"] if b["label"] == "load.X_5")
+    assert (b5["D"], b5["S"], b5["opvar"]) == ("vss_load", "xload.tail", "@n.xload.x_5.nsg13_hv_nmos")
+    assert {m[5] for m in st["moss"]} == {"hv"}
+    lines = cc.instance_lines([st], spec, True).split()
+    assert lines == ["XLOAD", "y", "yn", "ly", "lyn", "vbn", "vcc", "vss_load", "vdd", "vdd", "ecl_buf_x1"]
+    assert cc.instance_lines([st], spec, False).split()[-2] == "0"   # SLEEP at the ground net asleep
+    with pytest.raises(cc.CrosscheckError):                          # a netlist with one HBT fewer
+        p.write_text(EXTRACTED_ECL)
+        cc.read_stage("load", desc, p, spec)
