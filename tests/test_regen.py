@@ -7,6 +7,8 @@ from faults import REPO, draw
 
 
 @pytest.mark.parametrize("cell,gds", [("cml_buf_x1", "build/cml_buf_x1/cml_buf_x1.gds"),
+                                      ("cml_bias_sleep", "build/cml_bias_sleep/cml_bias_sleep.gds"),
+                                      ("ecl_buf_x1", "build/ecl_buf_x1/ecl_buf_x1.gds"),
                                       ("slice_tap", "build/slice_tap/slice_tap.gds")])
 def test_regenerated_cell_equals_build(cell, gds, build_dir, tmp_path):
     again = draw(REPO, cell, tmp_path / f"{cell}.gds")

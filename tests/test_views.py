@@ -12,7 +12,7 @@ from nodebridge import views
 
 from conftest import REPO, CELL
 
-PORTS = ["A", "AN", "Y", "YN", "VBN", "VCC", "VSS"]
+PORTS = ["A", "AN", "Y", "YN", "VBN", "VCC", "VSS", "VDD", "SLEEP"]   # cells/cml_buf_x1/cell.toml
 COMMITTED = REPO / "cells" / CELL
 
 

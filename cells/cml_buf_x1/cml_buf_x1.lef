@@ -12,14 +12,14 @@ MACRO cml_buf_x1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_buf_x1 0 0 ;
-  SIZE 17.28 BY 7.56 ;
+  SIZE 20.16 BY 7.56 ;
   SYMMETRY X ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.14 1.46 6.34 2.56 ;
+        RECT 10.46 1.46 10.66 2.56 ;
     END
   END A
   PIN AN
@@ -27,7 +27,7 @@ MACRO cml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.9 1.46 12.1 2.56 ;
+        RECT 16.22 1.46 16.42 2.56 ;
     END
   END AN
   PIN Y
@@ -35,7 +35,7 @@ MACRO cml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.9 4.54 12.1 5.64 ;
+        RECT 16.22 4.54 16.42 5.64 ;
     END
   END Y
   PIN YN
@@ -43,7 +43,7 @@ MACRO cml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.14 4.54 6.34 5.64 ;
+        RECT 10.46 4.54 10.66 5.64 ;
     END
   END YN
   PIN VBN
@@ -51,7 +51,7 @@ MACRO cml_buf_x1
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.16 17.28 1.36 ;
+        RECT 0 1.16 20.16 1.36 ;
     END
   END VBN
   PIN VCC
@@ -60,7 +60,7 @@ MACRO cml_buf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 7.34 17.28 7.78 ;
+        RECT 0 7.34 20.16 7.78 ;
     END
   END VCC
   PIN VSS
@@ -69,35 +69,64 @@ MACRO cml_buf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 17.28 0.22 ;
+        RECT 0 -0.22 20.16 0.22 ;
     END
   END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 3.56 20.16 4 ;
+    END
+  END VDD
+  PIN SLEEP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 6.2 20.16 6.4 ;
+    END
+  END SLEEP
   OBS
     LAYER Metal1 ;
-      RECT 0.37 0.22 0.53 2.62 ;
-      RECT 0.46 4.565 7.165 4.805 ;
-      RECT 0.46 4.805 0.92 5.46 ;
-      RECT 0.46 6.92 0.92 7.34 ;
-      RECT 0.735 2.795 1.045 3.105 ;
-      RECT 1.225 3.41 1.435 3.7 ;
-      RECT 1.25 0.62 1.41 3.41 ;
-      RECT 2.13 0.22 2.29 2.62 ;
-      RECT 5.265 2.295 7.215 2.535 ;
-      RECT 5.89 2.77 6.59 4.325 ;
-      RECT 11.065 2.295 13.015 2.535 ;
-      RECT 11.115 4.565 16.82 4.805 ;
-      RECT 11.69 2.77 12.39 4.325 ;
-      RECT 16.36 4.805 16.82 5.46 ;
-      RECT 16.36 6.92 16.82 7.34 ;
-      RECT 16.37 0.22 16.87 1.19 ;
+      RECT 0.43 5.83 0.93 6.43 ;
+      RECT 0.77 0.22 0.93 5.83 ;
+      RECT 1.59 5.735 1.89 7.34 ;
+      RECT 1.725 3.41 1.935 3.7 ;
+      RECT 1.75 0.95 1.91 3.41 ;
+      RECT 1.75 3.7 1.91 4.95 ;
+      RECT 2.73 0.22 2.89 4.95 ;
+      RECT 3.35 5.735 3.65 6.195 ;
+      RECT 3.635 0.455 3.945 0.765 ;
+      RECT 3.685 3.41 3.895 3.7 ;
+      RECT 3.71 0.95 3.87 3.41 ;
+      RECT 3.71 3.7 3.87 4.95 ;
+      RECT 4.01 5.735 4.31 7.34 ;
+      RECT 4.69 0.22 4.85 4.95 ;
+      RECT 5.645 3.41 5.855 3.7 ;
+      RECT 5.67 0.95 5.83 3.41 ;
+      RECT 5.67 3.7 5.83 4.95 ;
+      RECT 5.77 5.735 10.12 6.195 ;
+      RECT 6.65 0.22 6.81 4.95 ;
+      RECT 9.595 2.295 11.545 2.535 ;
+      RECT 9.645 4.565 11.495 4.805 ;
+      RECT 9.82 4.805 10.12 5.735 ;
+      RECT 10.22 2.77 10.92 4.325 ;
+      RECT 15.395 2.295 17.345 2.535 ;
+      RECT 15.445 4.565 17.295 4.805 ;
+      RECT 16.02 2.77 16.72 4.325 ;
     LAYER Metal2 ;
-      RECT 0.785 1.115 0.995 1.405 ;
-      RECT 0.79 1.405 0.99 3.095 ;
-      RECT 1.185 3.305 12.965 3.805 ;
-      RECT 5.315 2.77 7.165 3.305 ;
-      RECT 5.315 3.805 7.165 4.325 ;
-      RECT 11.115 2.77 12.965 3.305 ;
-      RECT 11.115 3.805 12.965 4.325 ;
+      RECT 1.685 3.305 17.295 3.805 ;
+      RECT 3.355 5.865 16.42 6.065 ;
+      RECT 3.685 1.115 3.895 1.405 ;
+      RECT 3.69 0.465 3.89 1.115 ;
+      RECT 9.645 2.77 11.495 3.305 ;
+      RECT 9.645 3.805 11.495 4.325 ;
+      RECT 15.445 2.77 17.295 3.305 ;
+      RECT 15.445 3.805 17.295 4.325 ;
+      RECT 16.22 5.64 16.42 5.865 ;
   END
 END cml_buf_x1
 

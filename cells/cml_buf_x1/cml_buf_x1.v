@@ -2,17 +2,17 @@
 // Written by nodebridge.views from the datasheet figures of the build (datasheet.md);
 // specify delays: typical corner, differential zero crossing to zero crossing.
 `timescale 1ps/1fs
-module cml_buf_x1 (A, AN, Y, YN, VBN, VCC, VSS);
+module cml_buf_x1 (A, AN, Y, YN, VBN, VCC, VSS, VDD, SLEEP);
   input A, AN;
   output Y, YN;
-  inout VBN, VCC, VSS;
+  inout VBN, VCC, VSS, VDD, SLEEP;
   // a differential input with both legs equal is undefined
   assign Y = (A ^ AN) ? A : 1'bx;
   assign YN = (A ^ AN) ? AN : 1'bx;
   specify
-    (A +=> Y) = (4.94, 4.88);
-    (AN -=> Y) = (4.94, 4.88);
-    (A -=> YN) = (4.94, 4.88);
-    (AN +=> YN) = (4.94, 4.88);
+    (A +=> Y) = (5.29, 5.26);
+    (AN -=> Y) = (5.29, 5.26);
+    (A -=> YN) = (5.29, 5.26);
+    (AN +=> YN) = (5.29, 5.26);
   endspecify
 endmodule

@@ -3,25 +3,31 @@
 Written by `python -m nodebridge.build` on 2026-12-17 (nodebridge.views); every figure below comes from that run.
 Post-layout columns: the klayout-pex netlist (2.5D coupling capacitance only, no wire resistance in HBT cells); schematic columns: the xschem netlist of the same cell, the same benches.
 
-Area: 17.28 um x 7.56 um = 130.64 um2.
+Area: 20.16 um x 7.56 um = 152.41 um2.
+
+Design (from the cell's description, cells/cml_buf_x1/cell.toml): cml_buf_x1: npn13G2 emitter-coupled pair, rppd loads to the CML supply, sg13_hv_nmos tail whose gate is the bias pin VBN.  Y follows A. The tail is a thick-oxide device: asleep (VBN at VSS) with its driver asleep too (both inputs at the CML supply), the tail's drain floats to the CML supply less a leaking vBE, 1.5 to 1.75 V over the corners, above the thin-oxide limit (limits.mos_lv_max); an npn13G2 cascode with its base on the CMOS supply would hold it lower but saturates when the pair is driven at ECL levels (the lower level of a stacked gate), so the tail is thick oxide instead (SG13G2 Process Specification, section 2.4).
 
 | figure | unit | typical | slow | typical (schematic) | slow (schematic) |
 |---|---|---|---|---|---|
-| differential swing at the load's input, least of both states | mV | 310.2 | 323 | 310.2 | 323 |
-| tail current (mean of both states) | uA | 415 | 401.8 | 415 | 401.8 |
-| power from the CML supply | mW | 0.8301 | 0.7233 | 0.8301 | 0.7233 |
-| standby supply current, bias off (VBN at VSS), A = 1 | nA | 1.325 | 17.61 | 1.325 | 17.61 |
-| delay, output rising (diff. zero crossing to zero crossing) | ps | 4.944 | 6.361 | 4.717 | 6.051 |
-| delay, output falling | ps | 4.879 | 6.305 | 4.668 | 6.009 |
-| output Y rise, 20-80 % of its own swing (single-ended) | ps | 15.89 | 18.88 | 14.23 | 17.1 |
-| output Y fall, 80-20 % (single-ended) | ps | 4.007 | 13.53 | 3.825 | 14.3 |
-| greatest VBC, any HBT of DUT and load, any state | V | 0.3331 | 0.3451 | 0.3311 | 0.3462 |
-| greatest VCE, any HBT, any time | V | 0.9733 | 0.8932 | 0.9922 | 0.9097 |
-| greatest tail-nmos terminal-pair voltage | V | 1.187 | 1.059 | 1.19 | 1.064 |
+| differential swing at the load's input, least of both states | mV | 305.4 | 321.9 | 305.4 | 321.9 |
+| tail current (mean of both states) | uA | 408.6 | 400.4 | 408.6 | 400.4 |
+| power from the CML supply | mW | 0.8581 | 0.7568 | 0.8581 | 0.7568 |
+| standby current, all supplies, bias off (VBN at VSS) | nA | 0.0002343 | 0.2226 | 0.0002251 | 0.2226 |
+| standby current from the CML supply VCC | nA | 0.0002343 | 0.2226 | 0.0002251 | 0.2226 |
+| standby current from the CMOS supply VDD | nA | 0 | 0 | 0 | 0 |
+| delay, output rising (diff. zero crossing to zero crossing) | ps | 5.287 | 6.783 | 4.71 | 6.049 |
+| delay, output falling | ps | 5.259 | 6.752 | 4.655 | 6 |
+| output Y rise, 20-80 % of its own swing (single-ended) | ps | 18.92 | 22.32 | 16.2 | 19.26 |
+| output Y fall, 80-20 % (single-ended) | ps | 3.635 | 6.569 | 3.329 | 5.686 |
+| max rate: alternating bits with the least swing above ln(99) kT/q at 125 C | Gb/s | 89.05 | 70.94 | 94.52 | 75.7 |
+| greatest VBC, any HBT of driver, DUT and load, any state | V | 0.3503 | 0.3624 | 0.3474 | 0.3576 |
+| greatest VCE, any HBT judged, any time | V | 0.9299 | 0.8463 | 0.9472 | 0.8641 |
+| greatest thick-oxide MOS terminal-pair voltage, awake | V | 1.281 | 1.145 | 1.287 | 1.148 |
+| least VDS - VDSAT of the tail and follower sources | V | 0.9444 | 0.7358 | 0.9444 | 0.7358 |
 
 Runs:
 
-- typical: `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2 V), 2026-12-17
-- slow: `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.8 V), 2026-12-17
-- typical (schematic): `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2 V), 2026-12-17
-- slow (schematic): `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.8 V), 2026-12-17
+- typical: `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2.1 V), 2026-12-17
+- slow: `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.89 V), 2026-12-17
+- typical (schematic): `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2.1 V), 2026-12-17
+- slow (schematic): `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.89 V), 2026-12-17
