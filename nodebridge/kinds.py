@@ -64,3 +64,22 @@ def simulate(cell, spec, corners, shared, out, results):
             _gate(results, label, verdict.judge_bias(res["figures"], spec))
         else:
             _gate(results, label, verdict.judge(res["figures"], spec, cell))
+    results["unmet_figures"] = unmet_figures(results, spec)
+
+
+def unmet_figures(results, spec):
+    """Figures of the mission's invariants that the run did not meet but no
+    gate judges (each printed by the unmet list): the VCE of the load's pair
+    of an ECL bench, driven at ECL levels (nodebridge.bench_cml: the load's
+    pair is kept out of the VCE gate and reported as load_vce_max_V)."""
+    out = []
+    bvceo = spec["supply"]["limits"]["bvceo"]
+    for level, figs in (("post-layout", results["figures"]), ("schematic", results["schematic"]["figures"])):
+        for corner, f in figs.items():
+            v = f.get("load_vce_max_V")
+            if v is not None and not v < bvceo:
+                out.append({"id": f"{results['cell']}:load_vce:{corner}:{level}",
+                            "text": f"VCE of the load's pair driven at ECL levels ({f.get('load_vce_max_key')}) "
+                                    f"{v:.3f} V >= BVCEO {bvceo:.2f} V at {corner} ({level}): an identical "
+                                    f"stage's off transistor sits two vBE below its collector on the supply"})
+    return out

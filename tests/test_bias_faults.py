@@ -23,7 +23,7 @@ from nodebridge.sim import SimError
 from nodebridge.spec import load_cell
 
 CELL = "cml_bias_sleep"
-FAULTS = ["bias_sleep_gate_contact.patch", "bias_pulldown_gate_cut.patch"]
+FAULTS = ["lvs_sleep_gate_contact.patch", "lvs_pulldown_gate_cut.patch"]
 
 
 @pytest.fixture(scope="module")

@@ -33,7 +33,7 @@ def check_deck(path, corner, supply_re, bias_re):
     c = SPEC["supply"]["corners"][corner]
     lines = deck_lines(path)
     libs = sorted(l.split()[1:] for l in lines if l.lower().startswith(".lib "))
-    assert libs == sorted([["cornerHBT.lib", c["hbt"]], ["cornerMOSlv.lib", c["mos"]],
+    assert libs == sorted([["cornerHBT.lib", c["hbt"]], ["cornerMOSlv.lib", c["mos"]], ["cornerMOShv.lib", c["mos"]],
                            ["cornerRES.lib", c["res"]]]), (path, libs)
     temps = [float(l.split()[1]) for l in lines if l.lower().startswith(".temp")]
     assert temps == [num(c["temp"])], (path, temps)

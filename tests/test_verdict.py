@@ -621,7 +621,8 @@ def active(deck):
 
 def test_corner_settings_need_the_loaded_spec():
     cs = sim.corner_settings(SPEC, "typical")
-    assert cs["vcc"] == 2.0 and cs["vdd"] == 1.2 and cs["itail"] == pytest.approx(4e-4) and cs["temp"] == 27.0
+    c = SPEC["supply"]["corners"]["typical"]
+    assert cs["vcc"] == c["cml_supply"] and cs["vdd"] == c["cmos_supply"] and cs["itail"] == pytest.approx(4e-4) and cs["temp"] == 27.0
     raw = {"supply": {"corners": {"typical": {"mos": "mos_tt", "hbt": "hbt_typ", "res": "res_typ",
                                               "temp": "27 C", "cml_supply": "2.00 V", "cmos_supply": "1.2 V"}},
                       "cml": {"tail_current": "400 uA", "swing": "300 mV"}}}
@@ -643,7 +644,9 @@ def test_tran_deck(cell):
     act = active(bench_cml.make_deck(st, cell, "slow", plan))
     for lib in ("cornerMOSlv.lib mos_ss", "cornerMOShv.lib mos_ss", "cornerHBT.lib hbt_wcs", "cornerRES.lib res_wcs"):
         assert f".lib {lib}" in act
-    assert "VCML vcc 0 1.8" in act and "VCMOS vdd 0 1.08" in act and ".temp 125" in act
+    c = SPEC["supply"]["corners"]["slow"]
+    assert f"VCML vcc 0 {c['cml_supply']:.6g}" in act and f"VCMOS vdd 0 {c['cmos_supply']:.6g}" in act
+    assert f".temp {c['temp']:.6g}" in act
     assert "IREF 0 vbn 0.0004" in act and "XMREF vbn vbn 0 0 sg13_hv_nmos w=2.4e-05 l=6e-07 ng=6" in act
     assert "VSLEEP vbn 0 0" not in act and "op" not in act
     assert [ln for ln in act if ln.startswith("tran ")] and [ln for ln in act if ln.startswith(".nodeset")]
@@ -658,8 +661,12 @@ def test_tran_deck(cell):
     assert "let itail_dut = @n.xdut.xmt.nsg13_hv_nmos[ids]" in act
 
 
-@pytest.mark.parametrize("case,vcc,vdd", [("standby", "2", "1.2"), ("vdd_off", "2", "0"), ("vcc_off", "0", "1.2")])
-def test_op_decks(case, vcc, vdd):
+@pytest.mark.parametrize("case,vcc_on,vdd_on", [("standby", True, True), ("vdd_off", True, False),
+                                                 ("vcc_off", False, True)])
+def test_op_decks(case, vcc_on, vdd_on):
+    c = SPEC["supply"]["corners"]["typical"]
+    vcc = f"{c['cml_supply']:.6g}" if vcc_on else "0"
+    vdd = f"{c['cmos_supply']:.6g}" if vdd_on else "0"
     _, st = stages("ecl_buf_x1")
     plan = bench_cml.op_plan(st, SPEC, "typical", case)
     act = active(bench_cml.make_deck(st, "ecl_buf_x1", "typical", plan))

@@ -14,9 +14,14 @@ typical and slow) and small enough to catch a figure off by a factor of 2:
   2 %  vbc_max_V, vce_max_V, mos_*_max_V: maxima over a transient; the main
        bench's 2 ps maximum step against this bench's 0.2 ps moved them by up
        to 1.2 % (cml_buf_x1, typical)
-  2 %  headroom_V, with 1 mV absolute: op against plateau; the figure crosses
-       zero (ecl_buf_x1's load tail, slow corner), where a relative bound alone
-       would ask for equality
+  2 %  headroom_V, with 5 mV absolute: op against plateau; the figure is a
+       difference of two voltages and comes near zero (ecl_buf_x1's load
+       tail, slow corner), where a relative bound alone would ask for
+       equality.  The main bench's plateau of the ECL-level load's tail had
+       not settled to the op within 3.2 mV (46.4 mV at A=1, 49.1 mV at A=0,
+       op 49.6 mV in both; build of 2026-12-17, slow corner): 5 mV holds
+       that and still catches a factor of 2 or the greatest taken for the
+       least (0.74 V)
   5 %  tpd_rise_s, tpd_fall_s: the main bench's time step moved them by 1.3 %
  10 %  trise_s, tfall_s: the main bench's time step moved cml_buf_x1's 3.1 ps
        fall time by 5.8 %
@@ -47,7 +52,7 @@ STATIC = ("swing_min_V", "itail_A", "power_W", "istandby_A", "istandby_vcc_A", "
 TOL = {**{k: 0.02 for k in STATIC},
        "tpd_rise_s": 0.05, "tpd_fall_s": 0.05, "trise_s": 0.10, "tfall_s": 0.10,
        "max_rate_bps": 0.05}
-ABS = {"headroom_V": 1e-3}
+ABS = {"headroom_V": 5e-3}
 MOS_MODELS = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv"}
 MISSES = {m["id"] for m in tomllib.loads((REPO / "tests" / "known_misses.toml").read_text())["miss"]}
 COLUMNS = ["typical", "slow", "typical (schematic)", "slow (schematic)"]
@@ -261,11 +266,12 @@ def test_comparison_tolerance_edges():
     assert compare({**ref, "tfall_s": 4e-12 * 1.11}, ref)
     assert compare({**ref, "swing_min_V": 1.021}, ref)
     assert compare({**ref, "max_rate_bps": 65e9 * 0.94}, ref)
-    # headroom near zero: the 1 mV floor, then 2 %
-    near0 = {**ref, "headroom_V": -0.0368}
-    assert compare({**near0, "headroom_V": -0.0372}, near0) == []
-    assert compare({**near0, "headroom_V": -0.0736}, near0)
-    assert compare({**near0, "headroom_V": 0.0368}, near0)
+    # headroom near zero: the 5 mV floor (the larger of it and 2 %)
+    near0 = {**ref, "headroom_V": 0.0464}
+    assert compare({**near0, "headroom_V": 0.0496}, near0) == []
+    assert compare({**near0, "headroom_V": 0.0515}, near0)
+    assert compare({**near0, "headroom_V": 0.0928}, near0)
+    assert compare({**near0, "headroom_V": -0.0464}, near0)
 
 
 def test_figure_without_tolerance_or_measurement_is_reported():
