@@ -78,7 +78,7 @@ def unmet_figures(results, spec):
         for corner, f in figs.items():
             v = f.get("load_vce_max_V")
             if v is not None and not v < bvceo:
-                out.append({"id": f"{results['cell']}:load_vce:{corner}:{level}",
+                out.append({"id": f"load_vce:{corner}:{level}",
                             "text": f"VCE of the load's pair driven at ECL levels ({f.get('load_vce_max_key')}) "
                                     f"{v:.3f} V >= BVCEO {bvceo:.2f} V at {corner} ({level}): an identical "
                                     f"stage's off transistor sits two vBE below its collector on the supply"})
