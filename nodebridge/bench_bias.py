@@ -95,10 +95,9 @@ from __future__ import annotations
 
 import math
 import re
-import shutil
 from pathlib import Path
 
-from nodebridge.sim import SimError, fill_template, parse_measurements, run_deck, spiceinit
+from nodebridge.sim import SimError, fill_template, find_ngspice, parse_measurements, prepare_run_dir, run_deck
 from nodebridge.spec import load_cell
 
 REPO = Path(__file__).resolve().parents[1]
@@ -533,12 +532,8 @@ def run_corner(bias_netlist: Path, buf_netlist: Path, corner: str, spec: dict,
     bias = load_cell(BIAS_CELL, spec)
     buf = load_cell(BUF_CELL, spec)
     deck, pl = make_deck(Path(bias_netlist), Path(buf_netlist), corner, spec, bias, buf)
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise SimError("ngspice not found")
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit(), run_dir / ".spiceinit")
+    ngspice = find_ngspice()
+    run_dir = prepare_run_dir(run_dir)
     log = run_deck(ngspice, run_dir, f"bias_{corner}", deck)
     return figures(parse_measurements(log, pl["names"]), pl)
 

@@ -39,10 +39,9 @@ or device, an ngspice error, a measurement missing from the printed block.
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
-from .sim import SimError, parse_measurements, run_deck, spiceinit
+from .sim import SimError, find_ngspice, parse_measurements, prepare_run_dir, run_deck
 from .spec import load_cell
 from .spice import statements
 
@@ -254,12 +253,8 @@ def run_corner(netlists: dict, corner: str, spec: dict, run_dir: Path) -> dict:
     for k in CELLS:
         if k not in netlists or not Path(netlists[k]).is_file():
             raise SimError(f"slice bench: no {k} netlist ({netlists.get(k)})")
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise SimError("ngspice not found")
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit(), run_dir / ".spiceinit")
+    ngspice = find_ngspice()
+    run_dir = prepare_run_dir(run_dir)
     pl = plan(netlists, spec)
     values = {}
     for r in RUNS:
