@@ -434,7 +434,7 @@ BIAS_LVS_PREFIX = {"sg13_hv_nmos": "M", "sg13_hv_pmos": "M", "rppd": "R",
 # Sizes as written in cell.toml, in metres: (w, l, ng) for MOS, (w, l) for rppd.
 BIAS_SIZES = {"MPU": (0.5e-6, 2e-6, 1), "MLS": (2e-6, 0.6e-6, 1), "MSW": (12e-6, 0.5e-6, 2),
               "MREF": (6e-6, 0.6e-6, 2), "MPD": (1e-6, 0.6e-6, 1),
-              "RREF1": (0.5e-6, 9e-6), "RREF2": (0.5e-6, 9e-6)}
+              "RREF1": (0.5e-6, 9.5e-6), "RREF2": (0.5e-6, 9.5e-6)}
 
 
 @pytest.fixture(scope="module")
