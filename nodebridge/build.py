@@ -138,9 +138,7 @@ def build_cell(name, spec, out_root, corners, argv, shared):
     bad = views.check_lef_pins(lef_text, gds[name], name, cell["ports"])
     gate(results, "lef:pins", not bad, bad or "every pin on its labelled shape")
     for view in (f"{name}.lef", f"{name}.v"):
-        committed = ROOT / "cells" / name / view
-        diff = views.drift(committed.read_text(), (vdir / view).read_text()) if committed.is_file() \
-            else [f"{committed} missing"]
+        diff = views.against_committed(ROOT / "cells" / name / view, (vdir / view).read_text())
         gate(results, f"view:{view}", not diff, diff[:12] or "equal to the committed view")
     (vdir / "results.json").write_text(json.dumps(results, indent=1, default=str))
     return results

@@ -134,6 +134,17 @@ def drift(committed, regenerated):
                                             "committed", "regenerated", lineterm="", n=0)]
 
 
+def against_committed(committed, regenerated):
+    """Lines that differ between the committed view (a file of cells/<cell>/)
+    and the regenerated text; a missing or unreadable committed view is one
+    line saying so, never an empty list."""
+    try:
+        text = committed.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        return [f"{committed}: committed view missing or unreadable ({type(e).__name__})"]
+    return drift(text, regenerated)
+
+
 def verilog(cell, figures):
     """Behavioural model with specify delays (typical corner) from the run's figures."""
     f = figures["typical"]

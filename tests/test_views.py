@@ -124,3 +124,23 @@ def test_lef_reads_in_openroad_with_the_kit_tech_lef(tmp_path):
     size = next(l.split() for l in macro.splitlines() if l.strip().startswith("SIZE"))
     w, h = (str(round(float(v) * 1000)) for v in (size[1], size[3]))   # database units of the tech LEF
     assert masters == [["MASTER", CELL, "BLOCK", w, h, str(len(PORTS))]], masters
+
+
+@pytest.mark.parametrize("cell", ["cml_buf_x1", "cml_bias_sleep", "ecl_buf_x1"])
+@pytest.mark.parametrize("view", ["lef", "v"])
+def test_committed_view_removed_or_garbled_fails(cell, view, tmp_path):
+    """The committed-view gate: equal passes; a missing, an emptied or a
+    garbled committed view (one delay or one rectangle changed) fails."""
+    regenerated = (REPO / "build" / cell / "07_views" / f"{cell}.{view}").read_text()
+    committed = tmp_path / f"{cell}.{view}"
+    committed.write_text(regenerated)
+    assert views.against_committed(committed, regenerated) == []
+    garbled = regenerated.replace(" ;", " ; x", 1) if view == "lef" else regenerated.replace(");", ") ;;", 1)
+    assert garbled != regenerated
+    for text in ("", garbled):
+        committed.write_text(text)
+        assert views.against_committed(committed, regenerated)
+    committed.unlink()
+    assert views.against_committed(committed, regenerated)
+    committed.write_bytes(b"\xff\xfe\x00garbled")
+    assert views.against_committed(committed, regenerated)
