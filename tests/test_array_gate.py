@@ -36,8 +36,13 @@ CASES = {  # patch -> (nets the rail check must name, kit LVS must fail)
 
 @pytest.fixture(scope="module")
 def verdicts(tmp_path_factory):
+    # the folders are made here, not in the threads: pytest makes its base
+    # temporary folder on the first call, and two threads doing so at once
+    # made two of them (seen in a clean-clone CI run)
+    tmps = {p: tmp_path_factory.mktemp((p or "unpatched").replace(".", "_")) for p in CASES}
+
     def one(patch):
-        tmp = tmp_path_factory.mktemp((patch or "unpatched").replace(".", "_"))
+        tmp = tmps[patch]
         copy = copy_repo(tmp / "repo")
         if patch:
             apply(patch, copy)

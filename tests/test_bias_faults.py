@@ -31,8 +31,10 @@ def damaged(tmp_path_factory, spec):
     ports = load_cell(CELL, spec)
     build = __import__("conftest").REPO / "build" / CELL
 
+    tmps = {p: tmp_path_factory.mktemp(p.replace(".", "_")) for p in FAULTS}   # not in the threads
+
     def one(patch):
-        tmp = tmp_path_factory.mktemp(patch.replace(".", "_"))
+        tmp = tmps[patch]
         gds = patched_gds(tmp, patch, CELL)
         out = {"lvs": lvs.check(gds, CELL, build / "01_netlist" / f"{CELL}.cdl", tmp / "lvs"),
                "drc": drc.check(gds, CELL, tmp / "drc")}

@@ -10,6 +10,6 @@ module cml_bias_sleep (VBN, SLEEP, VCC, VSS, VDD);
   inout VCC, VSS, VDD;
   assign VBN = SLEEP;
   specify
-    (SLEEP => VBN) = (1929.33, 6797.40);
+    (SLEEP => VBN) = (1990.82, 6800.90);
   endspecify
 endmodule

@@ -76,17 +76,17 @@ figure with its run, schematic-level columns beside them):
 
 | figure | cml_buf_x1 | ecl_buf_x1 | cml_bias_sleep |
 |---|---|---|---|
-| size (um) | 20.16 x 7.56 | 36.00 x 7.56 | 14.88 x 7.56 |
-| least swing (limit 157.7 mV) | 305.4 / 321.9 mV | 304.5 / 321.2 mV | 304.0 / 232.5 mV (a cml_buf_x1 on its own bias) |
-| tail current | 408.6 / 400.4 uA (ideal 400 uA reference) | 408.6 / 400.4 uA | 406.7 / 289.1 uA |
-| delay, output rising / falling | 5.29 / 5.26 ps, 6.78 / 6.75 ps | 10.85 / 11.23 ps, 13.72 / 14.14 ps | wake-up 1.93 / 3.01 ns, turn-off 6.80 / 11.20 ns |
+| size (um) | 20.16 x 7.56 | 36.00 x 7.56 | 15.36 x 7.56 |
+| least swing (limit 157.7 mV) | 305.4 / 321.9 mV | 304.5 / 321.2 mV | 291.8 / 224.0 mV (a cml_buf_x1 on its own bias) |
+| tail current | 408.6 / 400.4 uA (ideal 400 uA reference) | 408.6 / 400.4 uA | 390.5 / 278.5 uA |
+| delay, output rising / falling | 5.29 / 5.26 ps, 6.78 / 6.75 ps | 10.85 / 11.23 ps, 13.72 / 14.14 ps | wake-up 1.99 / 3.06 ns, turn-off 6.80 / 11.21 ns |
 | max rate (alternating bits, swing above 157.7 mV) | 89.1 / 70.9 Gb/s | 47.3 / 40.6 Gb/s | - |
 | standby current, VCC / VDD | 0.23 pA / 0, 0.22 nA / 0 | 0.36 pA / 0, 0.42 nA / 0 | 0.97 pA / 0, 0.61 nA / 0 (with one cml_buf_x1 and its load) |
 
 The slice `slice_tap | cml_bias_sleep | cml_buf_x1 | ecl_buf_x1 | slice_tap`
-is 77.76 x 7.56 um; in a column of three (every other slice mirrored), kit
+is 78.24 x 7.56 um; in a column of three (every other slice mirrored), kit
 DRC is clean and kit LVS matches a positional reference.  With its own bias,
-its least swing is 303.1 / 231.5 mV and it draws 1.13 / 0.80 mA awake; asleep
+its least swing is 291.0 / 222.8 mV and it draws 1.09 / 0.77 mA awake; asleep
 it draws 1.1 pA / 0.80 nA from all supplies (limit 1.0 uA, at both corners).
 
 ## Decisions written down

@@ -3,23 +3,23 @@
 Written by `python -m nodebridge.build` on 2026-12-17 (nodebridge.views); every figure below comes from that run.
 Post-layout columns: the klayout-pex netlist (2.5D coupling capacitance only, no wire resistance in HBT cells); schematic columns: the xschem netlist of the same cell, the same benches.
 
-Area: 14.88 um x 7.56 um = 112.49 um2.
+Area: 15.36 um x 7.56 um = 116.12 um2.
 
-Design (from the cell's description, cells/cml_bias_sleep/cell.toml): cml_bias_sleep: the slice's tail reference with its sleep switch.  It drives VBN on the slice's bias track for every tail and follower source of the slice; SLEEP (a CMOS-level line on the sleep track, 0 or the CMOS supply) low is standby. Awake (SLEEP high): MLS pulls SLB low against the weak pull-up MPU, so the switch MSW is on and MPD off; the reference current flows from VCC through MSW and RREF1, RREF2 into the diode MREF, whose gate-drain node is VBN. Asleep (SLEEP low): MLS is off and MPU pulls SLB to VCC, so MSW is off (no reference current) and MPD holds VBN at VSS (every tail of the slice off). Every MOS is thick oxide (sg13_hv_nmos/pmos): SLB and the switch's drain swing between VSS and the CML supply (up to 2.2 V), above the thin-oxide limit, and MREF must match the thick-oxide tails it mirrors into. RREF is rppd like the CML loads, so the swing (tail current x load) does not move with the resistor corners.
+Design (from the cell's description, cells/cml_bias_sleep/cell.toml): cml_bias_sleep: the slice's tail reference with its sleep switch.  It drives VBN on the slice's bias track for every tail and follower source of the slice; SLEEP (a CMOS-level line on the sleep track, 0 or the CMOS supply) low is standby. Awake (SLEEP high): MLS pulls SLB low against the weak pull-up MPU, so the switch MSW is on and MPD off; the reference current flows from VCC through MSW and RREF1, RREF2 into the diode MREF, whose gate-drain node is VBN. Asleep (SLEEP low): MLS is off and MPU pulls SLB to VCC, so MSW is off (no reference current) and MPD holds VBN at VSS (every tail of the slice off). Every MOS is thick oxide (sg13_hv_nmos/pmos): SLB and the switch's drain swing between VSS and the CML supply (up to 2.31 V), above the thin-oxide limit, and MREF must match the thick-oxide tails it mirrors into. RREF is rppd like the CML loads, so the swing (tail current x load) does not move with the resistor corners. The pmos bulk B = VCC below is their NWell, tied to VCC by TN: the kit's LVS deck extracts the ntap1 as a device between VCC and the well, so the schematic draws the well as a local net WELL behind TN (as SUB behind TS).
 
 | figure | unit | typical | slow | typical (schematic) | slow (schematic) |
 |---|---|---|---|---|---|
-| VBN awake (SLEEP high) | V | 1.031 | 1.035 | 1.031 | 1.035 |
+| VBN awake (SLEEP high) | V | 1.023 | 1.027 | 1.023 | 1.027 |
 | VBN asleep (SLEEP low) | mV | 1.381e-06 | 0.0007895 | 1.375e-06 | 0.0007895 |
-| cml_buf_x1 tail current awake | uA | 406.7 | 289.1 | 406.7 | 289.1 |
+| cml_buf_x1 tail current awake | uA | 390.5 | 278.5 | 390.5 | 278.5 |
 | cml_buf_x1 tail current asleep | nA | 0.0002328 | 0.2223 | 0.0002237 | 0.2223 |
-| cml_buf_x1 swing with this bias, least of both states | mV | 304 | 232.5 | 304 | 232.5 |
-| wake-up: SLEEP rising 50 % to the tail current within the settle band | ns | 1.929 | 3.007 | 1.608 | 2.518 |
-| turn-off: SLEEP falling 50 % to the tail current below 1 % of awake | ns | 6.797 | 11.2 | 6.154 | 10.06 |
+| cml_buf_x1 swing with this bias, least of both states | mV | 291.8 | 224 | 291.8 | 224 |
+| wake-up: SLEEP rising 50 % to the tail current within the settle band | ns | 1.991 | 3.056 | 1.628 | 2.557 |
+| turn-off: SLEEP falling 50 % to the tail current below 1 % of awake | ns | 6.801 | 11.21 | 6.158 | 10.07 |
 | standby current, all supplies (cell and one cml_buf_x1 pair with load) | nA | 0.0009745 | 0.6081 | 0.0009544 | 0.6081 |
 | standby current from the CML supply VCC | nA | 0.0009745 | 0.6081 | 0.0009544 | 0.6081 |
 | standby current from the CMOS supply VDD | nA | 0 | 0 | 0 | 0 |
-| greatest thick-oxide MOS terminal-pair voltage, any state or transition | V | 2.329 | 2.062 | 2.318 | 2.061 |
+| greatest thick-oxide MOS terminal-pair voltage, any state or transition | V | 2.332 | 2.062 | 2.319 | 2.061 |
 
 Runs:
 
