@@ -196,6 +196,16 @@ def build_slice(spec, out_root, corners, argv, shared):
     results["schematic"] = {"figures": figs["schematic"]}
     vdir = out / "07_views"
     vdir.mkdir(parents=True, exist_ok=True)
+    # The tap cell's views (it has no bench): LEF and Verilog, gated like a cell's.
+    t, tdesc = made[tap]
+    tap_gds = out / f"{tap}.gds"
+    write_gds(ly, t.cell, tap_gds)
+    for view, text in ((f"{tap}.lef", views.lef(t, tdesc, spec)), (f"{tap}.v", views.verilog(tdesc, {}))):
+        (vdir / view).write_text(text)
+        diff = views.against_committed(ROOT / "cells" / tap / view, text)
+        gate(results, f"view:{view}", not diff, diff[:12] or "equal to the committed view")
+    bad = views.check_lef_pins((vdir / f"{tap}.lef").read_text(), tap_gds, tap, tdesc["ports"])
+    gate(results, f"lef:pins:{tap}", not bad, bad or "every pin on its labelled shape")
     (vdir / "slice.md").write_text(views.slice_report(spec, results))
     (vdir / "results.json").write_text(json.dumps(results, indent=1, default=str))
     return results

@@ -146,9 +146,16 @@ def against_committed(committed, regenerated):
 
 
 def verilog(cell, figures):
-    """Behavioural model with specify delays (typical corner) from the run's figures."""
-    f = figures["typical"]
+    """Behavioural model with specify delays (typical corner) from the run's
+    figures; a tap cell (no logic, no figures) is a module of its ports."""
     ports = cell["ports"]
+    if cell["kind"] == "tap":
+        return "\n".join([
+            f"// {cell['name']}: slice-end tap cell (substrate and NWell ties); no logic.",
+            "// Written by nodebridge.views from the cell's description (cell.toml).",
+            "`timescale 1ps/1fs", f"module {cell['name']} ({', '.join(ports)});",
+            f"  inout {', '.join(ports)};", "endmodule", ""])
+    f = figures["typical"]
     ins, outs = cell["inputs"], cell["outputs"]
     inouts = [p for p in ports if p not in ins + outs]
     head = [f"`timescale 1ps/1fs", f"module {cell['name']} ({', '.join(ports)});",

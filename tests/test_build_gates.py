@@ -48,7 +48,8 @@ def test_every_check_of_the_cell_ran_and_passed(name, spec):
 
 def test_slice_gates_ran_and_passed():
     r = results_of("slice")
-    for g in ("drc:slice_column", "lvs:slice_column", "rails:slice_column", "sim", "sim:schematic", "standby", "standby:schematic"):
+    for g in ("drc:slice_column", "lvs:slice_column", "rails:slice_column", "sim", "sim:schematic", "standby",
+              "standby:schematic", "view:slice_tap.lef", "view:slice_tap.v", "lef:pins:slice_tap"):
         assert g in r["gates"], f"slice: gate {g} did not run"
         assert r["gates"][g]["pass"], f"slice: gate {g}: {r['gates'][g]['detail']}"
     assert set(CI) <= set(r["figures"])

@@ -68,7 +68,7 @@ list with everything else not yet built (`checklist.toml`, `make unmet`).
 | `cml_buf_x1` | npn13G2 pair (Nx=1), rppd loads (0.5 x 1.2 um), sg13_hv_nmos tail (24/0.6 um, 6 fingers) on `VBN` |
 | `ecl_buf_x1` | the same pair and tail plus an npn13G2 emitter follower on each output, sg13_hv_nmos follower sources (6/0.6 um, 1/4 of the tail) on `VBN` |
 | `cml_bias_sleep` | the slice's tail reference: rppd resistor (2 x 9.5 um) from VCC through a thick-oxide pmos switch into a thick-oxide diode (1/4 of a tail) whose node is `VBN`; `SLEEP` low turns the switch off (a weak pull-up and a level-shifting nmos on VCC, no static current asleep) and a pull-down holds VBN at VSS |
-| `slice_tap` | slice-end tap cell (ntap1 to VCC, ptap1 to VSS), every rail and track passing through |
+| `slice_tap` | slice-end tap cell (ntap1 to VCC, ptap1 to VSS), every rail and track passing through; its LEF and Verilog come from the slice stage |
 
 Figures from `python -m nodebridge.build` (`make cells`) on 2026-12-17,
 post-layout, typical / slow corner (each cell's `datasheet.md` lists every
