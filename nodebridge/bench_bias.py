@@ -97,7 +97,8 @@ import math
 import re
 from pathlib import Path
 
-from nodebridge.sim import SimError, fill_template, find_ngspice, parse_measurements, prepare_run_dir, run_deck
+from nodebridge.sim import (SimError, corner_settings, fill_template, find_ngspice, number, parse_measurements,
+                            prepare_run_dir, run_deck)
 from nodebridge.spec import load_cell
 
 REPO = Path(__file__).resolve().parents[1]
@@ -132,24 +133,11 @@ STAGES = {"bias": "xbias", "dut": "xdut", "load": "xload"}
 
 
 # ------------------------------------------------------------------ spec
-def _num(value, what: str) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SimError(f"{what} = {value!r} is not a number: pass nodebridge.spec.load_spec()")
-    return float(value)
-
-
 def conditions(spec: dict, corner: str) -> dict:
-    """Corner libraries, temperature, both supplies and the spec numbers the bench uses."""
-    s = spec["supply"]
-    if corner not in s["corners"]:
-        raise SimError(f"spec has no corner {corner!r}")
-    c = s["corners"][corner]
-    return {"mos": c["mos"], "hbt": c["hbt"], "res": c["res"],
-            "temp": _num(c["temp"], f"corners.{corner}.temp"),
-            "vcc": _num(c["cml_supply"], f"corners.{corner}.cml_supply"),
-            "vdd": _num(c["cmos_supply"], f"corners.{corner}.cmos_supply"),
-            "swing": _num(s["cml"]["swing"], "cml.swing"),
-            "band": _num(s["bias"]["settle_band"], "bias.settle_band")}
+    """The corner's settings (nodebridge.sim.corner_settings) and the wake-up
+    settle band (bias.settle_band)."""
+    return dict(corner_settings(spec, corner),
+                band=number(spec["supply"]["bias"]["settle_band"], "bias.settle_band"))
 
 
 def times() -> dict:

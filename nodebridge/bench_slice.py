@@ -41,7 +41,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .sim import SimError, find_ngspice, parse_measurements, prepare_run_dir, run_deck
+from .sim import (SimError, corner_settings, find_ngspice, lib_lines, parse_measurements, prepare_run_dir,
+                  run_deck)
 from .spec import load_cell
 from .spice import statements
 
@@ -95,9 +96,9 @@ def connections(spec: dict) -> dict:
             "ecl": dict(common, A="y1", AN="yn1", Y="y2", YN="yn2")}
 
 
-def run_levels(run: str, c: dict, swing: float) -> dict:
-    """Source values of one run: vcc, vdd, sleep, a, an."""
-    vcc, vdd = c["cml_supply"], c["cmos_supply"]
+def run_levels(run: str, cs: dict) -> dict:
+    """Source values of one run (cs: nodebridge.sim.corner_settings): vcc, vdd, sleep, a, an."""
+    vcc, vdd, swing = cs["vcc"], cs["vdd"], cs["swing"]
     if run in AWAKE:
         hi, lo = vcc, vcc - swing
         a, an = (hi, lo) if run == "awake_A1" else (lo, hi)
@@ -155,8 +156,8 @@ def plan(netlists: dict, spec: dict) -> dict:
 
 
 def deck(netlists: dict, spec: dict, corner: str, run: str, pl: dict) -> str:
-    c = spec["supply"]["corners"][corner]
-    lv = run_levels(run, c, spec["supply"]["cml"]["swing"])
+    cs = corner_settings(spec, corner)
+    lv = run_levels(run, cs)
     conn = pl["conn"]
     inc = [f".include {Path(p).resolve()}" for p in netlists.values()]
     inst = []
@@ -167,16 +168,14 @@ def deck(netlists: dict, spec: dict, corner: str, run: str, pl: dict) -> str:
     nodeset = ""
     if run in AWAKE:
         # starting guess only (the slow corner at 125 C otherwise needs gmin stepping)
-        vcc, sw = lv["vcc"], spec["supply"]["cml"]["swing"]
+        vcc, sw = lv["vcc"], cs["swing"]
         y1, yn1 = (vcc, vcc - sw) if run == "awake_A1" else (vcc - sw, vcc)
         nodeset = (f".nodeset v(vbn)={VBN_GUESS:g} v(y1)={y1:g} v(yn1)={yn1:g} "
                    f"v(y2)={y1 - VBE_GUESS:g} v(yn2)={yn1 - VBE_GUESS:g} "
                    f"v(xc.tail)={vcc - VBE_GUESS:g} v(xe.tail)={vcc - VBE_GUESS:g}")
     return "\n".join([
         f"* node-bridge slice bench: corner {corner}, run {run} (nodebridge/bench_slice.py)",
-        f".lib cornerMOSlv.lib {c['mos']}", f".lib cornerMOShv.lib {c['mos']}",
-        f".lib cornerHBT.lib {c['hbt']}", f".lib cornerRES.lib {c['res']}",
-        *inc, f".temp {c['temp']:g}",
+        lib_lines(cs), *inc, f".temp {cs['temp']:g}",
         f"vsup_cc vcc 0 {lv['vcc']:g}", f"vsup_dd vdd 0 {lv['vdd']:g}",
         f"vsleep sleep 0 {lv['sleep']:g}", f"va a 0 {lv['a']:g}", f"van an 0 {lv['an']:g}",
         *inst, nodeset,
