@@ -1,5 +1,9 @@
-"""Netlisting of the xschem schematic of cml_buf_x1 (runs xschem with the kit's
-xschemrc; needs $PDK_ROOT). Expected sizes and nets come from cell.toml."""
+"""Netlisting of the hand-drawn xschem schematics (runs xschem with the
+kit's xschemrc; needs $PDK_ROOT).  For each cell with devices, the netlists
+in both modes against its cell.toml (ports, nets, sizes) and against sizes
+written here a second time (EXPECT), so that a size changed in the
+schematic and in cell.toml alike is still seen; then the tap cell and the
+netlister's own failures."""
 import re
 import tomllib
 from pathlib import Path
@@ -9,21 +13,43 @@ import pytest
 from nodebridge import schematic
 
 REPO = Path(__file__).resolve().parents[1]
-CELL_DIR = REPO / "cells" / "cml_buf_x1"
-SCH = CELL_DIR / "cml_buf_x1.sch"
-SYM = CELL_DIR / "cml_buf_x1.sym"
-with open(CELL_DIR / "cell.toml", "rb") as _f:
-    CELL = tomllib.load(_f)
-PORTS = ["A", "AN", "Y", "YN", "VBN", "VCC", "VSS", "VDD", "SLEEP"]
-
-# Terminal order of each kit symbol on its netlist line (the pins of the
-# cell.toml device first; the substrate terminal is checked separately).
-TERMINALS = {"npn13G2": ["C", "B", "E"], "rppd": ["P", "N"],
-             "sg13_hv_nmos": ["D", "G", "S"], "ptap1": ["T"]}
-# Device-line prefix in lvs mode (each kit symbol's lvs_format).
-LVS_PREFIX = {"npn13G2": "Q", "rppd": "R", "sg13_hv_nmos": "M", "ptap1": "R"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
          "meg": 1e6, "g": 1e9, "t": 1e12}
+# Terminal order of each kit symbol on its netlist line (cell.toml terminals;
+# the substrate, body or bulk terminal is checked separately) and the
+# device-line prefix in lvs mode (each kit symbol's lvs_format).
+TERMINALS = {"npn13G2": ["C", "B", "E"], "rppd": ["P", "N"], "sg13_hv_nmos": ["D", "G", "S"],
+             "sg13_hv_pmos": ["D", "G", "S"], "ptap1": ["T"], "ntap1": ["T"]}
+LVS_PREFIX = {"npn13G2": "Q", "rppd": "R", "sg13_hv_nmos": "M", "sg13_hv_pmos": "M",
+              "ptap1": "R", "ntap1": "R"}
+# Size of every tie: the kit default w = l = 0.78u (template of the kit's
+# ntap1/ptap1 symbols, checked in test_tap_kit_default_size).
+TAP_W = TAP_L = 0.78e-6
+
+# Per cell: ports, pass-through ports, inner nodes, device count per model,
+# and sizes in metres ((w, l) for rppd, (w, l, ng) for MOS).
+EXPECT = {
+    "cml_buf_x1": {
+        "ports": ["A", "AN", "Y", "YN", "VBN", "VCC", "VSS", "VDD", "SLEEP"],
+        "pass": ["VDD", "SLEEP"], "internal": ["TAIL"],
+        "counts": {"npn13G2": 2, "rppd": 2, "sg13_hv_nmos": 1, "ptap1": 1},
+        "sizes": {"RL1": (0.5e-6, 1.2e-6), "RL2": (0.5e-6, 1.2e-6), "MT": (24e-6, 0.6e-6, 6)}},
+    "ecl_buf_x1": {
+        "ports": ["A", "AN", "Y", "YN", "VBN", "VCC", "VSS", "VDD", "SLEEP"],
+        "pass": ["VDD", "SLEEP"], "internal": ["TAIL", "CP", "CN"],
+        "counts": {"npn13G2": 4, "rppd": 2, "sg13_hv_nmos": 3, "ptap1": 1},
+        "sizes": {"RL1": (0.5e-6, 1.2e-6), "RL2": (0.5e-6, 1.2e-6), "MT": (24e-6, 0.6e-6, 6),
+                  "MF1": (6e-6, 0.6e-6, 2), "MF2": (6e-6, 0.6e-6, 2)}},
+    "cml_bias_sleep": {
+        "ports": ["VBN", "SLEEP", "VCC", "VSS", "VDD"],
+        "pass": ["VDD"], "internal": ["SLB", "X", "XM"],
+        "counts": {"sg13_hv_pmos": 2, "sg13_hv_nmos": 3, "rppd": 2, "ptap1": 1, "ntap1": 1},
+        "sizes": {"MPU": (0.5e-6, 2e-6, 1), "MLS": (2e-6, 0.6e-6, 1), "MSW": (12e-6, 0.5e-6, 2),
+                  "MREF": (6e-6, 0.6e-6, 2), "MPD": (1e-6, 0.6e-6, 1),
+                  "RREF1": (0.5e-6, 9.5e-6), "RREF2": (0.5e-6, 9.5e-6)}},
+}
+CELLS = list(EXPECT)
+MODES = ["lvs", "sim"]
 
 
 def number(text: str) -> float:
@@ -43,17 +69,6 @@ def metres(value: str) -> float:
     return float(m.group(1)) * 1e-6
 
 
-def device_lines(path: Path) -> dict[str, list[str]]:
-    ports, body = schematic.subckt_block(path.read_text(), "cml_buf_x1")
-    assert ports == PORTS
-    lines = {}
-    for line in body:
-        words = line.split()
-        assert words[0] not in lines, f"duplicate device {words[0]}"
-        lines[words[0]] = words
-    return lines
-
-
 def params(words: list[str]) -> dict[str, str]:
     return dict(w.split("=", 1) for w in words if "=" in w and not w.startswith("$"))
 
@@ -64,46 +79,109 @@ def close(a: float, b: float) -> bool:
     return abs(a - b) <= 1e-9 * max(abs(a), abs(b))
 
 
+def description(cell: str) -> dict:
+    with open(REPO / "cells" / cell / "cell.toml", "rb") as f:
+        return tomllib.load(f)
+
+
+def schematic_of(cell: str) -> Path:
+    return REPO / "cells" / cell / f"{cell}.sch"
+
+
+def device_lines(path: Path, cell: str) -> dict[str, list[str]]:
+    ports, body = schematic.subckt_block(path.read_text(), cell)
+    if cell in EXPECT:
+        assert ports == EXPECT[cell]["ports"]
+    lines = {}
+    for line in body:
+        words = line.split()
+        assert words[0] not in lines, f"duplicate device {words[0]}"
+        lines[words[0]] = words
+    return lines
+
+
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
+    """{cell: {mode: path}} of every cell of EXPECT."""
     out = tmp_path_factory.mktemp("schematic")
-    return {mode: schematic.netlist(SCH, out / mode, mode) for mode in ("lvs", "sim")}
+    return {c: {m: schematic.netlist(schematic_of(c), out / c / m, m) for m in MODES} for c in CELLS}
 
 
-def test_cell_toml_ports():
-    assert CELL["ports"] == PORTS
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_toml_ports(cell):
+    d, e = description(cell), EXPECT[cell]
+    assert d["ports"] == e["ports"]
+    assert d["passthrough"] == e["pass"]
+    assert d["internal"] == e["internal"]
 
 
-def test_symbol_pin_order():
-    pins = re.findall(r"^B 5 .*\{name=(\S+)", SYM.read_text(), re.M)
-    assert pins == PORTS
+@pytest.mark.parametrize("cell", CELLS)
+def test_symbol_pin_order(cell):
+    sym = (REPO / "cells" / cell / f"{cell}.sym").read_text()
+    assert re.findall(r"^B 5 .*\{name=(\S+)", sym, re.M) == EXPECT[cell]["ports"]
+    numbers = re.findall(r"^B 5 .*sim_pinnumber=(\d+)", sym, re.M)
+    assert [int(n) for n in numbers] == list(range(1, len(EXPECT[cell]["ports"]) + 1))
 
 
-@pytest.mark.parametrize("mode", ["lvs", "sim"])
-def test_port_order(netlists, mode):
-    ports, _ = schematic.subckt_block(netlists[mode].read_text(), "cml_buf_x1")
-    assert ports == PORTS
-    assert netlists[mode].suffix == {"lvs": ".cdl", "sim": ".spice"}[mode]
+@pytest.mark.parametrize("mode", MODES)
+@pytest.mark.parametrize("cell", CELLS)
+def test_port_order(netlists, cell, mode):
+    ports, _ = schematic.subckt_block(netlists[cell][mode].read_text(), cell)
+    assert ports == EXPECT[cell]["ports"]
+    assert netlists[cell][mode].suffix == {"lvs": ".cdl", "sim": ".spice"}[mode]
 
 
-def check_devices(lines: dict[str, list[str]], mode: str) -> None:
-    """Every cell.toml device present once, on its nets, with its sizes; all
-    substrate terminals on one inner net that is neither a port nor VSS."""
-    assert len(lines) == len(CELL["devices"]) == 6
-    subs = set()
+def check_ties(lines, key, devs, mode):
+    """The ptap1 (tie VSS) and the ntap1 (tie VCC), if the cell has one, at
+    the kit default size; returns (substrate net, well net or None)."""
+    sub = well = None
+    for name, dev in devs.items():
+        if dev["model"] not in ("ptap1", "ntap1"):
+            continue
+        words = lines[key[name]]
+        tie = "VSS" if dev["model"] == "ptap1" else "VCC"
+        assert words[1] == dev["nets"]["T"] == tie and words[3] == dev["model"], words
+        if dev["model"] == "ptap1":
+            assert sub is None, "one ptap1"
+            sub = words[2]
+        else:
+            assert well is None, "one ntap1"
+            well = words[2]
+        p = params(words)
+        if mode == "lvs":     # A = w*l and P = 2(w+l) of the kit default tie
+            assert sorted(p) == ["A", "P"], words
+            assert close(number(p["A"]), TAP_W * TAP_L)
+            assert close(number(p["P"]), 2 * (TAP_W + TAP_L))
+        else:
+            assert close(number(p["w"]), TAP_W) and close(number(p["l"]), TAP_L)
+    assert sub is not None, "no ptap1"
+    return sub, well
+
+
+def check_devices(cell: str, lines: dict[str, list[str]], mode: str) -> None:
+    """Every cell.toml device present once, on its nets, with the sizes of
+    cell.toml and of EXPECT.  Every npn13G2 substrate, rppd body and nmos
+    bulk is the net behind the ptap1, every pmos bulk the net behind the
+    ntap1 (cell.toml's B = VCC is reached through the tie: the kit's LVS deck
+    extracts it as a device between VCC and the NWell); both are inner nets,
+    neither ports nor inner nodes of cell.toml, and not one net."""
+    devs, e = description(cell)["devices"], EXPECT[cell]
+    assert len(lines) == len(devs)
+    key = {n: ("X" if mode == "sim" else LVS_PREFIX[d["model"]]) + n for n, d in devs.items()}
+    sub, well = check_ties(lines, key, devs, mode)
+    for net in (sub, well):
+        assert net not in e["ports"] and net not in e["internal"], net
+    assert sub != well
     counts: dict[str, int] = {}
-    for name, dev in CELL["devices"].items():
+    for name, dev in devs.items():
         model = dev["model"]
         counts[model] = counts.get(model, 0) + 1
-        key = ("X" if mode == "sim" else LVS_PREFIX[model]) + name
-        words = lines[key]
-        terms = TERMINALS[model]
-        nets = words[1:1 + len(terms)]
-        assert nets == [dev["nets"][t] for t in terms], key
+        words, k = lines[key[name]], key[name]
         p = params(words)
+        terms = TERMINALS[model]
+        assert words[1:1 + len(terms)] == [dev["nets"][t] for t in terms], k
         if model == "npn13G2":
-            subs.add(words[4])
-            assert words[5] == "npn13G2"
+            assert words[4] == sub and words[5] == "npn13G2", k
             if mode == "lvs":     # the lvs_format writes Nx as m
                 assert number(p["m"]) == dev["Nx"] == 1
                 assert close(number(p["we"]), 70e-9) and close(number(p["le"]), 900e-9)
@@ -111,66 +189,99 @@ def check_devices(lines: dict[str, list[str]], mode: str) -> None:
                 assert number(p["Nx"]) == dev["Nx"] == 1
         elif model == "rppd":
             if mode == "lvs":     # R p n 0 $SUB=sub $[rppd] ...: value 0 (kit-notes)
-                assert words[3] == "0" and words[5] == "$[rppd]", key
-                assert words[4].startswith("$SUB=")
-                subs.add(words[4].split("=", 1)[1])
+                assert words[3] == "0" and words[4] == f"$SUB={sub}" and words[5] == "$[rppd]", k
             else:                 # X p n bn rppd ...
-                assert words[4] == "rppd"
-                subs.add(words[3])
-            assert close(number(p["w"]), metres(dev["w"])) and close(number(p["w"]), 0.5e-6)
-            assert close(number(p["l"]), metres(dev["l"])) and close(number(p["l"]), 1.2e-6)
+                assert words[3] == sub and words[4] == "rppd", k
+            w, l = e["sizes"][name]
+            assert close(number(p["w"]), metres(dev["w"])) and close(number(p["w"]), w), k
+            assert close(number(p["l"]), metres(dev["l"])) and close(number(p["l"]), l), k
             assert number(p["b"]) == 0 and number(p["m"]) == 1
-        elif model == "sg13_hv_nmos":
-            subs.add(words[4])
-            assert words[5] == "sg13_hv_nmos"
-            assert close(number(p["w"]), metres(dev["w"])) and close(number(p["w"]), 24e-6)
-            assert close(number(p["l"]), metres(dev["l"])) and close(number(p["l"]), 0.6e-6)
-            assert int(p["ng"]) == dev["ng"] == 6 and number(p["m"]) == 1
-        elif model == "ptap1":
-            subs.add(words[2])
-            assert words[3] == "ptap1"
-            if mode == "lvs":
-                assert number(p["A"]) > 0 and number(p["P"]) > 0
-        else:
+        elif model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            if model == "sg13_hv_pmos":
+                assert dev["nets"]["B"] == "VCC" and words[4] == well, k
+            else:
+                assert words[4] == sub, k
+            assert words[5] == model, k
+            w, l, ng = e["sizes"][name]
+            assert close(number(p["w"]), metres(dev["w"])) and close(number(p["w"]), w), k
+            assert close(number(p["l"]), metres(dev["l"])) and close(number(p["l"]), l), k
+            assert int(p["ng"]) == dev["ng"] == ng and number(p["m"]) == 1, k
+        elif model not in ("ptap1", "ntap1"):
             raise AssertionError(f"unexpected model {model}")
-    assert counts == {"npn13G2": 2, "rppd": 2, "sg13_hv_nmos": 1, "ptap1": 1}
-    assert len(subs) == 1, subs
-    sub = subs.pop()
-    assert sub not in PORTS and sub != "TAIL"
+    assert counts == e["counts"]
 
 
-def test_lvs_devices(netlists):
-    check_devices(device_lines(netlists["lvs"]), "lvs")
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_devices(netlists, cell):
+    check_devices(cell, device_lines(netlists[cell]["lvs"], cell), "lvs")
 
 
-def test_sim_devices(netlists):
-    lines = device_lines(netlists["sim"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_sim_devices(netlists, cell):
+    lines = device_lines(netlists[cell]["sim"], cell)
     assert all(k.startswith("X") for k in lines)
-    check_devices(lines, "sim")
-    text = netlists["sim"].read_text().lower()
+    check_devices(cell, lines, "sim")
+    text = netlists[cell]["sim"].read_text().lower()
     assert not re.search(r"^\s*\.(lib|include|control|tran|dc|op)\b", text, re.M)
 
 
-@pytest.mark.parametrize("mode", ["lvs", "sim"])
-def test_passthrough_ports_reach_no_device(netlists, mode):
-    assert CELL["passthrough"] == ["VDD", "SLEEP"]
-    for words in device_lines(netlists[mode]).values():
-        assert not set(CELL["passthrough"]) & set(words[1:]), words
+@pytest.mark.parametrize("mode", MODES)
+@pytest.mark.parametrize("cell", CELLS)
+def test_passthrough_ports_reach_no_device(netlists, cell, mode):
+    """Pass-through ports reach no device; every other port reaches one."""
+    e = EXPECT[cell]
+    used = set()
+    for words in device_lines(netlists[cell][mode], cell).values():
+        nets = [w for w in words[1:] if "=" not in w]
+        assert not set(nets) & set(e["pass"]), words
+        used |= set(nets)
+    assert set(e["ports"]) - set(e["pass"]) <= used
 
 
-def test_tail_is_labelled(netlists):
-    lines = device_lines(netlists["lvs"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_wrong_ports_raise(cell, tmp_path):
+    ports = EXPECT[cell]["ports"]
+    for wrong in (list(reversed(ports)), ports[:-1]):
+        with pytest.raises(schematic.NetlistError):
+            schematic.netlist(schematic_of(cell), tmp_path / str(len(wrong)), "lvs", ports=wrong)
+
+
+def test_cml_tail_is_labelled(netlists):
+    lines = device_lines(netlists["cml_buf_x1"]["lvs"], "cml_buf_x1")
     assert lines["QQ1"][3] == lines["QQ2"][3] == lines["MMT"][1] == "TAIL"
+
+
+def test_ecl_inner_nets_labelled(netlists):
+    """TAIL joins the pair's emitters and MT's drain; CN and CP join each
+    collector, its load and the other side's follower base."""
+    lines = device_lines(netlists["ecl_buf_x1"]["lvs"], "ecl_buf_x1")
+    assert lines["QQ1"][3] == lines["QQ2"][3] == lines["MMT"][1] == "TAIL"
+    assert lines["QQ1"][1] == lines["RRL1"][2] == lines["QQ4"][2] == "CN"
+    assert lines["QQ2"][1] == lines["RRL2"][2] == lines["QQ3"][2] == "CP"
+    assert lines["QQ3"][3] == lines["MMF1"][1] == "Y"
+    assert lines["QQ4"][3] == lines["MMF2"][1] == "YN"
+
+
+def test_bias_inner_nets_labelled(netlists):
+    """SLB joins MLS's and MPU's drains to the gates of MSW and MPD; X joins
+    MSW's drain to RREF1; XM joins RREF1 to RREF2; VBN is MREF's gate and
+    drain, MPD's drain and RREF2's end."""
+    lines = device_lines(netlists["cml_bias_sleep"]["lvs"], "cml_bias_sleep")
+    assert lines["MMLS"][1] == lines["MMPU"][1] == lines["MMSW"][2] == lines["MMPD"][2] == "SLB"
+    assert lines["MMSW"][1] == lines["RRREF1"][1] == "X"
+    assert lines["RRREF1"][2] == lines["RRREF2"][1] == "XM"
+    assert lines["MMREF"][1] == lines["MMREF"][2] == lines["MMPD"][1] == lines["RRREF2"][2] == "VBN"
+
+
+# --- the netlister's own failures, on cml_buf_x1 ---
+
+SCH = schematic_of("cml_buf_x1")
+PORTS = EXPECT["cml_buf_x1"]["ports"]
 
 
 def test_missing_schematic_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
         schematic.netlist(tmp_path / "nosuch.sch", tmp_path, "lvs")
-
-
-def test_wrong_ports_raise(tmp_path):
-    with pytest.raises(schematic.NetlistError):
-        schematic.netlist(SCH, tmp_path, "lvs", ports=list(reversed(PORTS)))
 
 
 def test_unknown_mode_raises(tmp_path):
@@ -199,26 +310,12 @@ TAP_SYM = TAP_DIR / "slice_tap.sym"
 with open(TAP_DIR / "cell.toml", "rb") as _f:
     TAP_CELL = tomllib.load(_f)
 TAP_PORTS = ["VCC", "VSS", "VDD", "VBN", "SLEEP"]
-# Size of both taps: the kit default w = l = 0.78u (template of the kit's
-# ntap1/ptap1 symbols, checked in test_tap_kit_default_size).
-TAP_W = TAP_L = 0.78e-6
 
 
 @pytest.fixture(scope="module")
 def tap_lvs(tmp_path_factory):
     out = tmp_path_factory.mktemp("tap_schematic")
     return schematic.netlist(TAP_SCH, out, "lvs")
-
-
-def tap_device_lines(path: Path) -> dict[str, list[str]]:
-    ports, body = schematic.subckt_block(path.read_text(), "slice_tap")
-    assert ports == TAP_PORTS
-    lines = {}
-    for line in body:
-        words = line.split()
-        assert words[0] not in lines, f"duplicate device {words[0]}"
-        lines[words[0]] = words
-    return lines
 
 
 def test_tap_cell_toml_ports():
@@ -249,7 +346,8 @@ def test_tap_lvs_port_order(tap_lvs):
 def test_tap_lvs_devices(tap_lvs):
     """One ptap1 VSS -> substrate, one ntap1 VCC -> well, with the A = w*l and
     P = 2*(w+l) that the kit symbols' lvs_format writes and the deck compares."""
-    lines = tap_device_lines(tap_lvs)
+    lines = device_lines(tap_lvs, "slice_tap")
+    assert schematic.subckt_block(tap_lvs.read_text(), "slice_tap")[0] == TAP_PORTS
     assert sorted(lines) == ["RTN", "RTP"]
     assert {n: d["model"] for n, d in TAP_CELL["devices"].items()} == {"TN": "ntap1",
                                                                        "TP": "ptap1"}
@@ -264,306 +362,3 @@ def test_tap_lvs_devices(tap_lvs):
         assert sorted(p) == ["A", "P"], words
         assert close(number(p["A"]), TAP_W * TAP_L)
         assert close(number(p["P"]), 2 * (TAP_W + TAP_L))
-
-
-# --- ecl_buf_x1: pair, loads and tail as cml_buf_x1, plus two emitter followers
-#     with sg13_hv_nmos current sources; VDD and SLEEP are ports on no device ---
-
-ECL_DIR = REPO / "cells" / "ecl_buf_x1"
-ECL_SCH = ECL_DIR / "ecl_buf_x1.sch"
-ECL_SYM = ECL_DIR / "ecl_buf_x1.sym"
-with open(ECL_DIR / "cell.toml", "rb") as _f:
-    ECL_CELL = tomllib.load(_f)
-ECL_PORTS = ["A", "AN", "Y", "YN", "VBN", "VCC", "VSS", "VDD", "SLEEP"]
-ECL_PASS = ["VDD", "SLEEP"]
-ECL_INTERNAL = ["TAIL", "CP", "CN"]
-# Terminal order of each kit symbol on its netlist line (cell.toml terminals
-# first; the substrate terminal is checked separately) and the lvs-mode prefix.
-ECL_TERMINALS = {"npn13G2": ["C", "B", "E"], "rppd": ["P", "N"],
-                 "sg13_hv_nmos": ["D", "G", "S"], "ptap1": ["T"]}
-ECL_LVS_PREFIX = {"npn13G2": "Q", "rppd": "R", "sg13_hv_nmos": "M", "ptap1": "R"}
-
-
-@pytest.fixture(scope="module")
-def ecl_netlists(tmp_path_factory):
-    out = tmp_path_factory.mktemp("ecl_schematic")
-    return {mode: schematic.netlist(ECL_SCH, out / mode, mode) for mode in ("lvs", "sim")}
-
-
-def ecl_device_lines(path: Path) -> dict[str, list[str]]:
-    ports, body = schematic.subckt_block(path.read_text(), "ecl_buf_x1")
-    assert ports == ECL_PORTS
-    lines = {}
-    for line in body:
-        words = line.split()
-        assert words[0] not in lines, f"duplicate device {words[0]}"
-        lines[words[0]] = words
-    return lines
-
-
-def test_ecl_cell_toml_ports():
-    assert ECL_CELL["ports"] == ECL_PORTS
-    assert ECL_CELL["passthrough"] == ECL_PASS
-    assert ECL_CELL["internal"] == ECL_INTERNAL
-
-
-def test_ecl_symbol_pin_order():
-    pins = re.findall(r"^B 5 .*\{name=(\S+)", ECL_SYM.read_text(), re.M)
-    assert pins == ECL_PORTS
-    numbers = re.findall(r"^B 5 .*sim_pinnumber=(\d+)", ECL_SYM.read_text(), re.M)
-    assert [int(n) for n in numbers] == list(range(1, len(ECL_PORTS) + 1))
-
-
-@pytest.mark.parametrize("mode", ["lvs", "sim"])
-def test_ecl_port_order(ecl_netlists, mode):
-    ports, _ = schematic.subckt_block(ecl_netlists[mode].read_text(), "ecl_buf_x1")
-    assert ports == ECL_PORTS
-    assert ecl_netlists[mode].suffix == {"lvs": ".cdl", "sim": ".spice"}[mode]
-
-
-def ecl_check_devices(lines: dict[str, list[str]], mode: str) -> None:
-    """Every cell.toml device present once, on its nets, with its sizes; all
-    substrate terminals on one inner net that is neither a port, an inner
-    node of cell.toml nor VSS."""
-    assert len(lines) == len(ECL_CELL["devices"]) == 10
-    subs = set()
-    counts: dict[str, int] = {}
-    for name, dev in ECL_CELL["devices"].items():
-        model = dev["model"]
-        counts[model] = counts.get(model, 0) + 1
-        key = ("X" if mode == "sim" else ECL_LVS_PREFIX[model]) + name
-        words = lines[key]
-        terms = ECL_TERMINALS[model]
-        assert words[1:1 + len(terms)] == [dev["nets"][t] for t in terms], key
-        p = params(words)
-        if model == "npn13G2":
-            subs.add(words[4])
-            assert words[5] == "npn13G2"
-            if mode == "lvs":     # the lvs_format writes Nx as m
-                assert number(p["m"]) == dev["Nx"] == 1
-                assert close(number(p["we"]), 70e-9) and close(number(p["le"]), 900e-9)
-            else:
-                assert number(p["Nx"]) == dev["Nx"] == 1
-        elif model == "rppd":
-            if mode == "lvs":     # R p n 0 $SUB=sub $[rppd] ...: value 0 (kit-notes)
-                assert words[3] == "0" and words[5] == "$[rppd]", key
-                assert words[4].startswith("$SUB=")
-                subs.add(words[4].split("=", 1)[1])
-            else:                 # X p n bn rppd ...
-                assert words[4] == "rppd"
-                subs.add(words[3])
-            assert close(number(p["w"]), metres(dev["w"])) and close(number(p["w"]), 0.5e-6)
-            assert close(number(p["l"]), metres(dev["l"])) and close(number(p["l"]), 1.2e-6)
-            assert number(p["b"]) == 0 and number(p["m"]) == 1
-        elif model == "sg13_hv_nmos":
-            subs.add(words[4])
-            assert words[5] == "sg13_hv_nmos"
-            assert close(number(p["w"]), metres(dev["w"]))
-            assert close(number(p["l"]), metres(dev["l"])) and close(number(p["l"]), 0.6e-6)
-            assert int(p["ng"]) == dev["ng"] and number(p["m"]) == 1
-        elif model == "ptap1":
-            subs.add(words[2])
-            assert words[3] == "ptap1"
-            if mode == "lvs":
-                assert number(p["A"]) > 0 and number(p["P"]) > 0
-        else:
-            raise AssertionError(f"unexpected model {model}")
-    assert counts == {"npn13G2": 4, "rppd": 2, "sg13_hv_nmos": 3, "ptap1": 1}
-    sizes = {n: (number(params(lines[("X" if mode == "sim" else "M") + n])["w"]),
-                 int(params(lines[("X" if mode == "sim" else "M") + n])["ng"]))
-             for n in ("MT", "MF1", "MF2")}
-    assert sizes == {"MT": (24e-6, 6), "MF1": (6e-6, 2), "MF2": (6e-6, 2)}
-    assert len(subs) == 1, subs
-    sub = subs.pop()
-    assert sub not in ECL_PORTS and sub not in ECL_INTERNAL and sub != "VSS"
-
-
-def test_ecl_lvs_devices(ecl_netlists):
-    ecl_check_devices(ecl_device_lines(ecl_netlists["lvs"]), "lvs")
-
-
-def test_ecl_sim_devices(ecl_netlists):
-    lines = ecl_device_lines(ecl_netlists["sim"])
-    assert all(k.startswith("X") for k in lines)
-    ecl_check_devices(lines, "sim")
-    text = ecl_netlists["sim"].read_text().lower()
-    assert not re.search(r"^\s*\.(lib|include|control|tran|dc|op)\b", text, re.M)
-
-
-def test_ecl_inner_nets_labelled(ecl_netlists):
-    """TAIL joins the pair's emitters and MT's drain; CN and CP join each
-    collector, its load and the other side's follower base."""
-    lines = ecl_device_lines(ecl_netlists["lvs"])
-    assert lines["QQ1"][3] == lines["QQ2"][3] == lines["MMT"][1] == "TAIL"
-    assert lines["QQ1"][1] == lines["RRL1"][2] == lines["QQ4"][2] == "CN"
-    assert lines["QQ2"][1] == lines["RRL2"][2] == lines["QQ3"][2] == "CP"
-    assert lines["QQ3"][3] == lines["MMF1"][1] == "Y"
-    assert lines["QQ4"][3] == lines["MMF2"][1] == "YN"
-
-
-@pytest.mark.parametrize("mode", ["lvs", "sim"])
-def test_ecl_passthrough_reach_no_device(ecl_netlists, mode):
-    lines = ecl_device_lines(ecl_netlists[mode])
-    for words in lines.values():
-        nets = [w for w in words[1:] if "=" not in w]
-        assert not set(nets) & set(ECL_PASS), words
-
-
-def test_ecl_wrong_ports_raise(tmp_path):
-    with pytest.raises(schematic.NetlistError):
-        schematic.netlist(ECL_SCH, tmp_path, "lvs", ports=ECL_PORTS[:-2])
-
-
-# --- cml_bias_sleep: thick-oxide MOS, two rppd in series, ptap1 and ntap1;
-#     VDD is a port on no device ---
-
-BIAS_DIR = REPO / "cells" / "cml_bias_sleep"
-BIAS_SCH = BIAS_DIR / "cml_bias_sleep.sch"
-BIAS_SYM = BIAS_DIR / "cml_bias_sleep.sym"
-with open(BIAS_DIR / "cell.toml", "rb") as _f:
-    BIAS_CELL = tomllib.load(_f)
-BIAS_PORTS = ["VBN", "SLEEP", "VCC", "VSS", "VDD"]
-BIAS_PASS = ["VDD"]
-BIAS_INTERNAL = ["SLB", "X", "XM"]
-# Terminal order of each kit symbol on its netlist line (cell.toml terminals;
-# an nmos bulk and an rppd body are checked separately) and the lvs-mode prefix.
-BIAS_TERMINALS = {"sg13_hv_nmos": ["D", "G", "S"], "sg13_hv_pmos": ["D", "G", "S", "B"],
-                  "rppd": ["P", "N"], "ptap1": ["T"], "ntap1": ["T"]}
-BIAS_LVS_PREFIX = {"sg13_hv_nmos": "M", "sg13_hv_pmos": "M", "rppd": "R",
-                   "ptap1": "R", "ntap1": "R"}
-# Sizes as written in cell.toml, in metres: (w, l, ng) for MOS, (w, l) for rppd.
-BIAS_SIZES = {"MPU": (0.5e-6, 2e-6, 1), "MLS": (2e-6, 0.6e-6, 1), "MSW": (12e-6, 0.5e-6, 2),
-              "MREF": (6e-6, 0.6e-6, 2), "MPD": (1e-6, 0.6e-6, 1),
-              "RREF1": (0.5e-6, 9.5e-6), "RREF2": (0.5e-6, 9.5e-6)}
-
-
-@pytest.fixture(scope="module")
-def bias_netlists(tmp_path_factory):
-    out = tmp_path_factory.mktemp("bias_schematic")
-    return {mode: schematic.netlist(BIAS_SCH, out / mode, mode) for mode in ("lvs", "sim")}
-
-
-def bias_device_lines(path: Path) -> dict[str, list[str]]:
-    ports, body = schematic.subckt_block(path.read_text(), "cml_bias_sleep")
-    assert ports == BIAS_PORTS
-    lines = {}
-    for line in body:
-        words = line.split()
-        assert words[0] not in lines, f"duplicate device {words[0]}"
-        lines[words[0]] = words
-    return lines
-
-
-def test_bias_cell_toml_ports():
-    assert BIAS_CELL["ports"] == BIAS_PORTS
-    assert BIAS_CELL["passthrough"] == BIAS_PASS
-    assert BIAS_CELL["internal"] == BIAS_INTERNAL
-
-
-def test_bias_symbol_pin_order():
-    pins = re.findall(r"^B 5 .*\{name=(\S+)", BIAS_SYM.read_text(), re.M)
-    assert pins == BIAS_PORTS
-    numbers = re.findall(r"^B 5 .*sim_pinnumber=(\d+)", BIAS_SYM.read_text(), re.M)
-    assert [int(n) for n in numbers] == list(range(1, len(BIAS_PORTS) + 1))
-
-
-@pytest.mark.parametrize("mode", ["lvs", "sim"])
-def test_bias_port_order(bias_netlists, mode):
-    ports, _ = schematic.subckt_block(bias_netlists[mode].read_text(), "cml_bias_sleep")
-    assert ports == BIAS_PORTS
-    assert bias_netlists[mode].suffix == {"lvs": ".cdl", "sim": ".spice"}[mode]
-
-
-def bias_check_devices(lines: dict[str, list[str]], mode: str) -> None:
-    """Every cell.toml device present once, on its nets, with its sizes.
-    The nmos bulks and rppd bodies are the net behind the ptap1 TS, the pmos
-    bulks the net behind the ntap1 TN (cell.toml's B = VCC is reached through
-    TN: the kit's LVS deck extracts the tie as a device between VCC and the
-    NWell); both inner nets are neither ports nor inner nodes of cell.toml."""
-    assert len(lines) == len(BIAS_CELL["devices"]) == 9
-    key = {n: ("X" if mode == "sim" else BIAS_LVS_PREFIX[d["model"]]) + n
-           for n, d in BIAS_CELL["devices"].items()}
-    ts, tn = lines[key["TS"]], lines[key["TN"]]
-    assert ts[1] == BIAS_CELL["devices"]["TS"]["nets"]["T"] == "VSS" and ts[3] == "ptap1"
-    assert tn[1] == BIAS_CELL["devices"]["TN"]["nets"]["T"] == "VCC" and tn[3] == "ntap1"
-    sub, well = ts[2], tn[2]
-    for net in (sub, well):
-        assert net not in BIAS_PORTS and net not in BIAS_INTERNAL, net
-    assert sub != well
-    for words in (ts, tn):
-        p = params(words)
-        if mode == "lvs":     # A = w*l and P = 2(w+l) of the kit default tie
-            assert sorted(p) == ["A", "P"], words
-            assert close(number(p["A"]), TAP_W * TAP_L)
-            assert close(number(p["P"]), 2 * (TAP_W + TAP_L))
-        else:
-            assert close(number(p["w"]), TAP_W) and close(number(p["l"]), TAP_L)
-    counts: dict[str, int] = {}
-    for name, dev in BIAS_CELL["devices"].items():
-        model = dev["model"]
-        counts[model] = counts.get(model, 0) + 1
-        words = lines[key[name]]
-        p = params(words)
-        if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            assert words[1:4] == [dev["nets"][t] for t in ("D", "G", "S")], key[name]
-            if model == "sg13_hv_pmos":
-                assert dev["nets"]["B"] == tn[1] and words[4] == well, key[name]
-            else:
-                assert words[4] == sub, key[name]
-            assert words[5] == model
-            w, l, ng = BIAS_SIZES[name]
-            assert close(number(p["w"]), metres(dev["w"])) and close(number(p["w"]), w), key[name]
-            assert close(number(p["l"]), metres(dev["l"])) and close(number(p["l"]), l), key[name]
-            assert int(p["ng"]) == dev["ng"] == ng and number(p["m"]) == 1, key[name]
-        elif model == "rppd":
-            assert words[1:3] == [dev["nets"][t] for t in ("P", "N")], key[name]
-            if mode == "lvs":     # R p n 0 $SUB=sub $[rppd] ...: value 0 (kit-notes)
-                assert words[3] == "0" and words[4] == f"$SUB={sub}" and words[5] == "$[rppd]", key[name]
-            else:                 # X p n bn rppd ...
-                assert words[3] == sub and words[4] == "rppd", key[name]
-            w, l = BIAS_SIZES[name]
-            assert close(number(p["w"]), metres(dev["w"])) and close(number(p["w"]), w), key[name]
-            assert close(number(p["l"]), metres(dev["l"])) and close(number(p["l"]), l), key[name]
-            assert number(p["b"]) == 0 and number(p["m"]) == 1
-        elif model not in ("ptap1", "ntap1"):
-            raise AssertionError(f"unexpected model {model}")
-    assert counts == {"sg13_hv_pmos": 2, "sg13_hv_nmos": 3, "rppd": 2, "ptap1": 1, "ntap1": 1}
-
-
-def test_bias_lvs_devices(bias_netlists):
-    bias_check_devices(bias_device_lines(bias_netlists["lvs"]), "lvs")
-
-
-def test_bias_sim_devices(bias_netlists):
-    lines = bias_device_lines(bias_netlists["sim"])
-    assert all(k.startswith("X") for k in lines)
-    bias_check_devices(lines, "sim")
-    text = bias_netlists["sim"].read_text().lower()
-    assert not re.search(r"^\s*\.(lib|include|control|tran|dc|op)\b", text, re.M)
-
-
-def test_bias_inner_nets_labelled(bias_netlists):
-    """SLB joins MLS's and MPU's drains to the gates of MSW and MPD; X joins
-    MSW's drain to RREF1; XM joins RREF1 to RREF2; VBN is MREF's gate and
-    drain, MPD's drain and RREF2's end."""
-    lines = bias_device_lines(bias_netlists["lvs"])
-    assert lines["MMLS"][1] == lines["MMPU"][1] == lines["MMSW"][2] == lines["MMPD"][2] == "SLB"
-    assert lines["MMSW"][1] == lines["RRREF1"][1] == "X"
-    assert lines["RRREF1"][2] == lines["RRREF2"][1] == "XM"
-    assert lines["MMREF"][1] == lines["MMREF"][2] == lines["MMPD"][1] == lines["RRREF2"][2] == "VBN"
-
-
-@pytest.mark.parametrize("mode", ["lvs", "sim"])
-def test_bias_passthrough_reach_no_device(bias_netlists, mode):
-    lines = bias_device_lines(bias_netlists[mode])
-    used = set()
-    for words in lines.values():
-        nets = [w for w in words[1:] if "=" not in w]
-        assert not set(nets) & set(BIAS_PASS), words
-        used |= set(nets)
-    assert set(BIAS_PORTS) - set(BIAS_PASS) <= used
-
-
-def test_bias_wrong_ports_raise(tmp_path):
-    with pytest.raises(schematic.NetlistError):
-        schematic.netlist(BIAS_SCH, tmp_path, "lvs", ports=list(reversed(BIAS_PORTS)))
