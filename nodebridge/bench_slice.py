@@ -4,8 +4,9 @@ at one corner, with the slice's own bias (no ideal bias source).
     cml_bias_sleep  drives VBN of cml_buf_x1 and ecl_buf_x1
     cml_buf_x1      takes the ideal differential input A, AN (high = the CML
                     supply, low = supply - cml.swing); its Y, YN drive
-    ecl_buf_x1      whose outputs Y, YN are left open (the slice holds no next
-                    stage until the CML-to-CMOS converter is built)
+    ecl_buf_x1      whose outputs Y, YN drive
+    cml2cmos_x1     the converter to CMOS levels, whose output Y (on VDD) is
+                    left open (an operating point: no load needed)
 
 Every supply is one source (VCC the CML supply, VDD the CMOS supply); the
 current from each is read from it.  Runs, each an ngspice operating point
@@ -19,8 +20,9 @@ current from each is read from it.  Runs, each an ngspice operating point
   vcc_off              VCC at 0 V, VDD up, SLEEP at VDD, both inputs at 0 V
 
 Figures (SI units):
-  states        {"A=1": {"Y1", "YN1", "Y2", "YN2"}, "A=0": {...}}: outputs of
-                cml_buf_x1 (1) and ecl_buf_x1 (2)
+  states        {"A=1": {"Y1", "YN1", "Y2", "YN2", "Y3"}, "A=0": {...}}: outputs of
+                cml_buf_x1 (1), ecl_buf_x1 (2) and cml2cmos_x1 (3)
+  y3_standby_V  the converter's output in the standby run
   swing_min_V   least |V(Y) - V(YN)| over both cells' outputs and both states
   vbc_V, vce_V  {"<inst>.<device>@<run>": V} of every npn13G2, awake runs
   mos_V         {"<inst>.<device>@<run>": V} greatest terminal-pair voltage
@@ -46,12 +48,18 @@ from .sim import (SimError, corner_settings, find_ngspice, lib_lines, parse_meas
 from .spec import load_cell
 from .spice import statements
 
-CELLS = {"bias": "cml_bias_sleep", "cml": "cml_buf_x1", "ecl": "ecl_buf_x1"}
-INST = {"bias": "xb", "cml": "xc", "ecl": "xe"}
+CELLS = {"bias": "cml_bias_sleep", "cml": "cml_buf_x1", "ecl": "ecl_buf_x1", "c2c": "cml2cmos_x1"}
+INST = {"bias": "xb", "cml": "xc", "ecl": "xe", "c2c": "xv"}
 RUNS = ("awake_A1", "awake_A0", "standby", "vdd_off", "vcc_off")
 AWAKE = ("awake_A1", "awake_A0")
+CMOS_HIGH, CMOS_LOW = 0.9, 0.1   # a CMOS logic level: above 90 % / below 10 % of VDD
 STANDBY_GMIN = 1e-15      # S; the standby run only (leakage of pA to nA)
 VBN_GUESS, VBE_GUESS = 1.0, 0.85   # V, starting guesses of the awake operating point only
+# starting guesses for the converter (awake only): the tail and the low OUT
+# sit near 0.2 V, the mirror diode one pmos VSG below VDD.  Without them the
+# awake operating point of the slice with extracted (RC) netlists failed
+# gmin and source stepping at the typical corner (2026-12-17).
+C2C_LOW, C2C_DIODE = 0.2, 0.6
 MOS_PAIRS = (("g", "s"), ("g", "d"), ("d", "s"), ("g", "b"), ("d", "b"), ("s", "b"))
 MODELS = {"npn13G2": "hbt", "sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv",
           "sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv"}
@@ -93,7 +101,8 @@ def connections(spec: dict) -> dict:
     common = {n["cml"]: "vcc", n["cmos"]: "vdd", n["ground"]: "0", "VBN": "vbn", "SLEEP": "sleep"}
     return {"bias": dict(common),
             "cml": dict(common, A="a", AN="an", Y="y1", YN="yn1"),
-            "ecl": dict(common, A="y1", AN="yn1", Y="y2", YN="yn2")}
+            "ecl": dict(common, A="y1", AN="yn1", Y="y2", YN="yn2"),
+            "c2c": dict(common, A="y2", AN="yn2", Y="y3")}
 
 
 def run_levels(run: str, cs: dict) -> dict:
@@ -148,8 +157,9 @@ def plan(netlists: dict, spec: dict) -> dict:
                 for p in pairs[1:]:
                     expr = f"max({expr}, {p})"
                 vec(f"mos_{tag}", expr)
-    for net in ("y1", "yn1", "y2", "yn2"):
+    for net in ("y1", "yn1", "y2", "yn2", "y3"):
         vec(f"v_{net}", f"v({net})")
+    vec("v_vdd", "v(vdd)")
     vec("i_vcc", "-i(vsup_cc)")
     vec("i_vdd", "-i(vsup_dd)")
     return {"lines": lines, "names": names, "hbt": hbt, "mos": mos, "conn": conn}
@@ -168,11 +178,14 @@ def deck(netlists: dict, spec: dict, corner: str, run: str, pl: dict) -> str:
     nodeset = ""
     if run in AWAKE:
         # starting guess only (the slow corner at 125 C otherwise needs gmin stepping)
-        vcc, sw = lv["vcc"], cs["swing"]
+        vcc, sw, vdd = lv["vcc"], cs["swing"], lv["vdd"]
         y1, yn1 = (vcc, vcc - sw) if run == "awake_A1" else (vcc - sw, vcc)
         nodeset = (f".nodeset v(vbn)={VBN_GUESS:g} v(y1)={y1:g} v(yn1)={yn1:g} "
                    f"v(y2)={y1 - VBE_GUESS:g} v(yn2)={yn1 - VBE_GUESS:g} "
-                   f"v(xc.tail)={vcc - VBE_GUESS:g} v(xe.tail)={vcc - VBE_GUESS:g}")
+                   f"v(xc.tail)={vcc - VBE_GUESS:g} v(xe.tail)={vcc - VBE_GUESS:g} "
+                   # the converter: Y3 follows A, its OUT node the opposite level
+                   f"v(y3)={vdd if run == 'awake_A1' else 0:g} v(xv.out)={C2C_LOW if run == 'awake_A1' else vdd:g} "
+                   f"v(xv.tail)={C2C_LOW:g} v(xv.dio)={vdd - C2C_DIODE:g}")
     return "\n".join([
         f"* node-bridge slice bench: corner {corner}, run {run} (nodebridge/bench_slice.py)",
         lib_lines(cs), *inc, f".temp {cs['temp']:g}",
@@ -191,7 +204,7 @@ def figures(values: dict, pl: dict) -> dict:
             raise SimError(f"slice bench: run {r} missing")
     states = {}
     for r, st in (("awake_A1", "A=1"), ("awake_A0", "A=0")):
-        states[st] = {k.upper(): values[r][f"v_{k}"] for k in ("y1", "yn1", "y2", "yn2")}
+        states[st] = {k.upper(): values[r][f"v_{k}"] for k in ("y1", "yn1", "y2", "yn2", "y3")}
     swing = min(abs(s[y] - s[yn]) for s in states.values() for y, yn in (("Y1", "YN1"), ("Y2", "YN2")))
     vbc = {f"{k}@{r}": values[r][f"vbc_{t}"] for k, t in pl["hbt"].items() for r in AWAKE}
     vce = {f"{k}@{r}": values[r][f"vce_{t}"] for k, t in pl["hbt"].items() for r in AWAKE}
@@ -201,7 +214,8 @@ def figures(values: dict, pl: dict) -> dict:
     i = {r: {"vcc": values[r]["i_vcc"], "vdd": values[r]["i_vdd"]} for r in RUNS}
     sb = i["standby"]
     return {
-        "states": states, "swing_min_V": swing,
+        "states": states, "swing_min_V": swing, "y3_standby_V": values["standby"]["v_y3"],
+        "vdd_V": {r: values[r]["v_vdd"] for r in RUNS},
         "vbc_V": vbc, "vce_V": vce, "mos_V": mos,
         "vbc_max_V": max(vbc.values()), "vce_max_V": max(vce.values()),
         "mos_lv_max_V": max(by_ox["lv"]) if by_ox["lv"] else None,     # None: no thin-oxide MOS
@@ -214,9 +228,11 @@ def figures(values: dict, pl: dict) -> dict:
 
 def judge(figs_by_corner: dict, spec: dict) -> list[str]:
     """Failure lines of the awake slice at every corner (empty: pass): both
-    cells' outputs follow A by at least ln(99) kT/q at cml.steer_temp in both
-    states; greatest VBC <= vbc_max; VCE < bvceo; MOS terminal pairs below
-    their oxide's limit in every run."""
+    CML cells' outputs follow A by at least ln(99) kT/q at cml.steer_temp in
+    both states; the converter's Y3 is above 90 % of VDD for A=1 and below
+    10 % for A=0, and at its cell.toml standby level in standby (below 10 %
+    for 0, above 90 % for 1); greatest VBC <= vbc_max; VCE < bvceo; MOS
+    terminal pairs below their oxide's limit in every run."""
     from .spec import steering_limit
     if not figs_by_corner:
         raise SimError("slice verdict: no corners")
@@ -232,6 +248,18 @@ def judge(figs_by_corner: dict, spec: dict) -> list[str]:
                 if not d >= steer:
                     out.append(f"slice {corner} {state}: {y}-{yn} = {sign * d * 1e3:.1f} mV, "
                                f"function needs {'+' if sign > 0 else '-'}{steer * 1e3:.1f} mV")
+            vdd = f["vdd_V"]["awake_A1" if state == "A=1" else "awake_A0"]
+            y3 = lv["Y3"]
+            if not ((y3 > CMOS_HIGH * vdd) if state == "A=1" else (y3 < CMOS_LOW * vdd)):
+                out.append(f"slice {corner} {state}: Y3 = {y3:.3f} V, function needs "
+                           f"{'above' if state == 'A=1' else 'below'} "
+                           f"{(CMOS_HIGH if state == 'A=1' else CMOS_LOW) * vdd:.3f} V")
+        want = load_cell(CELLS["c2c"], spec).get("standby", {}).get("Y")
+        y3, vdd = f["y3_standby_V"], f["vdd_V"]["standby"]
+        if want not in ("0", "1"):
+            out.append(f"slice {corner}: cml2cmos_x1 states no standby level of Y (cell.toml standby)")
+        elif not ((y3 > CMOS_HIGH * vdd) if want == "1" else (y3 < CMOS_LOW * vdd)):
+            out.append(f"slice {corner} standby: Y3 = {y3:.3f} V, cell.toml says {want}")
         for fig, key, limit, strict in (("vbc_V", "VBC", lim["vbc_max"], False),
                                         ("vce_V", "VCE", lim["bvceo"], True)):
             dev = max(f[fig], key=f[fig].get)
@@ -247,7 +275,7 @@ def judge(figs_by_corner: dict, spec: dict) -> list[str]:
 
 
 def run_corner(netlists: dict, corner: str, spec: dict, run_dir: Path) -> dict:
-    """netlists: {"bias": path, "cml": path, "ecl": path} (post-layout or
+    """netlists: {"bias": path, "cml": path, "ecl": path, "c2c": path} (post-layout or
     schematic level, each holding its cell's .subckt)."""
     for k in CELLS:
         if k not in netlists or not Path(netlists[k]).is_file():

@@ -5,10 +5,12 @@ leaves its reports in a numbered folder of build/<cell>/ (build/slice/):
   01_netlist/                    xschem netlists (LVS reference, simulation)
   02_drc/<top>/                  kit DRC of the cell, the tap cell, the array
   03_lvs/<top>/                  kit LVS of the cell, the tap cell, the array
-  04_pex/                        klayout-pex (2.5D, coupling capacitance)
+  04_pex/                        klayout-pex (2.5D: RC without an HBT, else coupling capacitance)
   05_sim/<corner>[_schematic]/   bench per corner, post-layout and schematic level
   06_xcheck/<corner>[_schematic]/  independent second bench, the same runs
-  07_views/                      LEF, Verilog, datasheet, results.json
+  07_views/                      LEF, Verilog, datasheet, results.json (and the
+                                 converter's Liberty files, 07_views/liberty/)
+  08_kitxor/                     XOR against every cell of the kit's standard cells
 
 The cells are built in the order of CELLS: a bench that needs another cell's
 netlist (ecl_buf_x1 is driven by cml_buf_x1; cml_bias_sleep biases a
@@ -32,14 +34,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import array, bench_slice, drc, edges, lvs, pex, schematic, standby, views
-from . import kinds
+from . import array, bench_slice, drc, edges, kitxor, lvs, pex, schematic, standby, views
+from . import funcheck, kinds, timing_views
 from .cells import DRAW
 from .draw import write_gds
 from .spec import ROOT, SpecError, load_cell, load_spec
 
-CELLS = ["cml_buf_x1", "cml_bias_sleep", "ecl_buf_x1"]
-SLICE = ["slice_tap", "cml_bias_sleep", "cml_buf_x1", "ecl_buf_x1", "slice_tap"]
+CELLS = ["cml_buf_x1", "cml_bias_sleep", "ecl_buf_x1", "cml2cmos_x1"]
+SLICE = ["slice_tap", "cml_bias_sleep", "cml_buf_x1", "ecl_buf_x1", "cml2cmos_x1", "slice_tap"]
 SLICE_ROWS = 3
 
 
@@ -98,6 +100,14 @@ def build_cell(name, spec, out_root, corners, argv, shared):
                "date": datetime.date.today().isoformat(), "gates": {}, "figures": {}, "xcheck": {}}
 
     d, t, array_top, array_text, gds, rails = draw_all(spec, cell, tap, out)
+    # No cell is a copy of a kit cell: XOR of Activ, GatPoly and Metal1
+    # against every cell of the kit's standard-cell GDS, eight orientations.
+    try:
+        kx = kitxor.run({name: (gds[name], name), tap["name"]: (gds[tap["name"]], tap["name"])},
+                        out / "08_kitxor")
+        gate(results, "kitxor", kx["pass"], kx["detail"] if kx["pass"] else kx["matches"])
+    except Exception as e:  # a check that cannot run fails
+        gate(results, "kitxor", False, f"could not run: {type(e).__name__}: {e}")
     # The kit LVS deck purges nets that reach no device, so a pass-through
     # rail or track cut in one cell is invisible to it: this gate extracts
     # the drawn metal and wants one net per rail and track in each slice.
@@ -121,7 +131,7 @@ def build_cell(name, spec, out_root, corners, argv, shared):
                                   out / "03_lvs" / tap["name"])
     jobs[f"lvs:{array_top}"] = (lvs.check, gds[array_top], array_top, arr_ref,
                                 out / "03_lvs" / array_top, True)
-    jobs["pex"] = (pex.run_pex, gds[name], name, out / "04_pex")
+    jobs["pex"] = (pex.run_pex, gds[name], name, out / "04_pex", pex.mode_for(cell))
     done = signoff(jobs, results)
     dut = pex.to_ngspice(done["pex"], out / "04_pex" / f"{name}_pex.spice", name, cell["ports"],
                          cell["passthrough"])
@@ -130,10 +140,25 @@ def build_cell(name, spec, out_root, corners, argv, shared):
     # 05 simulation and 06 the independent bench, post-layout and schematic level
     kinds.simulate(cell, spec, corners, shared, out, results)
 
-    # 07 views
+    # 07 views (a CMOS-output cell first gets its Liberty, OpenSTA and the
+    # kit's cells beside it: nodebridge.timing_views)
     vdir = out / "07_views"
     vdir.mkdir(parents=True, exist_ok=True)
+    if cell["kind"] == "cml2cmos":
+        timing_views.run(cell, spec, shared, out, results)
     results["views"] = views.write_all(d, cell, spec, results, vdir)
+    if cell["kind"] == "cml2cmos":
+        # the function against the Verilog view, in every input state and in standby
+        try:
+            model = funcheck.verilog_states(vdir / f"{name}.v", cell, out / "07_function")
+            for corner, f in results["figures"].items():
+                bench = {st: f["states"][st]["Y"] for st in ("A=1", "A=0")}
+                bench["standby"] = f["standby"]["Y"]
+                vdd = spec["supply"]["corners"][corner]["cmos_supply"]
+                bad = funcheck.compare(model, bench, vdd)
+                gate(results, f"function:{corner}", not bad, bad or f"post-layout levels equal the Verilog model {model}")
+        except Exception as e:
+            gate(results, "function", False, f"could not run: {type(e).__name__}: {e}")
     lef_text = (vdir / f"{name}.lef").read_text()
     bad = views.check_lef_pins(lef_text, gds[name], name, cell["ports"])
     gate(results, "lef:pins", not bad, bad or "every pin on its labelled shape")

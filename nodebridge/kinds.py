@@ -7,16 +7,19 @@ shared verdict.
         bias, one identical stage as its load
   ecl   ecl_buf_x1: the same benches, driven by cml_buf_x1's netlist of the
         same level (built before it)
+  cml2cmos  cml2cmos_x1: nodebridge.bench_c2c / nodebridge.xcheck_c2c, driven
+        by ecl_buf_x1's netlist of the same level (built before it), judged
+        by verdict.judge_c2c
   bias  cml_bias_sleep: nodebridge.bench_bias / nodebridge.xcheck_bias, the
         cell biasing one cml_buf_x1 tail (cml_buf_x1's netlist of the same level)
 """
 import os
 from concurrent.futures import ThreadPoolExecutor
 
-from . import bench_bias, crosscheck, sim, verdict, xcheck_bias
+from . import bench_bias, bench_c2c, crosscheck, sim, verdict, xcheck_bias, xcheck_c2c
 
 LEVELS = (("pex", ""), ("sch", "_schematic"))
-DRIVER = {"ecl": "cml_buf_x1", "bias": "cml_buf_x1"}
+DRIVER = {"ecl": "cml_buf_x1", "bias": "cml_buf_x1", "cml2cmos": "ecl_buf_x1"}
 
 
 def _gate(results, name, fails):
@@ -32,6 +35,9 @@ def _bench(second, kind, name, key, corner, spec, shared, run):
         fn = xcheck_bias.measure if second else bench_bias.run_corner
         return fn(dut, shared[other][key], corner, spec, run)
     drv = shared[other][key] if other else None
+    if kind == "cml2cmos":
+        fn = xcheck_c2c.measure if second else bench_c2c.run_corner
+        return fn(dut, name, corner, spec, run, driver=drv)
     fn = crosscheck.measure if second else sim.run_corner
     return fn(dut, name, corner, spec, run, driver=drv)
 
@@ -40,7 +46,7 @@ def simulate(cell, spec, corners, shared, out, results):
     """Every (level, corner) of the cell side by side, one thread each (each
     ngspice run is single-threaded), then the verdict per level."""
     name, kind = cell["name"], cell["kind"]
-    if kind not in ("cml", "ecl", "bias"):
+    if kind not in ("cml", "ecl", "bias", "cml2cmos"):
         raise ValueError(f"{name}: no bench for kind {kind!r}")
     other = DRIVER.get(kind)
     if other and other not in shared:
@@ -62,6 +68,8 @@ def simulate(cell, spec, corners, shared, out, results):
         label = "sim" if key == "pex" else "sim:schematic"
         if kind == "bias":
             _gate(results, label, verdict.judge_bias(res["figures"], spec))
+        elif kind == "cml2cmos":
+            _gate(results, label, verdict.judge_c2c(res["figures"], spec, cell))
         else:
             _gate(results, label, verdict.judge(res["figures"], spec, cell))
     results["unmet_figures"] = unmet_figures(results, spec)

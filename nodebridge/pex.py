@@ -1,9 +1,11 @@
 """Parasitic extraction with klayout-pex (kpex) and conversion for ngspice.
 
-run_pex() runs kpex 0.6.12 with the 2.5D engine in CC mode: coupling
-capacitance only, no wire resistance.  (The project's kit notes record that
-the RC and R modes stop on cells with npn13G2, "tech info can't model
-emwind_drw"; those modes were not tried here.)  to_ngspice()
+run_pex() runs kpex 0.6.12 with the 2.5D engine, in RC mode (wire
+resistance and coupling capacitance) for a cell without an npn13G2 and in
+CC mode (coupling capacitance only, no wire resistance) for a cell with one:
+the project's kit notes record that the RC and R modes stop on cells with
+npn13G2, "tech info can't model emwind_drw".  mode_for() picks the mode from
+the cell's description.  to_ngspice()
 rewrites kpex's SPICE netlist into a subcircuit whose devices call the kit's
 ngspice model subcircuits.  Every line of kpex's netlist must be understood:
 anything else raises ValueError naming the line.
@@ -48,6 +50,10 @@ _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 _LABEL = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 _UNNAMED = re.compile(r"\\?\$(I?)(\d+)")    # kpex writes unnamed nets as \$I<n> or \$<n>
+# RC mode: a wire's sub-node is <net>.<P|$><k>.<layer> (e.g. A.$0.GatPoly,
+# VSS.P0.nSD); it becomes <net>__<P|S><k>_<layer>, a name no label can take
+# (labels are refused when they contain a double underscore)
+_SUBNODE = re.compile(r"(\\?\$I?\d+|[A-Za-z_][A-Za-z0-9_]*)\.(P|\\?\$)(\d+)\.([A-Za-z0-9]+)")
 
 
 def kpex_exe():
@@ -78,13 +84,15 @@ def _kpex_env(run_dir):
     return env
 
 
-def run_pex(gds, cell, run_dir):
-    """Run kpex (2.5D, CC) on cell of gds inside run_dir; return the SPICE netlist path.
+def run_pex(gds, cell, run_dir, mode="CC"):
+    """Run kpex (2.5D, `mode` CC or RC) on cell of gds inside run_dir; return the SPICE netlist path.
 
     Raises RuntimeError on a non-zero exit, a timeout, a missing or empty netlist,
     a netlist without '.subckt <cell>', or substrate capacitance that kpex
     could not attach to the substrate net.
     """
+    if mode not in ("CC", "RC"):
+        raise RuntimeError(f"kpex mode {mode!r}: the project runs CC or RC")
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise RuntimeError(f"GDS not found: {gds}")
@@ -94,7 +102,7 @@ def run_pex(gds, cell, run_dir):
     for old in (netlist, csv):          # never take a previous run's output
         old.unlink(missing_ok=True)
     cmd = [str(kpex_exe()), "extract", "--pdk", KIT, "--gds", str(gds), "--cell", cell,
-           "--2.5D", "--mode", "CC", "--out-dir", str(run_dir), "--threads", "1"]
+           "--2.5D", "--mode", mode, "--out-dir", str(run_dir), "--threads", "1"]
     log = run_dir / "kpex_stdout.log"   # kpex itself moves a run_dir/kpex.log away
     with open(log, "w") as f:
         f.write(" ".join(cmd) + "\n")
@@ -128,10 +136,22 @@ def _number(text, line):
     return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
 
 
+def mode_for(cell):
+    """kpex mode of a cell description: RC without an npn13G2, else CC."""
+    models = {d["model"] for d in cell.get("devices", {}).values()}
+    return "CC" if "npn13G2" in models else "RC"
+
+
 def _net(name, where):
     """kpex net name -> ngspice net name."""
     if name == KPEX_SUBSTRATE:
         return SUBSTRATE
+    m = _SUBNODE.fullmatch(name)
+    if m:
+        base = _net(m.group(1), where)
+        return f"{base}__{'P' if m.group(2) == 'P' else 'S'}{m.group(3)}_{m.group(4)}"
+    if "__" in name:
+        raise ValueError(f"net label {name!r} is reserved by the converter (double underscore), in line: {where}")
     m = _UNNAMED.fullmatch(name)
     if m:
         return f"n_{m.group(1)}{m.group(2)}"
@@ -211,7 +231,7 @@ def to_ngspice(pex_netlist, out_path, cell, ports, passthrough=()):
     if len(set(ports)) != len(ports) or not ports:
         raise ValueError(f"port list empty or with duplicates: {ports}")
     ext_ports, body, state = None, [], "before"
-    taps_on_substrate, seen_inst, all_nets = 0, set(), set()
+    taps_on_substrate, seen_inst, all_nets, resistors = 0, set(), set(), 0
     for no, s in lines:
         where = f"{pex_netlist}:{no}: {s}"
         tok = s.split()
@@ -231,13 +251,15 @@ def to_ngspice(pex_netlist, out_path, cell, ports, passthrough=()):
                     raise ValueError(f"unexpected .ends line {where}")
                 state = "after"
                 continue
-            if key.startswith("c"):
+            if key.startswith(("c", "r")):
+                what = "capacitor" if key.startswith("c") else "resistor"
                 if len(tok) != 4:
-                    raise ValueError(f"cannot parse capacitor line {where}")
+                    raise ValueError(f"cannot parse {what} line {where}")
                 a, b = _net(tok[1], where), _net(tok[2], where)
                 _number(tok[3], where)
-                name = "C" + re.sub(r"[^A-Za-z0-9_]", "_", tok[0][1:])
+                name = tok[0][0].upper() + re.sub(r"[^A-Za-z0-9_]", "_", tok[0][1:])
                 text, nets = " ".join([name, a, b, tok[3]]), [a, b]
+                resistors += key.startswith("r")
             elif key.startswith("x"):
                 model, nets, text = _device(tok[0], tok[1:], where)
                 name = text.split()[0]
@@ -272,10 +294,11 @@ def to_ngspice(pex_netlist, out_path, cell, ports, passthrough=()):
     if SUBSTRATE in all_nets and taps_on_substrate == 0:
         raise ValueError(f"{pex_netlist}: substrate net {KPEX_SUBSTRATE} has no ptap1 tie")
     internal = [_net(p, "") for p in ext_ports if p not in ports]
-    out = [f"* {cell}: klayout-pex 2.5D CC extraction of {pex_netlist.name}, "
+    out = [f"* {cell}: klayout-pex 2.5D {'RC' if resistors else 'CC'} extraction of {pex_netlist.name}, "
            "converted by nodebridge.pex.to_ngspice",
-           "* devices call the kit's ngspice model subcircuits; coupling capacitance only, "
-           "no wire resistance",
+           "* devices call the kit's ngspice model subcircuits; "
+           + (f"wire resistance ({resistors} resistors) and coupling capacitance" if resistors
+              else "coupling capacitance only, no wire resistance"),
            f"* substrate net {SUBSTRATE} is tied to its rail through the kit's ptap1 resistor",
            f"* extracted ports made internal: {' '.join(internal) or '(none)'}",
            f"* pass-through ports absent from the extraction (reach no device): {' '.join(absent) or '(none)'}",

@@ -21,6 +21,8 @@ UNITS = {
     "A": ("current", 1.0), "mA": ("current", 1e-3), "uA": ("current", 1e-6),
     "C": ("temperature", 1.0),
     "%": ("fraction", 1e-2),
+    "ps": ("time", 1e-12), "ns": ("time", 1e-9),
+    "fF": ("capacitance", 1e-15), "pF": ("capacitance", 1e-12),
 }
 
 
@@ -211,13 +213,104 @@ def load_bounds(path):
     return out
 
 
+def _ascending(values, path, key):
+    if not values or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
+        raise SpecError(path, key, "must be a non-empty list of positive values in rising order")
+    return values
+
+
+def load_timing(path):
+    """spec/timing.toml: Liberty indices (s, F), the kit comparison point, and
+    (when present) the OpenSTA section, returned as read with units converted."""
+    raw = read_toml(path)
+    T = lambda v, k: quantity(v, "time", path, k)
+    C = lambda v, k: quantity(v, "capacitance", path, k)
+    out = {"kit": raw["kit"]}
+    lib = get(raw, "liberty", path)
+    out["liberty"] = {
+        "input_transition": _ascending([T(v, "liberty.input_transition") for v in
+                                        get(lib, "input_transition", path)], path, "liberty.input_transition"),
+        "output_load": _ascending([C(v, "liberty.output_load") for v in get(lib, "output_load", path)],
+                                  path, "liberty.output_load"),
+    }
+    for k in ("input_transition", "output_load"):
+        if len(out["liberty"][k]) < 5:
+            raise SpecError(path, f"liberty.{k}", "needs at least 5 points")
+    cmp_ = get(raw, "compare", path)
+    out["compare"] = {"cells": get(cmp_, "cells", path),
+                      "input_transition": T(get(cmp_, "input_transition", path), "compare.input_transition"),
+                      "output_load": C(get(cmp_, "output_load", path), "compare.output_load")}
+    if "sta" in raw:
+        out["sta"] = _load_sta(raw, out["liberty"], path)
+    out["raw"] = raw
+    return out
+
+
+STA_CORNERS = ("typical", "slow")
+
+
+def _load_sta(raw, liberty, path):
+    """[sta] of spec/timing.toml: times in s, loads in F, derates as factors."""
+    sta = get(raw, "sta", path)
+    T = lambda k: quantity(get(sta, k, path), "time", path, "sta." + k)
+    C = lambda k: quantity(get(sta, k, path), "capacitance", path, "sta." + k)
+    F = lambda k: quantity(get(sta, k, path), "fraction", path, "sta." + k)
+    name = get(sta, "clock_name", path)
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise SpecError(path, "sta.clock_name", f"{name!r} is not a plain name")
+    out = {"clock_name": name}
+    for k in ("clock_period", "input_delay", "output_delay", "input_transition", "max_transition"):
+        out[k] = T(k)
+    for k in ("output_load", "max_capacitance"):
+        out[k] = C(k)
+    for k in ("derate_early", "derate_late"):
+        out[k] = F(k)
+    for k in ("clock_period", "input_transition", "max_transition", "output_load", "max_capacitance"):
+        if not out[k] > 0:
+            raise SpecError(path, "sta." + k, "must be positive")
+    for k in ("input_delay", "output_delay"):
+        if not 0 <= out[k] < out["clock_period"]:
+            raise SpecError(path, "sta." + k, "must lie in [0, clock_period)")
+    if out["input_delay"] + out["output_delay"] >= out["clock_period"]:
+        raise SpecError(path, "sta.output_delay", "input_delay + output_delay leave nothing of the period")
+    if not 0 < out["derate_early"] <= 1.0:
+        raise SpecError(path, "sta.derate_early", "must lie in (0, 100 %]")
+    if not out["derate_late"] >= 1.0:
+        raise SpecError(path, "sta.derate_late", "must be at least 100 %")
+    # Limits within the project's Liberty tables (no extrapolated point is timed).
+    for k, idx in (("max_transition", "input_transition"), ("max_capacitance", "output_load")):
+        if out[k] > liberty[idx][-1] * (1 + 1e-9):
+            raise SpecError(path, "sta." + k, f"beyond the last point of liberty.{idx}")
+    for k, lim in (("input_transition", "max_transition"), ("output_load", "max_capacitance")):
+        if out[k] > out[lim]:
+            raise SpecError(path, "sta." + k, f"above sta.{lim}")
+    corners = get(sta, "corners", path)
+    out["corners"] = {}
+    for c in STA_CORNERS:
+        key = f"sta.corners.{c}"
+        pair = {k: get(get(corners, c, path), k, path) for k in ("project_lib", "kit_lib")}
+        for k, v in pair.items():
+            if not isinstance(v, str) or not re.fullmatch(r"[A-Za-z0-9_.{}-]+\.lib", v):
+                raise SpecError(path, f"{key}.{k}", f"{v!r} is not a Liberty file name (*.lib, no folder)")
+        if "{cell}" not in pair["project_lib"]:
+            raise SpecError(path, f"{key}.project_lib", "must contain {cell}")
+        if not pair["kit_lib"].startswith("sg13g2_stdcell_"):
+            raise SpecError(path, f"{key}.kit_lib", "not a kit standard-cell Liberty name")
+        out["corners"][c] = pair
+    extra = set(corners) - set(STA_CORNERS)
+    if extra:
+        raise SpecError(path, "sta.corners", f"unknown corner(s) {sorted(extra)}")
+    return out
+
+
 def load_spec(spec_dir=None):
-    """All three spec files, checked.  Raises SpecError."""
+    """All spec files, checked.  Raises SpecError."""
     d = Path(spec_dir) if spec_dir else ROOT / "spec"
     spec = {
         "slice": load_slice(d / "slice.toml"),
         "supply": load_supply(d / "supply.toml"),
         "bounds": load_bounds(d / "bounds.toml"),
+        "timing": load_timing(d / "timing.toml"),
     }
     rail_nets = {r["net"] for r in spec["slice"]["rails"]}
     for k, net in spec["supply"]["nets"].items():
@@ -251,9 +344,16 @@ def load_cell(name, spec, cells_dir=None):
     for k in ("inputs", "outputs"):
         cell[k] = raw.get(k, [])
     cell["function"] = raw.get("function", {})
-    if cell["kind"] in ("cml", "ecl"):
+    if cell["kind"] in ("cml", "ecl", "cml2cmos"):
         for k in ("inputs", "outputs", "function", "bias"):
             get(raw, k, path)
+    if cell["kind"] == "cml2cmos":
+        # the logic level of each output in standby (SLEEP low), as the
+        # datasheet and the Liberty state it
+        cell["standby"] = get(raw, "standby", path)
+        for o in cell["outputs"]:
+            if cell["standby"].get(o) not in ("0", "1"):
+                raise SpecError(path, f"standby.{o}", "must be \"0\" or \"1\"")
     cell["internal"] = raw.get("internal", [])
     cell["checks"] = raw.get("checks", [])
     # Rails and tracks of the slice that the cell draws but does not use:

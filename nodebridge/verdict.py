@@ -312,3 +312,99 @@ def judge_bias(figures_by_corner: dict, spec: dict) -> list[str]:
             else:
                 _finite({key: fig[key]})
     return failures
+
+
+# --------------------------------------- CML/ECL-to-CMOS converter (cml2cmos)
+# Function thresholds of V(Y) as fractions of the corner's CMOS supply (the
+# lead's figure contract of kind cml2cmos: Y above 90 % of VDD for a 1, below
+# 10 % for a 0); nodebridge.bench_c2c uses the same.
+C2C_FUNC_HIGH = 0.9
+C2C_FUNC_LOW = 0.1
+C2C_DELAYS = ("tpd_rise_s", "tpd_fall_s", "trise_s", "tfall_s")
+
+
+def _c2c_level(what: str, corner: str, y: float, want: int, vdd: float) -> list[str]:
+    _finite({what: y})
+    if want and not y > C2C_FUNC_HIGH * vdd:
+        return [f"{what}: corner {corner}: V(Y) = {y:.4f} V, a 1 needs > "
+                f"{C2C_FUNC_HIGH * 100:g} % of VDD = {C2C_FUNC_HIGH * vdd:.4f} V"]
+    if not want and not y < C2C_FUNC_LOW * vdd:
+        return [f"{what}: corner {corner}: V(Y) = {y:.4f} V, a 0 needs < "
+                f"{C2C_FUNC_LOW * 100:g} % of VDD = {C2C_FUNC_LOW * vdd:.4f} V"]
+    return []
+
+
+def judge_c2c(figures_by_corner: dict, spec: dict, cell: dict) -> list[str]:
+    """Failure lines of the cml2cmos bench (nodebridge.bench_c2c.run_corner)
+    over all corners; an empty list is a pass.  Every corner is judged alone,
+    against its own CMOS supply (spec corners.<corner>.cmos_supply):
+      function   in every input state V(Y) above C2C_FUNC_HIGH x VDD where
+                 the cell's function sets Y to 1, below C2C_FUNC_LOW x VDD
+                 where it sets it to 0
+      standby    V(Y) in standby at the cell.toml `standby` level of Y, by
+                 the same thresholds
+      MOS        greatest terminal-pair voltage of thin- / thick-oxide MOS
+                 <= limits.mos_lv_max / mos_hv_max: awake (the greatest of
+                 mos_v_V per oxide, every state), in standby (mos_standby_V)
+                 and with either supply off (mos_supply_off_V)
+      istandby   the cell's standby current from all supplies (magnitudes
+                 of istandby_vcc_A and istandby_vdd_A added) below
+                 standby.slice_max: that limit is the whole slice's, so the
+                 cell alone must stay below it (a necessary condition, not
+                 the slice's gate)
+      delay      tpd_rise_s, tpd_fall_s, trise_s, tfall_s present, finite
+                 and > 0
+    A missing figure (other than a delay) or a value that is not a finite
+    number raises (KeyError, ValueError)."""
+    if not figures_by_corner:
+        raise ValueError("no corners to judge")
+    s = spec["supply"]
+    mos_lim = _mos_limits(s)
+    i_max = s["standby"]["slice_max"]
+    function = cell["function"]
+    a = cell["inputs"][0]
+    (y,) = cell["outputs"]
+    sb_want = {"0": 0, "1": 1}[str(cell["standby"][y]).strip()]
+    failures = []
+    for corner, fig in figures_by_corner.items():
+        if corner not in s["corners"]:
+            raise ValueError(f"corner {corner} not in spec/supply.toml")
+        vdd = _finite({"vdd": s["corners"][corner]["cmos_supply"]})["vdd"]
+        states = fig["states"]
+        if set(states) != {f"{a}=1", f"{a}=0"}:
+            raise ValueError(f"corner {corner}: states {sorted(states)}")
+        for state in sorted(states):
+            want = evaluate(function[y], parse_state(state))
+            failures += _c2c_level(f"function {state}", corner, states[state]["Y"], want, vdd)
+        failures += _c2c_level("standby Y", corner, fig["standby"]["Y"], sb_want, vdd)
+
+        by_ox: dict[str, dict] = {}
+        for key, v in fig["mos_v_V"].items():
+            by_ox.setdefault(oxide_of(fig["mos_model"][key.split("@")[0]]), {})[key] = v
+        if not by_ox:
+            raise ValueError(f"corner {corner}: no MOS voltages to judge")
+        for ox in sorted(by_ox):
+            dev, v = greatest(by_ox[ox])
+            name, lim = mos_lim[ox]
+            if not v <= lim:
+                failures.append(f"MOS: corner {corner} {dev}: {v:.4f} V > {name} {lim:.4f} V (awake)")
+        failures += _mos_oxide_dict(corner, "standby", fig["mos_standby_V"], mos_lim)
+        off = fig["mos_supply_off_V"]
+        if set(off) != {"vdd_off", "vcc_off"}:
+            raise ValueError(f"corner {corner}: supply-off cases {sorted(off)}")
+        for case in ("vdd_off", "vcc_off"):
+            failures += _mos_oxide_dict(corner, case, off[case], mos_lim)
+
+        parts = _finite({k: fig[k] for k in ("istandby_vcc_A", "istandby_vdd_A")})
+        total = abs(parts["istandby_vcc_A"]) + abs(parts["istandby_vdd_A"])
+        if not total < i_max:
+            failures.append(f"istandby: corner {corner}: {total * 1e9:.3f} nA from all supplies, "
+                            f"not below standby.slice_max {i_max * 1e9:.1f} nA (the whole "
+                            f"slice's limit; the cell alone must stay below it)")
+        for key in C2C_DELAYS:
+            v = fig.get(key)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                failures.append(f"delay: corner {corner}: {key} not measured ({v!r})")
+            elif not v > 0:
+                failures.append(f"delay: corner {corner}: {key} = {v:.4g} s, not > 0")
+    return failures

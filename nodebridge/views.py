@@ -26,6 +26,8 @@ def pin_use(port, cell, spec):
         return "INOUT", "ANALOG" if port in bias_nets else "SIGNAL"
     if port == cell.get("bias"):
         return "INPUT", "ANALOG"
+    if port == spec["slice"]["tracks"]["sleep"]["net"] and port not in cell["outputs"]:
+        return "INPUT", "SIGNAL"          # the sleep line a cell uses (cml2cmos_x1's standby pull-up)
     if port in cell["outputs"] and port in bias_nets:  # the bias cell drives VBN
         return "OUTPUT", "ANALOG"
     if port in cell["inputs"]:
@@ -145,9 +147,38 @@ def against_committed(committed, regenerated):
     return drift(text, regenerated)
 
 
-def verilog(cell, figures):
+def verilog_c2c(cell, head, lib_delays):
+    """The converter's model: Y follows A while awake, Y at the cell's stated
+    standby level while SLEEP is low; specify delays read from the typical
+    corner's Liberty file (lib_delays: {"A": (rise, fall), "AN": (rise, fall)}
+    in s, with the point they were read at under "at")."""
+    if not lib_delays:
+        raise ValueError(f"{cell['name']}: no Liberty delays for the specify block")
+    (a, an), (y,) = cell["inputs"], cell["outputs"]
+    lvl = cell["standby"][y]
+    ra, fa = (v * 1e12 for v in lib_delays[a])
+    rn, fn = (v * 1e12 for v in lib_delays[an])
+    tr, ld = lib_delays["at"]
+    return "\n".join([
+        f"// {cell['name']}: CML/ECL to CMOS converter, {y} follows {a}; {y} = {lvl} in standby (SLEEP low).",
+        "// Written by nodebridge.views; specify delays read from the typical-corner Liberty file",
+        f"// ({lib_delays['file']}) at {tr * 1e12:g} ps input transition and {ld * 1e15:g} fF load.",
+        *head,
+        "  // a differential input with both legs equal is undefined",
+        f"  assign {y} = (SLEEP === 1'b0) ? 1'b{lvl} : ({a} ^ {an}) ? {a} : 1'bx;",
+        "  specify",
+        f"    ({a} +=> {y}) = ({ra:.2f}, {fa:.2f});",
+        f"    ({an} -=> {y}) = ({rn:.2f}, {fn:.2f});",
+        "  endspecify",
+        "endmodule",
+        "",
+    ])
+
+
+def verilog(cell, figures, lib_delays=None):
     """Behavioural model with specify delays (typical corner) from the run's
-    figures; a tap cell (no logic, no figures) is a module of its ports."""
+    figures (the converter: from its Liberty file); a tap cell (no logic, no
+    figures) is a module of its ports."""
     ports = cell["ports"]
     if cell["kind"] == "tap":
         return "\n".join([
@@ -178,6 +209,8 @@ def verilog(cell, figures):
             "endmodule",
             "",
         ])
+    if cell["kind"] == "cml2cmos":
+        return verilog_c2c(cell, head, lib_delays)
     r, fa = f["tpd_rise_s"] * 1e12, f["tpd_fall_s"] * 1e12
     a, an = ins
     y, yn = outs
@@ -232,12 +265,43 @@ BIAS_ROWS = [
     ("istandby_vdd_A", "standby current from the CMOS supply VDD", "nA", 1e9),
     ("mos_hv_max_V", "greatest thick-oxide MOS terminal-pair voltage, any state or transition", "V", 1),
 ]
-ROWS_BY_KIND = {"cml": STAGE_ROWS, "ecl": STAGE_ROWS, "bias": BIAS_ROWS}
+C2C_ROWS = [
+    ("tpd_rise_s", "delay, Y rising (A/AN crossing to Y at 50 % VDD)", "ps", 1e12),
+    ("tpd_fall_s", "delay, Y falling", "ps", 1e12),
+    ("trise_s", "output Y rise, 20-80 % of VDD", "ps", 1e12),
+    ("tfall_s", "output Y fall, 80-20 % of VDD", "ps", 1e12),
+    ("i_vdd_a1_A", "static current from VDD, A=1 (awake)", "uA", 1e6),
+    ("i_vdd_a0_A", "static current from VDD, A=0 (awake)", "uA", 1e6),
+    ("i_vcc_a1_A", "static current from VCC, A=1 (awake)", "uA", 1e6),
+    ("i_vcc_a0_A", "static current from VCC, A=0 (awake)", "uA", 1e6),
+    ("istandby_A", "standby current, all supplies (SLEEP low, bias off, driver asleep)", "nA", 1e9),
+    ("istandby_vcc_A", "standby current from the CML supply VCC", "nA", 1e9),
+    ("istandby_vdd_A", "standby current from the CMOS supply VDD", "nA", 1e9),
+    ("y_standby_V", "Y in standby (the cell's stated level: LOW)", "V", 1),
+    ("max_rate_bps", "max rate: alternating bits with Y below 10 % and above 90 % of VDD", "Gb/s", 1e-9),
+    ("mos_lv_max_V", "greatest thin-oxide MOS terminal-pair voltage, any state", "V", 1),
+    ("mos_hv_max_V", "greatest thick-oxide MOS terminal-pair voltage, any state", "V", 1),
+]
+ROWS_BY_KIND = {"cml": STAGE_ROWS, "ecl": STAGE_ROWS, "bias": BIAS_ROWS, "cml2cmos": C2C_ROWS}
 ROWS = STAGE_ROWS
+
+
+def _c2c_flat(fig):
+    """Per-state supply currents and the standby level as flat keys."""
+    st = fig["states"]
+    return dict(fig, i_vdd_a1_A=st["A=1"]["i_vdd"], i_vdd_a0_A=st["A=0"]["i_vdd"],
+                i_vcc_a1_A=st["A=1"]["i_vcc"], i_vcc_a0_A=st["A=0"]["i_vcc"],
+                y_standby_V=fig["standby"]["Y"],
+                mos_lv_max_V=max(v for v in (fig["mos_lv_max_V"], fig["mos_standby_V"]["lv"],
+                                             *(o["lv"] for o in fig["mos_supply_off_V"].values()))),
+                mos_hv_max_V=max(v for v in (fig["mos_hv_max_V"], fig["mos_standby_V"]["hv"],
+                                             *(o["hv"] for o in fig["mos_supply_off_V"].values()))))
 
 
 def headline(fig, kind="cml"):
     """The datasheet's figures of one corner from the bench's figure dict."""
+    if kind == "cml2cmos":
+        fig = _c2c_flat(fig)
     return {key: fig[key] for key, *_ in ROWS_BY_KIND[kind]}
 
 
@@ -259,6 +323,11 @@ def design_notes(cell):
     return " ".join(l for l in lines if l) if lines else ""
 
 
+def pex_mode(cell):
+    from .pex import mode_for
+    return mode_for(cell)
+
+
 def datasheet(cell, spec, results):
     kind = cell["kind"]
     rows = ROWS_BY_KIND[kind]
@@ -268,8 +337,10 @@ def datasheet(cell, spec, results):
     sup = spec["supply"]
     lines = [f"# {cell['name']} datasheet", "",
              f"Written by `{results['command']}` on {date} (nodebridge.views); every figure below comes from that run.",
-             "Post-layout columns: the klayout-pex netlist (2.5D coupling capacitance only, no wire resistance "
-             "in HBT cells); schematic columns: the xschem netlist of the same cell, the same benches.",
+             "Post-layout columns: the klayout-pex netlist (2.5D, "
+             + ("wire resistance and coupling capacitance (RC mode)" if pex_mode(cell) == "RC" else
+                "coupling capacitance only: klayout-pex's RC mode cannot model the npn13G2 layer")
+             + "); schematic columns: the xschem netlist of the same cell, the same benches.",
              "", f"Area: {results['width_um']:.2f} um x {results['height_um']:.2f} um = {results['area_um2']:.2f} um2.", "",
              "Design (from the cell's description, cells/" + cell["name"] + "/cell.toml): " + design_notes(cell), "",
              "| figure | unit | " + " | ".join(corners) + " |",
@@ -277,6 +348,8 @@ def datasheet(cell, spec, results):
     heads = {c: headline(f, kind) for c, f in cols}
     for key, label, unit, scale in rows:
         lines.append(f"| {label} | {unit} | " + " | ".join(f"{heads[c][key] * scale:.4g}" for c in corners) + " |")
+    if kind == "cml2cmos":
+        lines += side_by_side(cell, spec, results)
     lines += ["", "Runs:", ""]
     for c in corners:
         k = sup["corners"][c.split()[0]]
@@ -286,10 +359,60 @@ def datasheet(cell, spec, results):
     return "\n".join(lines)
 
 
+SIDE_ROWS = [("area_um2", "area", "um2", 1), ("tpd_rise_s", "delay, output rising", "ps", 1e12),
+             ("tpd_fall_s", "delay, output falling", "ps", 1e12),
+             ("trise_s", "output transition, rising (20-80 %)", "ps", 1e12),
+             ("tfall_s", "output transition, falling", "ps", 1e12),
+             ("energy_cycle_J", "internal energy per output cycle (rise + fall)", "fJ", 1e15),
+             ("leakage_W", "static power (kit cells: leakage; the converter: awake bias current)", "uW", 1e6)]
+
+
+def side_by_side(cell, spec, results):
+    """The converter beside the kit's cells (nodebridge.timing_views.kit_stage):
+    each cell from its Liberty file and from the same ngspice bench."""
+    cmp_ = spec["timing"]["compare"]
+    side = results.get("kit") or {}
+    out = ["", f"## Beside the kit's cells", "",
+           f"At {cmp_['input_transition'] * 1e12:g} ps input transition (20-80 %, linear ramp; the converter's "
+           f"A and AN ramp in opposite directions between the ECL levels of ecl_buf_x1) and "
+           f"{cmp_['output_load'] * 1e15:g} fF load.  'lib': the cell's Liberty file (the kit's at 25 C; the "
+           "converter's own, post-layout, at the spec's corner); 'bench': the same ngspice bench "
+           "(nodebridge.kitcells) on the kit's schematic netlists and on the converter's extracted netlist.  "
+           "The bench counts the VDD supply only.", ""]
+    for corner, cells in side.items():
+        names = list(cells)
+        cols = [(n, src) for n in names for src in ("liberty", "bench")]
+        out += [f"{corner}:", "", "| figure | unit | " + " | ".join(f"{n} ({'lib' if s == 'liberty' else 'bench'})"
+                                                         for n, s in cols) + " |",
+                "|---|---|" + "---|" * len(cols)]
+        for key, label, unit, scale in SIDE_ROWS:
+            vals = []
+            for n, src in cols:
+                v = cells[n][src].get(key)
+                if v is None and key == "area_um2":
+                    v = cells[n]["liberty"].get(key)
+                vals.append("-" if v is None else f"{v * scale:.4g}")
+            out.append(f"| {label} | {unit} | " + " | ".join(vals) + " |")
+        out.append("")
+    sta = results.get("sta") or {}
+    if sta:
+        out += ["OpenSTA (nodebridge.sta, spec/timing.toml [sta]): the converter drives a kit sg13g2_buf_1 "
+                "into a kit flop; delay through the converter on the worst path and the setup slack:", ""]
+        out += [f"- {c}: {r['delay_through_cell_s'] * 1e12:.1f} ps through the cell, slack "
+                f"{r['slack_s'] * 1e12:.1f} ps" for c, r in sta.items()]
+        out.append("")
+    return out
+
+
 def read_datasheet(text, kind="cml"):
     """{corner: {key: value in SI}} from a datasheet; raises on a row it cannot read."""
     rows_of_kind = ROWS_BY_KIND[kind]
-    rows = [l for l in text.splitlines() if l.startswith("|")]
+    rows = []
+    for l in text.splitlines():          # the first table: the figures (others follow it)
+        if l.startswith("|"):
+            rows.append(l)
+        elif rows:
+            break
     if len(rows) < 3:
         raise ValueError("datasheet has no figure table")
     corners = [c.strip() for c in rows[0].strip("|").split("|")][2:]
@@ -312,7 +435,7 @@ def read_datasheet(text, kind="cml"):
 def write_all(d, cell, spec, results, out):
     files = {
         f"{d.name}.lef": lef(d, cell, spec),
-        f"{d.name}.v": verilog(cell, results["figures"]),
+        f"{d.name}.v": verilog(cell, results["figures"], results.get("lib_delays")),
         "datasheet.md": datasheet(cell, spec, results),
     }
     for name, text in files.items():

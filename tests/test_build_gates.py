@@ -21,6 +21,7 @@ def gates_of(check, name):
         "pex": ["sim"],                      # the post-layout bench runs on the extracted netlist
         "sim_typical": ["sim"], "sim_slow": ["sim"],
         "lef": ["lef:pins", f"view:{name}.lef"], "verilog": [f"view:{name}.v"],
+        "liberty": [f"liberty:{c}:{k}" for c in CI for k in ("committed", "xcheck")] + [f"sta:{c}" for c in CI],
     }[check]
 
 

@@ -19,15 +19,18 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
 # the substrate, body or bulk terminal is checked separately) and the
 # device-line prefix in lvs mode (each kit symbol's lvs_format).
 TERMINALS = {"npn13G2": ["C", "B", "E"], "rppd": ["P", "N"], "sg13_hv_nmos": ["D", "G", "S"],
-             "sg13_hv_pmos": ["D", "G", "S"], "ptap1": ["T"], "ntap1": ["T"]}
+             "sg13_hv_pmos": ["D", "G", "S"], "sg13_lv_nmos": ["D", "G", "S"],
+             "sg13_lv_pmos": ["D", "G", "S"], "ptap1": ["T"], "ntap1": ["T"]}
 LVS_PREFIX = {"npn13G2": "Q", "rppd": "R", "sg13_hv_nmos": "M", "sg13_hv_pmos": "M",
-              "ptap1": "R", "ntap1": "R"}
+              "sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "ptap1": "R", "ntap1": "R"}
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 # Size of every tie: the kit default w = l = 0.78u (template of the kit's
 # ntap1/ptap1 symbols, checked in test_tap_kit_default_size).
 TAP_W = TAP_L = 0.78e-6
 
 # Per cell: ports, pass-through ports, inner nodes, device count per model,
-# and sizes in metres ((w, l) for rppd, (w, l, ng) for MOS).
+# sizes in metres ((w, l) for rppd, (w, l, ng) for MOS), and the rail the
+# ntap1 ties the pmos NWell to ("ntap", VCC unless given).
 EXPECT = {
     "cml_buf_x1": {
         "ports": ["A", "AN", "Y", "YN", "VBN", "VCC", "VSS", "VDD", "SLEEP"],
@@ -47,6 +50,13 @@ EXPECT = {
         "sizes": {"MPU": (0.5e-6, 2e-6, 1), "MLS": (2e-6, 0.6e-6, 1), "MSW": (12e-6, 0.5e-6, 2),
                   "MREF": (6e-6, 0.6e-6, 2), "MPD": (1e-6, 0.6e-6, 1),
                   "RREF1": (0.5e-6, 9.5e-6), "RREF2": (0.5e-6, 9.5e-6)}},
+    "cml2cmos_x1": {
+        "ports": ["A", "AN", "Y", "VBN", "VCC", "VSS", "VDD", "SLEEP"],
+        "pass": ["VCC"], "internal": ["TAIL", "OUT", "DIO"], "ntap": "VDD",
+        "counts": {"sg13_hv_nmos": 3, "sg13_lv_pmos": 4, "sg13_lv_nmos": 1, "ptap1": 1, "ntap1": 1},
+        "sizes": {"MN1": (10e-6, 0.6e-6, 5), "MN2": (10e-6, 0.6e-6, 5), "MT": (36e-6, 0.6e-6, 12),
+                  "MP1": (1e-6, 0.13e-6, 1), "MP2": (2e-6, 0.13e-6, 1), "MPS": (0.5e-6, 0.13e-6, 1),
+                  "MIP": (2e-6, 0.13e-6, 1), "MIN": (1e-6, 0.13e-6, 1)}},
 }
 CELLS = list(EXPECT)
 MODES = ["lvs", "sim"]
@@ -131,15 +141,15 @@ def test_port_order(netlists, cell, mode):
     assert netlists[cell][mode].suffix == {"lvs": ".cdl", "sim": ".spice"}[mode]
 
 
-def check_ties(lines, key, devs, mode):
-    """The ptap1 (tie VSS) and the ntap1 (tie VCC), if the cell has one, at
-    the kit default size; returns (substrate net, well net or None)."""
+def check_ties(lines, key, devs, mode, ntap_tie="VCC"):
+    """The ptap1 (tie VSS) and the ntap1 (tie ntap_tie), if the cell has one,
+    at the kit default size; returns (substrate net, well net or None)."""
     sub = well = None
     for name, dev in devs.items():
         if dev["model"] not in ("ptap1", "ntap1"):
             continue
         words = lines[key[name]]
-        tie = "VSS" if dev["model"] == "ptap1" else "VCC"
+        tie = "VSS" if dev["model"] == "ptap1" else ntap_tie
         assert words[1] == dev["nets"]["T"] == tie and words[3] == dev["model"], words
         if dev["model"] == "ptap1":
             assert sub is None, "one ptap1"
@@ -162,13 +172,15 @@ def check_devices(cell: str, lines: dict[str, list[str]], mode: str) -> None:
     """Every cell.toml device present once, on its nets, with the sizes of
     cell.toml and of EXPECT.  Every npn13G2 substrate, rppd body and nmos
     bulk is the net behind the ptap1, every pmos bulk the net behind the
-    ntap1 (cell.toml's B = VCC is reached through the tie: the kit's LVS deck
-    extracts it as a device between VCC and the NWell); both are inner nets,
+    ntap1 (cell.toml's B = VCC, VDD in cml2cmos_x1, is reached through the
+    tie: the kit's LVS deck extracts it as a device between that rail and the
+    NWell); both are inner nets,
     neither ports nor inner nodes of cell.toml, and not one net."""
     devs, e = description(cell)["devices"], EXPECT[cell]
     assert len(lines) == len(devs)
     key = {n: ("X" if mode == "sim" else LVS_PREFIX[d["model"]]) + n for n, d in devs.items()}
-    sub, well = check_ties(lines, key, devs, mode)
+    ntap_tie = e.get("ntap", "VCC")
+    sub, well = check_ties(lines, key, devs, mode, ntap_tie)
     for net in (sub, well):
         assert net not in e["ports"] and net not in e["internal"], net
     assert sub != well
@@ -196,9 +208,9 @@ def check_devices(cell: str, lines: dict[str, list[str]], mode: str) -> None:
             assert close(number(p["w"]), metres(dev["w"])) and close(number(p["w"]), w), k
             assert close(number(p["l"]), metres(dev["l"])) and close(number(p["l"]), l), k
             assert number(p["b"]) == 0 and number(p["m"]) == 1
-        elif model in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            if model == "sg13_hv_pmos":
-                assert dev["nets"]["B"] == "VCC" and words[4] == well, k
+        elif model in MOS:
+            if model.endswith("pmos"):
+                assert dev["nets"]["B"] == ntap_tie and words[4] == well, k
             else:
                 assert words[4] == sub, k
             assert words[5] == model, k

@@ -10,6 +10,6 @@ module cml_bias_sleep (VBN, SLEEP, VCC, VSS, VDD);
   inout VCC, VSS, VDD;
   assign VBN = SLEEP;
   specify
-    (SLEEP => VBN) = (1990.82, 6800.90);
+    (SLEEP => VBN) = (2006.62, 6809.80);
   endspecify
 endmodule

@@ -6,9 +6,12 @@ of converters beside a driver column, with the bias off in standby.  Each
 cell goes from the spec files through its drawing with the kit's `SG13_dev`
 PCells, the kit's DRC and LVS, klayout-pex extraction, post-layout ngspice
 at the typical and slow corners, an independent second bench, and its views
-(LEF, Verilog with specify, datasheet); then one slice of the cells, abutted,
-is signed off and simulated with its own bias, asleep and awake.  Every step
-is a gate.
+(LEF, Verilog with specify, datasheet); the CMOS-output cell also gets its
+Liberty files from the project's own ngspice runs, an OpenSTA run beside the
+kit's standard cells and a side-by-side with the kit's sg13g2_inv_1 and
+sg13g2_buf_1.  Then one slice of the cells, abutted, is signed off and
+simulated with its own bias, asleep and awake.  Every cell is XORed against
+the kit's standard cells.  Every step is a gate.
 
 ## Two commands (on a fresh machine of the project's `chip` kind)
 
@@ -31,14 +34,16 @@ and unmet figure of the build, and the listed misses.
 | 01 netlists | `nodebridge/schematic.py` (xschem, hand-drawn `cells/<cell>/<cell>.sch`) | `01_netlist/` |
 | 02 DRC | `nodebridge/drc.py` (kit `run_drc.py --no_density`, main and extra rules) | `02_drc/<top>/` |
 | 03 LVS | `nodebridge/lvs.py` (kit `run_lvs.py`; verdict read from the log) | `03_lvs/<top>/` |
-| 04 extraction | `nodebridge/pex.py` (klayout-pex 2.5D, coupling capacitance) | `04_pex/` |
-| 05 bench | `nodebridge/kinds.py` by cell kind: `bench_cml.py` (CML and ECL stages, `benches/cml_stage.sp`), `bench_bias.py` (`benches/bias.sp`); shared ngspice helpers `sim.py`, shared verdict `verdict.py` | `05_sim/<corner>[_schematic]/` |
-| 06 second bench | `crosscheck.py` (`benches/crosscheck.sp`), `xcheck_bias.py` (`benches/xcheck_bias.sp`) | `06_xcheck/<corner>[_schematic]/` |
-| 07 views | `nodebridge/views.py` | `07_views/` (LEF, Verilog, datasheet, `results.json`) |
+| 04 extraction | `nodebridge/pex.py` (klayout-pex 2.5D: RC mode in a cell without an npn13G2, coupling capacitance only in an HBT cell, whose layer the RC mode cannot model) | `04_pex/` |
+| 05 bench | `nodebridge/kinds.py` by cell kind: `bench_cml.py` (CML and ECL stages, `benches/cml_stage.sp`), `bench_bias.py` (`benches/bias.sp`), `bench_c2c.py` (the converter, driven by ecl_buf_x1); shared ngspice helpers `sim.py`, shared verdict `verdict.py` | `05_sim/<corner>[_schematic]/` |
+| 06 second bench | `crosscheck.py` (`benches/crosscheck.sp`), `xcheck_bias.py` (`benches/xcheck_bias.sp`), `xcheck_c2c.py` | `06_xcheck/<corner>[_schematic]/` |
+| 07 timing views (CMOS output) | `nodebridge/timing_views.py`: `charz.py` + `liberty.py` (Liberty per CI corner from the extracted netlist), `xcheck_lib.py` (independent re-simulation of the tables), `sta.py` (OpenSTA with the kit's library, SDC from `spec/timing.toml`), `kitcells.py` + `libparse.py` (the kit's cells from their Liberty and from the same bench) | `07_liberty/`, `07_libxcheck/`, `07_sta/<corner>/`, `07_kit/`, `07_views/liberty/` |
+| 07 views | `nodebridge/views.py`; `funcheck.py` (the converter's levels against its Verilog model under Icarus Verilog) | `07_views/` (LEF, Verilog, datasheet, `results.json`), `07_function/` |
+| 08 kit XOR | `nodebridge/kitxor.py` (Activ, GatPoly, Metal1 against every cell of the kit's standard-cell GDS, eight orientations) | `08_kitxor/` |
 | slice | `build.build_slice`, `bench_slice.py`, `standby.py` | `build/slice/`: drawing, rail gate, DRC, LVS, slice bench, standby gate, `07_views/slice.md` |
 
 Cells are built in the order of `build.CELLS` (a bench's driver first:
-`cml_buf_x1`, `cml_bias_sleep`, `ecl_buf_x1`), each (level, corner, bench)
+`cml_buf_x1`, `cml_bias_sleep`, `ecl_buf_x1`, `cml2cmos_x1`), each (level, corner, bench)
 simulation in a thread of its own, then the slice.  A cell is a description
 (`cells/<cell>/cell.toml`, with its list of `checks`), a hand-drawn
 schematic, a drawing function and its views.
@@ -60,6 +65,10 @@ list with everything else not yet built (`checklist.toml`, `make unmet`).
   tolerance, the standby limit, the corners.
 - `spec/bounds.toml`: sizing bounds (thick-oxide gate lengths at their rated
   minimums).
+- `spec/timing.toml`: the Liberty indices (input transition x output load),
+  the comparison point with the kit's cells (50 ps, 5 fF), and the OpenSTA
+  setup (clock, input and output delays, load, derates, limits, the library
+  pair of each CI corner), each value with its reasoning.
 
 ## Cells
 
@@ -68,6 +77,7 @@ list with everything else not yet built (`checklist.toml`, `make unmet`).
 | `cml_buf_x1` | npn13G2 pair (Nx=1), rppd loads (0.5 x 1.2 um), sg13_hv_nmos tail (24/0.6 um, 6 fingers) on `VBN` |
 | `ecl_buf_x1` | the same pair and tail plus an npn13G2 emitter follower on each output, sg13_hv_nmos follower sources (6/0.6 um, 1/4 of the tail) on `VBN` |
 | `cml_bias_sleep` | the slice's tail reference: rppd resistor (2 x 9.5 um) from VCC through a thick-oxide pmos switch into a thick-oxide diode (1/4 of a tail) whose node is `VBN`; `SLEEP` low turns the switch off (a weak pull-up and a level-shifting nmos on VCC, no static current asleep) and a pull-down holds VBN at VSS |
+| `cml2cmos_x1` | CML/ECL-to-CMOS converter: a thick-oxide nmos pair (sg13_hv_nmos 10/0.6 um) taking ecl_buf_x1's outputs, a thick-oxide tail (36/0.6 um) on `VBN`, a thin-oxide pmos mirror on VDD, a thin-oxide inverter to `Y`; `SLEEP` low turns the tail off and a thin-oxide pmos pulls the mirror output up, so `Y` is LOW in standby; its own NWell tied to VDD |
 | `slice_tap` | slice-end tap cell (ntap1 to VCC, ptap1 to VSS), every rail and track passing through; its LEF and Verilog come from the slice stage |
 
 Figures from `python -m nodebridge.build` (`make cells`) on 2026-12-17,
@@ -77,17 +87,44 @@ figure with its run, schematic-level columns beside them):
 | figure | cml_buf_x1 | ecl_buf_x1 | cml_bias_sleep |
 |---|---|---|---|
 | size (um) | 20.16 x 7.56 | 36.00 x 7.56 | 15.36 x 7.56 |
-| least swing (limit 157.7 mV) | 305.4 / 321.9 mV | 304.5 / 321.2 mV | 291.8 / 224.0 mV (a cml_buf_x1 on its own bias) |
-| tail current | 408.6 / 400.4 uA (ideal 400 uA reference) | 408.6 / 400.4 uA | 390.5 / 278.5 uA |
-| delay, output rising / falling | 5.29 / 5.26 ps, 6.78 / 6.75 ps | 10.85 / 11.23 ps, 13.72 / 14.14 ps | wake-up 1.99 / 3.06 ns, turn-off 6.80 / 11.21 ns |
+| least swing (limit 157.7 mV) | 305.4 / 321.9 mV | 304.5 / 321.2 mV | 297.4 / 226.4 mV (a cml_buf_x1 on its own bias) |
+| tail current | 408.6 / 400.4 uA (ideal 400 uA reference) | 408.6 / 400.4 uA | 398.0 / 281.5 uA |
+| delay, output rising / falling | 5.29 / 5.26 ps, 6.78 / 6.75 ps | 10.85 / 11.23 ps, 13.72 / 14.14 ps | wake-up 2.01 / 3.08 ns, turn-off 6.81 / 11.22 ns |
 | max rate (alternating bits, swing above 157.7 mV) | 89.1 / 70.9 Gb/s | 47.3 / 40.6 Gb/s | - |
-| standby current, VCC / VDD | 0.23 pA / 0, 0.22 nA / 0 | 0.36 pA / 0, 0.42 nA / 0 | 0.97 pA / 0, 0.61 nA / 0 (with one cml_buf_x1 and its load) |
+| standby current, VCC / VDD | 0.23 pA / 0, 0.22 nA / 0 | 0.36 pA / 0, 0.42 nA / 0 | 0.98 pA / 0, 0.61 nA / 0 (with one cml_buf_x1 and its load) |
 
-The slice `slice_tap | cml_bias_sleep | cml_buf_x1 | ecl_buf_x1 | slice_tap`
-is 78.24 x 7.56 um; in a column of three (every other slice mirrored), kit
+(cml_bias_sleep has no HBT and is now extracted in RC mode; its figures in
+its datasheet are from that extraction.)
+
+cml2cmos_x1, post-layout (RC extraction), typical / slow, from the same run
+(`cells/cml2cmos_x1/datasheet.md`; its Liberty files
+`cells/cml2cmos_x1/cml2cmos_x1_typical.lib` and `_slow.lib`):
+
+| figure | cml2cmos_x1 |
+|---|---|
+| size (um) | 19.20 x 7.56 (145.15 um2) |
+| delay, Y rising / falling (bench, driven by ecl_buf_x1, 5 fF) | 130.4 / 185.4 ps, 233.3 / 242.1 ps |
+| delay, Y rising / falling (Liberty, 50 ps, 5 fF) | 127.3 / 151.2 ps, 217.3 / 223.0 ps |
+| output transition, rise / fall (20-80 %) | 57.8 / 49.1 ps, 77.6 / 62.7 ps |
+| static current from VDD, A=1 / A=0 (none from VCC) | 245.8 / 235.0 uA, 102.5 / 111.8 uA |
+| standby current (VCC + VDD, Y LOW) | 0.12 nA, 0.85 nA |
+| max rate (Y below 10 % and above 90 % of VDD) | 5.5 Gb/s, 5.2 Gb/s |
+| OpenSTA: delay through the cell, setup slack at 800 ps | 144.9 ps, 266.4 ps; 216.6 ps, 83.1 ps |
+
+Beside the kit's cells at 50 ps and 5 fF, typical (kit Liberty at 25 C): the
+kit's sg13g2_inv_1 is 5.44 um2 and 41.5 / 39.0 ps, sg13g2_buf_1 7.26 um2 and
+74.9 / 75.9 ps; cml2cmos_x1 is 145.15 um2, 127.3 / 151.2 ps and draws 0.29 mW
+while awake (a current-mode front end).  The full table, from the kit's
+Liberty and from the same ngspice bench on the kit's schematic netlists, is
+in the datasheet.
+
+The slice `slice_tap | cml_bias_sleep | cml_buf_x1 | ecl_buf_x1 | cml2cmos_x1 | slice_tap`
+is 97.44 x 7.56 um; in a column of three (every other slice mirrored), kit
 DRC is clean and kit LVS matches a positional reference.  With its own bias,
-its least swing is 291.0 / 222.8 mV and it draws 1.09 / 0.77 mA awake; asleep
-it draws 1.1 pA / 0.80 nA from all supplies (limit 1.0 uA, at both corners).
+its least swing is 296.6 / 225.2 mV, its CMOS output Y follows A (1.194 V /
+1.0 mV at typical) and it draws 1.10 mA from VCC and 0.25 mA from VDD awake
+(typical); asleep it draws 0.12 nA / 1.65 nA from all supplies (limit 1.0 uA,
+at both corners), with Y LOW.
 
 ## Decisions written down
 
@@ -116,6 +153,26 @@ it draws 1.1 pA / 0.80 nA from all supplies (limit 1.0 uA, at both corners).
   the load's off pair transistor, above BVCEO (1.4 V), whatever the supply.
   The VCE gate judges the driver, the DUT and the load's followers; the
   load's pair VCE is reported and listed as an unmet figure.
+- cml2cmos_x1's input pair is thick oxide.  Asleep, an ecl_buf_x1's
+  outputs float up to about 1.9 V (the bias is off), and with the CMOS
+  supply off the pair's drains sit at 0 V: a thin-oxide gate there would see
+  more than 1.65 V.  With the thick-oxide pair (threshold about 0.7 V) at ECL
+  input levels the tail is out of saturation and the mirror node is slow: the
+  cell misses the issue's aim (well below the textbook form's 73/80 ps) and
+  stands on the unmet list (`found:c2c_delay`) with the alternatives tried.
+- The converter's Liberty is characterised at the spec's corners (27 C and
+  125 C), not at the kit library's 25 C, so that it describes the cell the
+  benches judge; its library is named as its file (`cml2cmos_x1_typical`),
+  its operating conditions by process, voltage and temperature.  Its awake
+  bias current is written as the leakage power of the awake states (a
+  current-mode front end draws it in both states).
+- OpenSTA's capacitance limit (`spec/timing.toml [sta]`) applies to the
+  output port and, through the Liberty pin, to the converter's output; the
+  input ports drive the converter's own thick-oxide gates (tens of fF), which
+  no Liberty table describes.
+- Every cell is XORed (Activ, GatPoly, Metal1) against the kit's 84
+  standard cells in eight orientations about the cell origin; a whole-cell
+  copy is what it finds (a kit cell's shapes inside a larger cell are not).
 - The substrate is a local net (SUB) behind each cell's ptap1; array LVS
   references join it through an explicit pin.
 - Rise and fall times are single-ended (output Y, 20-80 %).
@@ -125,7 +182,9 @@ it draws 1.1 pA / 0.80 nA from all supplies (limit 1.0 uA, at both corners).
 - klayout-pex leaves nets that reach no device out of its netlist: the
   coupling of the pass-through VDD rail and SLEEP track to a cell's nets is
   not extracted (on the unmet list).  Its RC mode stops on the npn13G2
-  layer, so the HBT cells have coupling capacitance only (on the unmet list).
+  layer, so the HBT cells have coupling capacitance only (on the unmet list);
+  the cells without an HBT (cml2cmos_x1, cml_bias_sleep) are extracted in RC
+  mode, and the converter's wire sub-nodes become `<net>__P<k>_<layer>`.
 - An ngspice operating point that dynamic gmin stepping failed to find and
   true gmin or source stepping then completed counts as converged; any other
   failure line stops the bench (`sim.converged`).

@@ -1,7 +1,7 @@
 # cml_bias_sleep datasheet
 
 Written by `python -m nodebridge.build` on 2026-12-17 (nodebridge.views); every figure below comes from that run.
-Post-layout columns: the klayout-pex netlist (2.5D coupling capacitance only, no wire resistance in HBT cells); schematic columns: the xschem netlist of the same cell, the same benches.
+Post-layout columns: the klayout-pex netlist (2.5D, wire resistance and coupling capacitance (RC mode)); schematic columns: the xschem netlist of the same cell, the same benches.
 
 Area: 15.36 um x 7.56 um = 116.12 um2.
 
@@ -9,17 +9,17 @@ Design (from the cell's description, cells/cml_bias_sleep/cell.toml): cml_bias_s
 
 | figure | unit | typical | slow | typical (schematic) | slow (schematic) |
 |---|---|---|---|---|---|
-| VBN awake (SLEEP high) | V | 1.023 | 1.027 | 1.023 | 1.027 |
-| VBN asleep (SLEEP low) | mV | 1.381e-06 | 0.0007895 | 1.375e-06 | 0.0007895 |
-| cml_buf_x1 tail current awake | uA | 390.5 | 278.5 | 390.5 | 278.5 |
+| VBN awake (SLEEP high) | V | 1.027 | 1.029 | 1.023 | 1.027 |
+| VBN asleep (SLEEP low) | mV | 1.415e-06 | 0.0008004 | 1.375e-06 | 0.0007895 |
+| cml_buf_x1 tail current awake | uA | 398 | 281.5 | 390.5 | 278.5 |
 | cml_buf_x1 tail current asleep | nA | 0.0002328 | 0.2223 | 0.0002237 | 0.2223 |
-| cml_buf_x1 swing with this bias, least of both states | mV | 291.8 | 224 | 291.8 | 224 |
-| wake-up: SLEEP rising 50 % to the tail current within the settle band | ns | 1.991 | 3.056 | 1.628 | 2.557 |
-| turn-off: SLEEP falling 50 % to the tail current below 1 % of awake | ns | 6.801 | 11.21 | 6.158 | 10.07 |
-| standby current, all supplies (cell and one cml_buf_x1 pair with load) | nA | 0.0009745 | 0.6081 | 0.0009544 | 0.6081 |
-| standby current from the CML supply VCC | nA | 0.0009745 | 0.6081 | 0.0009544 | 0.6081 |
+| cml_buf_x1 swing with this bias, least of both states | mV | 297.4 | 226.4 | 291.8 | 224 |
+| wake-up: SLEEP rising 50 % to the tail current within the settle band | ns | 2.007 | 3.081 | 1.628 | 2.557 |
+| turn-off: SLEEP falling 50 % to the tail current below 1 % of awake | ns | 6.81 | 11.22 | 6.158 | 10.07 |
+| standby current, all supplies (cell and one cml_buf_x1 pair with load) | nA | 0.000978 | 0.6081 | 0.0009544 | 0.6081 |
+| standby current from the CML supply VCC | nA | 0.000978 | 0.6081 | 0.0009544 | 0.6081 |
 | standby current from the CMOS supply VDD | nA | 0 | 0 | 0 | 0 |
-| greatest thick-oxide MOS terminal-pair voltage, any state or transition | V | 2.332 | 2.062 | 2.319 | 2.061 |
+| greatest thick-oxide MOS terminal-pair voltage, any state or transition | V | 2.332 | 2.064 | 2.319 | 2.061 |
 
 Runs:
 

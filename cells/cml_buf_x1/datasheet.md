@@ -1,7 +1,7 @@
 # cml_buf_x1 datasheet
 
 Written by `python -m nodebridge.build` on 2026-12-17 (nodebridge.views); every figure below comes from that run.
-Post-layout columns: the klayout-pex netlist (2.5D coupling capacitance only, no wire resistance in HBT cells); schematic columns: the xschem netlist of the same cell, the same benches.
+Post-layout columns: the klayout-pex netlist (2.5D, coupling capacitance only: klayout-pex's RC mode cannot model the npn13G2 layer); schematic columns: the xschem netlist of the same cell, the same benches.
 
 Area: 20.16 um x 7.56 um = 152.41 um2.
 
