@@ -20,15 +20,19 @@ e.g. nodebridge_cml2cmos_typ_1p20V_27C.  The corner is the spec's
 (spec/supply.toml, 27 C typical), not the kit library's 25 C: see
 spec/timing.toml [liberty].
 
-parse(text) reads a Liberty text into groups; specify_delays() reads the
-delays of the A and AN arcs back at one point (bilinear interpolation);
-compare_committed() compares two files entry by entry.
+Reading is nodebridge.libparse's (groups(): the raw group tree; its
+LibertyError is this module's): specify_delays() reads the delays of the A
+and AN arcs back at one point (bilinear interpolation inside the table;
+outside raises); compare_committed() compares two files entry by entry.
 """
 from __future__ import annotations
 
 import math
 import re
 from pathlib import Path
+
+from nodebridge import libparse
+from nodebridge.libparse import LibertyError
 
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -38,10 +42,6 @@ CORNER_TAG = {"typical": "typ", "slow": "slow", "fast": "fast"}
 TIME_REL, TIME_ABS_NS = 0.01, 0.0005      # 1 % or 0.5 ps
 OTHER_REL = 0.01                          # every other number: 1 %
 INDEX_REL = 1e-6                          # table indices and thresholds: the same
-
-
-class LibertyError(RuntimeError):
-    """A Liberty file missing, garbled or without an expected entry."""
 
 
 # ------------------------------------------------------------------ writing
@@ -207,183 +207,32 @@ def write(cell: str, figures_by_corner: dict, out_dir: Path) -> dict:
 
 
 # ------------------------------------------------------------------ reading
-_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
-
-
-def _tokens(src: str):
-    pos, out = 0, []
-    n = len(src)
-    while pos < n:
-        m = _TOKEN.match(src, pos)
-        if not m or m.end() == pos:
-            if src[pos:].strip() == "":
-                break
-            raise LibertyError(f"cannot read the Liberty text at offset {pos}: {src[pos:pos + 40]!r}")
-        pos = m.end()
-        if m.group(1) or m.group(3):
-            continue
-        if m.group(2):
-            out.append(("str", m.group(2)[1:-1]))
-        elif m.group(4):
-            out.append(("p", m.group(4)))
-        elif m.group(5):
-            out.append(("word", m.group(5)))
-    return out
-
-
-def parse(src: str) -> dict:
-    """The library group of a Liberty text: {"type", "args", "attrs": [(name,
-    value)], "complex": [(name, [args])], "groups": [...]}; raises
-    LibertyError on anything it cannot read."""
-    toks = _tokens(src)
-    i = 0
-
-    def peek(k=0):
-        return toks[i + k] if i + k < len(toks) else (None, None)
-
-    def expect(v):
-        nonlocal i
-        if peek() != ("p", v):
-            raise LibertyError(f"expected {v!r}, found {peek()[1]!r} (token {i})")
-        i += 1
-
-    def args():
-        nonlocal i
-        expect("(")
-        out = []
-        while peek() != ("p", ")"):
-            kind, v = peek()
-            if kind is None:
-                raise LibertyError("unclosed argument list")
-            if (kind, v) == ("p", ","):
-                i += 1
-                continue
-            if kind == "p":
-                raise LibertyError(f"unexpected {v!r} in an argument list")
-            out.append(v)
-            i += 1
-        i += 1
-        return out
-
-    def group(gtype, gargs):
-        nonlocal i
-        g = {"type": gtype, "args": gargs, "attrs": [], "complex": [], "groups": []}
-        expect("{")
-        while True:
-            kind, v = peek()
-            if kind is None:
-                raise LibertyError(f"group {gtype} ({', '.join(gargs)}) not closed")
-            if (kind, v) == ("p", "}"):
-                i += 1
-                return g
-            if kind != "word":
-                raise LibertyError(f"unexpected {v!r} in group {gtype}")
-            i += 1
-            if peek() == ("p", ":"):
-                i += 1
-                k2, val = peek()
-                if k2 not in ("word", "str"):
-                    raise LibertyError(f"attribute {v} without a value")
-                i += 1
-                expect(";")
-                g["attrs"].append((v, val))
-            elif peek() == ("p", "("):
-                a = args()
-                if peek() == ("p", "{"):
-                    g["groups"].append(group(v, a))
-                else:
-                    expect(";")
-                    g["complex"].append((v, a))
-            else:
-                raise LibertyError(f"statement {v} is neither an attribute nor a group")
-
-    if not toks or toks[0] != ("word", "library"):
-        raise LibertyError("no library group")
-    i = 1
-    lib = group("library", args())
-    if i != len(toks):
-        raise LibertyError("text after the library group")
-    return lib
-
-
-def read(path: Path) -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"Liberty file {path} missing")
-    return parse(path.read_text())
-
-
-def sub(g: dict, gtype: str, arg: str | None = None) -> list[dict]:
-    return [x for x in g["groups"] if x["type"] == gtype and (arg is None or x["args"] == [arg])]
-
-
-def one(g: dict, gtype: str, arg: str | None = None) -> dict:
-    hits = sub(g, gtype, arg)
-    if len(hits) != 1:
-        raise LibertyError(f"{len(hits)} groups {gtype} ({arg}) in {g['type']} ({', '.join(g['args'])})")
-    return hits[0]
-
-
-def attr(g: dict, name: str) -> str:
-    hits = [v for k, v in g["attrs"] if k == name]
-    if len(hits) != 1:
-        raise LibertyError(f"attribute {name} {len(hits)} times in {g['type']} ({', '.join(g['args'])})")
-    return hits[0]
-
-
-def _floats(s: str) -> list[float]:
-    try:
-        return [float(x) for x in s.replace(" ", "").split(",") if x != ""]
-    except ValueError:
-        raise LibertyError(f"not a list of numbers: {s!r}") from None
-
-
-def table(g: dict) -> tuple[list, list, list]:
-    """(index_1, index_2, values rows) of a table group."""
-    cx = dict(g["complex"])
-    for k in ("index_1", "index_2", "values"):
-        if k not in cx:
-            raise LibertyError(f"table {g['type']} without {k}")
-    i1, i2 = _floats(cx["index_1"][0]), _floats(cx["index_2"][0])
-    rows = [_floats(r) for r in cx["values"]]
-    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
-        raise LibertyError(f"table {g['type']}: {len(rows)} rows for {len(i1)} x {len(i2)} indices")
-    return i1, i2, rows
-
-
 def timing_of(lib: dict, cell: str, related: str) -> dict:
-    y = one(one(lib, "cell", cell), "pin", "Y")
-    hits = [t for t in sub(y, "timing") if attr(t, "related_pin") == related]
+    """The one timing group of pin Y of `cell` related to `related` in a
+    group tree of nodebridge.libparse.groups()."""
+    y = libparse.one(libparse.one(lib, "cell", cell), "pin", "Y")
+    hits = [t for t in libparse.sub(y, "timing") if libparse.attr(t, "related_pin") == related]
     if len(hits) != 1:
         raise LibertyError(f"{len(hits)} timing groups of Y related to {related}")
     return hits[0]
 
 
-def interp(i1, i2, rows, x1, x2) -> float:
-    """Bilinear interpolation inside the table (outside raises)."""
-    if not (i1[0] <= x1 <= i1[-1] and i2[0] <= x2 <= i2[-1]):
-        raise LibertyError(f"point ({x1:g}, {x2:g}) outside the table")
-
-    def seg(ix, x):
-        k = max(0, min(len(ix) - 2, next((n for n in range(len(ix) - 1) if x <= ix[n + 1]), len(ix) - 2)))
-        return k, (x - ix[k]) / (ix[k + 1] - ix[k])
-
-    a, fa = seg(i1, x1)
-    b, fb = seg(i2, x2)
-    return ((1 - fa) * (1 - fb) * rows[a][b] + fa * (1 - fb) * rows[a + 1][b]
-            + (1 - fa) * fb * rows[a][b + 1] + fa * fb * rows[a + 1][b + 1])
-
-
 def specify_delays(lib_path: Path, cell: str, transition: float, load: float) -> dict:
     """{"A": (rise, fall), "AN": (rise, fall)} in s: cell_rise / cell_fall of
     each arc at transition (s) and load (F), read back from the file."""
-    lib = read(lib_path)
+    lib = libparse.groups(lib_path)
     out = {}
     for rel in ("A", "AN"):
         t = timing_of(lib, cell, rel)
-        out[rel] = tuple(interp(*table(one(t, k)), transition / NS, load / PF) * NS
+        out[rel] = tuple(_interp_inside(libparse.one(t, k), transition / NS, load / PF) * NS
                          for k in ("cell_rise", "cell_fall"))
     return out
+
+
+def _interp_inside(g: dict, x1: float, x2: float) -> float:
+    """Bilinear interpolation of table group g inside its grid (outside raises)."""
+    i1, i2, rows = libparse.table(g)
+    return libparse.interp({"index_1": i1, "index_2": i2, "values": rows}, x1, x2, inside=True)
 
 
 # ------------------------------------------------------------------ compare
@@ -470,7 +319,7 @@ def compare_committed(committed_path: Path, regenerated_path: Path) -> list[str]
     energy, leakage, operating conditions) within 1 % of the committed value.
     A missing or unreadable file is one failure."""
     try:
-        a, b = read(committed_path), read(regenerated_path)
+        a, b = libparse.groups(committed_path), libparse.groups(regenerated_path)
     except LibertyError as e:
         return [str(e)]
     fails: list[str] = []

@@ -26,7 +26,15 @@ LibertyReader does, it is voltage_unit^2 x capacitive_load_unit
 
 interp(table, x1, x2) interpolates bilinearly over index_1 x index_2 and
 extrapolates linearly outside the grid from the two nearest index points of
-each axis (as OpenSTA's table model does).
+each axis (as OpenSTA's table model does); with inside=True a point outside
+the grid raises LibertyError instead.
+
+groups(path) returns the file's raw group tree, every statement in file
+order: {"type", "args", "attrs": [(name, value)], "complex": [(name,
+[args])], "groups": [...]} for the library group; sub(), one(), attr() and
+table() look things up in it (one() and attr() raise unless there is exactly
+one hit; table() gives (index_1, index_2, values rows) of a table group that
+carries its own indices).
 
 Strict: a character sequence the tokenizer does not know, a statement that is
 neither `name : value ;`, `name (args) ;` nor `name (args) { ... }`, an
@@ -269,13 +277,23 @@ def _pin(g, templates, what):
     return p
 
 
-def parse(path) -> dict:
-    """The Liberty file at `path` as dicts (see the module docstring)."""
+def _tree(path) -> _Group:
+    """The syntax tree of the Liberty file at `path`."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"Liberty file {path} missing")
     where = str(path)
-    lib = _syntax(_tokens(path.read_text(errors="strict"), where), where)
+    try:
+        text = path.read_text(errors="strict")
+    except UnicodeDecodeError as e:
+        raise LibertyError(f"{where}: not UTF-8 text: {e}") from None
+    return _syntax(_tokens(text, where), where)
+
+
+def parse(path) -> dict:
+    """The Liberty file at `path` as dicts (see the module docstring)."""
+    where = str(path)
+    lib = _tree(path)
     if len(lib.args) != 1:
         raise LibertyError(f"{where}: library group needs one name")
     out = {"name": lib.args[0], "attrs": {}, "units": {}, "operating_conditions": {},
@@ -332,6 +350,51 @@ def parse(path) -> dict:
     return out
 
 
+# ------------------------------------------------------------------ raw tree
+def _as_dict(g: _Group) -> dict:
+    return {"type": g.kind, "args": list(g.args), "attrs": [(k, v) for k, v, _ in g.attrs],
+            "complex": [(k, list(a)) for k, a, _ in g.complex],
+            "groups": [_as_dict(x) for x in g.groups]}
+
+
+def groups(path) -> dict:
+    """The raw group tree of the Liberty file at `path` (see the module
+    docstring); raises LibertyError on anything it cannot read."""
+    return _as_dict(_tree(path))
+
+
+def sub(g: dict, gtype: str, arg: str | None = None) -> list[dict]:
+    return [x for x in g["groups"] if x["type"] == gtype and (arg is None or x["args"] == [arg])]
+
+
+def one(g: dict, gtype: str, arg: str | None = None) -> dict:
+    hits = sub(g, gtype, arg)
+    if len(hits) != 1:
+        raise LibertyError(f"{len(hits)} groups {gtype} ({arg}) in {g['type']} ({', '.join(g['args'])})")
+    return hits[0]
+
+
+def attr(g: dict, name: str) -> str:
+    hits = [v for k, v in g["attrs"] if k == name]
+    if len(hits) != 1:
+        raise LibertyError(f"attribute {name} {len(hits)} times in {g['type']} ({', '.join(g['args'])})")
+    return hits[0]
+
+
+def table(g: dict) -> tuple[list, list, list]:
+    """(index_1, index_2, values rows) of a table group of the raw tree."""
+    cx = dict(g["complex"])
+    for k in ("index_1", "index_2", "values"):
+        if k not in cx:
+            raise LibertyError(f"table {g['type']} without {k}")
+    i1 = _numlist(cx["index_1"][0], f"table {g['type']}.index_1")
+    i2 = _numlist(cx["index_2"][0], f"table {g['type']}.index_2")
+    rows = [_numlist(r, f"table {g['type']}.values") for r in cx["values"]]
+    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+        raise LibertyError(f"table {g['type']}: {len(rows)} rows for {len(i1)} x {len(i2)} indices")
+    return i1, i2, rows
+
+
 # ------------------------------------------------------------------ units
 _PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
@@ -376,10 +439,13 @@ def _segment(axis, x):
     return min(max(i, 0), len(axis) - 2)
 
 
-def interp(table: dict, x1: float, x2: float) -> float:
+def interp(table: dict, x1: float, x2: float, inside: bool = False) -> float:
     """Bilinear interpolation of a 2-D table at (index_1 = x1, index_2 = x2),
-    linear extrapolation outside the grid."""
+    linear extrapolation outside the grid; inside=True: a point outside the
+    grid raises LibertyError."""
     a1, a2, v = table["index_1"], table["index_2"], table["values"]
+    if inside and not (a1[0] <= x1 <= a1[-1] and a2[0] <= x2 <= a2[-1]):
+        raise LibertyError(f"point ({x1:g}, {x2:g}) outside the table")
     i, j = _segment(a1, x1), _segment(a2, x2)
     t = (x1 - a1[i]) / (a1[i + 1] - a1[i])
     u = (x2 - a2[j]) / (a2[j + 1] - a2[j])

@@ -53,7 +53,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nodebridge import liberty, sim
+from nodebridge import libparse, liberty, sim
 from nodebridge.sim import SimError, corner_settings, lib_lines, read_subckt
 from nodebridge.spec import load_cell
 
@@ -262,26 +262,26 @@ def judge(lib_path: Path, meas: dict, cell: str = CELL) -> list[str]:
     """Failures of one corner's Liberty file against measure()'s figures."""
     corner = meas["corner"]
     try:
-        lib = liberty.read(lib_path)
-        c = liberty.one(lib, "cell", cell)
+        lib = libparse.groups(lib_path)
+        c = libparse.one(lib, "cell", cell)
         arcs = {rel: liberty.timing_of(lib, cell, rel) for rel in ("A", "AN")}
-        y = liberty.one(c, "pin", "Y")
-        pw = [g for g in liberty.sub(y, "internal_power")
-              if liberty.attr(g, "related_pin") == "A"]
+        y = libparse.one(c, "pin", "Y")
+        pw = [g for g in libparse.sub(y, "internal_power")
+              if libparse.attr(g, "related_pin") == "A"]
         if len(pw) != 1:
-            raise liberty.LibertyError(f"{len(pw)} internal_power groups related to A")
-        tabs = {rel: {k: liberty.table(liberty.one(t, k)) for k in liberty.TIME_TABLES}
+            raise libparse.LibertyError(f"{len(pw)} internal_power groups related to A")
+        tabs = {rel: {k: libparse.table(libparse.one(t, k)) for k in liberty.TIME_TABLES}
                 for rel, t in arcs.items()}
-        ptabs = {k: liberty.table(liberty.one(pw[0], k)) for k in liberty.POWER_TABLES}
-        pins = {p: liberty.one(c, "pin", p) for p in ("A", "AN")}
-        caps = {p: {k: float(liberty.attr(g, k)) * liberty.PF
+        ptabs = {k: libparse.table(libparse.one(pw[0], k)) for k in liberty.POWER_TABLES}
+        pins = {p: libparse.one(c, "pin", p) for p in ("A", "AN")}
+        caps = {p: {k: float(libparse.attr(g, k)) * liberty.PF
                     for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
                 for p, g in pins.items()}
-        leaks = {liberty.attr(g, "when"): float(liberty.attr(g, "value")) * liberty.PW
-                 for g in liberty.sub(c, "leakage_power")}
-        cell_leak = float(liberty.attr(c, "cell_leakage_power")) * liberty.PW
-        senses = {rel: liberty.attr(t, "timing_sense") for rel, t in arcs.items()}
-    except (liberty.LibertyError, ValueError) as e:
+        leaks = {libparse.attr(g, "when"): float(libparse.attr(g, "value")) * liberty.PW
+                 for g in libparse.sub(c, "leakage_power")}
+        cell_leak = float(libparse.attr(c, "cell_leakage_power")) * liberty.PW
+        senses = {rel: libparse.attr(t, "timing_sense") for rel, t in arcs.items()}
+    except (libparse.LibertyError, ValueError) as e:
         return [f"{corner}: Liberty {lib_path} unreadable: {e}"]
     fails: list[str] = []
     want = {"A": "positive_unate" if meas["tran"]["offgrid"]["a_positive"] else "negative_unate"}
@@ -291,7 +291,9 @@ def judge(lib_path: Path, meas: dict, cell: str = CELL) -> list[str]:
             fails.append(f"{corner} arc {rel}: timing_sense {senses[rel]}, measured {want[rel]}")
 
     def at(tab, s, ld):
-        return liberty.interp(*tab, s / liberty.NS, ld / liberty.PF)
+        i1, i2, rows = tab
+        return libparse.interp({"index_1": i1, "index_2": i2, "values": rows},
+                               s / liberty.NS, ld / liberty.PF, inside=True)
 
     for name, (s, ld) in meas["points"].items():
         m = meas["tran"][name]

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from nodebridge import charz, liberty, xcheck_lib
+from nodebridge import charz, libparse, liberty, xcheck_lib
 
 REPO = Path(__file__).resolve().parents[1]
 CELL = "cml2cmos_x1"
@@ -128,7 +128,7 @@ def test_conventions(libs, spec):
     s = spec["timing"]["liberty"]
     assert set(libs) == set(charz.ci_corners(spec)) == {"typical", "slow"}
     for corner, path in libs.items():
-        lib = liberty.read(path)
+        lib = libparse.groups(path)
         cs = spec["supply"]["corners"][corner]
         name = {"typical": "typ", "slow": "slow"}[corner]
         want = f"nodebridge_cml2cmos_{name}_{cs['cmos_supply']:.2f}V_{cs['temp']:g}C".replace(".", "p")
@@ -144,21 +144,21 @@ def test_conventions(libs, spec):
             assert float(at[k]) == 20
         for k in ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
             assert float(at[k]) == 80
-        oc = liberty.one(lib, "operating_conditions", want)
-        assert float(liberty.attr(oc, "temperature")) == cs["temp"]
-        assert float(liberty.attr(oc, "voltage")) == cs["cmos_supply"]
-        c = liberty.one(lib, "cell", CELL)
-        assert {liberty.attr(g, "when") for g in liberty.sub(c, "leakage_power")} == \
+        oc = libparse.one(lib, "operating_conditions", want)
+        assert float(libparse.attr(oc, "temperature")) == cs["temp"]
+        assert float(libparse.attr(oc, "voltage")) == cs["cmos_supply"]
+        c = libparse.one(lib, "cell", CELL)
+        assert {libparse.attr(g, "when") for g in libparse.sub(c, "leakage_power")} == \
             {"A&!AN&SLEEP", "!A&AN&SLEEP", "!SLEEP"}
-        assert {g["args"][0] for g in liberty.sub(c, "pg_pin")} == {"VDD", "VSS", "VCC"}
-        assert {g["args"][0] for g in liberty.sub(c, "pin")} == {"A", "AN", "Y", "VBN", "SLEEP"}
+        assert {g["args"][0] for g in libparse.sub(c, "pg_pin")} == {"VDD", "VSS", "VCC"}
+        assert {g["args"][0] for g in libparse.sub(c, "pin")} == {"A", "AN", "Y", "VBN", "SLEEP"}
         for p in ("A", "AN", "VBN", "SLEEP"):
-            assert float(liberty.attr(liberty.one(c, "pin", p), "capacitance")) > 0
+            assert float(libparse.attr(libparse.one(c, "pin", p), "capacitance")) > 0
         for rel, sense in (("A", "positive_unate"), ("AN", "negative_unate")):
             t = liberty.timing_of(lib, CELL, rel)
-            assert liberty.attr(t, "timing_sense") == sense
+            assert libparse.attr(t, "timing_sense") == sense
             for k in liberty.TIME_TABLES:
-                i1, i2, rows = liberty.table(liberty.one(t, k))
+                i1, i2, rows = libparse.table(libparse.one(t, k))
                 assert len(i1) >= 5 and len(i2) >= 5
                 assert [round(x * liberty.NS, 15) for x in i1] == [round(x, 15) for x in s["input_transition"]]
                 assert [round(x * liberty.PF, 18) for x in i2] == [round(x, 18) for x in s["output_load"]]
@@ -166,7 +166,7 @@ def test_conventions(libs, spec):
         # the AN arc carries the A arc's measurements
         ta, tn = (liberty.timing_of(lib, CELL, r) for r in ("A", "AN"))
         for k in liberty.TIME_TABLES:
-            assert liberty.table(liberty.one(ta, k)) == liberty.table(liberty.one(tn, k))
+            assert libparse.table(libparse.one(ta, k)) == libparse.table(libparse.one(tn, k))
 
 
 def test_opensta_reads_without_warning(libs, tmp_path):
@@ -208,9 +208,9 @@ def test_independent_resimulation_passes(libs, meas):
 
 def test_specify_delays(libs):
     for path in libs.values():
-        lib = liberty.read(path)
+        lib = libparse.groups(path)
         t = liberty.timing_of(lib, CELL, "A")
-        i1, i2, rows = liberty.table(liberty.one(t, "cell_rise"))
+        i1, i2, rows = libparse.table(libparse.one(t, "cell_rise"))
         d = liberty.specify_delays(path, CELL, i1[2] * liberty.NS, i2[3] * liberty.PF)
         assert d["A"][0] == pytest.approx(rows[2][3] * liberty.NS, rel=1e-12)
         assert d["AN"] == d["A"]
@@ -329,12 +329,12 @@ def _leak(lines, when):
 def test_fault_min_for_max_corner(libs, meas, tmp_path):
     """The slow (max) file carrying the typical (min) file's tables."""
     bad = copy_lib(libs, "slow", tmp_path)
-    typ = liberty.read(libs["typical"])
+    typ = libparse.groups(libs["typical"])
     lines = _lines(bad)
     for rel in ("A", "AN"):
         t = liberty.timing_of(typ, CELL, rel)
         for k in liberty.TIME_TABLES:
-            rows = liberty.table(liberty.one(t, k))[2]
+            rows = libparse.table(libparse.one(t, k))[2]
             for r, row in enumerate(rows):
                 for c, v in enumerate(row):
                     set_entry(lines, "timing", rel, k, r, c, lambda _x, v=v: v)
@@ -391,7 +391,7 @@ def test_limit_compare_committed(libs, tmp_path, factor, passes):
 
 
 def _table_value(path, rel, table, r, c):
-    return liberty.table(liberty.one(liberty.timing_of(liberty.read(path), CELL, rel), table))[2][r][c]
+    return libparse.table(libparse.one(liberty.timing_of(libparse.groups(path), CELL, rel), table))[2][r][c]
 
 
 def _target(meas_v, rel, absl, factor):
@@ -424,9 +424,10 @@ def test_limit_xcheck(libs, meas, tmp_path, factor, passes):
 
     # off-grid interpolation, typical, arc A cell_rise: the four corners of the cell scaled
     s, ld = xcheck_lib.offgrid_point()
-    lib = liberty.read(libs["typical"])
-    i1, i2, rows = liberty.table(liberty.one(liberty.timing_of(lib, CELL, "A"), "cell_rise"))
-    interp = liberty.interp(i1, i2, rows, s / NS, ld / PF) * NS
+    lib = libparse.groups(libs["typical"])
+    i1, i2, rows = libparse.table(libparse.one(liberty.timing_of(lib, CELL, "A"), "cell_rise"))
+    interp = libparse.interp({"index_1": i1, "index_2": i2, "values": rows}, s / NS, ld / PF,
+                             inside=True) * NS
     m = meas["typical"]["tran"]["offgrid"]["cell_rise"]
     k = _target(m, xcheck_lib.OFF_REL, xcheck_lib.OFF_ABS, factor) / interp
     a = [n for n, x in enumerate(i1) if x * NS in xcheck_lib.OFFGRID_CELL[0] or
@@ -443,8 +444,8 @@ def test_limit_xcheck(libs, meas, tmp_path, factor, passes):
 
     # grid point (10 ps, 2 fF), slow, arc AN fall_transition (the 1 ps floor binds)
     s, ld = xcheck_lib.GRID_POINTS[0]
-    lib = liberty.read(libs["slow"])
-    i1, i2, _ = liberty.table(liberty.one(liberty.timing_of(lib, CELL, "AN"), "fall_transition"))
+    lib = libparse.groups(libs["slow"])
+    i1, i2, _ = libparse.table(libparse.one(liberty.timing_of(lib, CELL, "AN"), "fall_transition"))
     r = min(range(len(i1)), key=lambda n: abs(i1[n] * NS - s))
     c = min(range(len(i2)), key=lambda n: abs(i2[n] * PF - ld))
     m = meas["slow"]["tran"]["grid0"]["fall_transition"]
