@@ -182,7 +182,12 @@ _BAD = re.compile(r"\berror\b|abort|timestep too small|singular matrix|iteration
 def fallback_lines(lines: list[str]) -> set[int]:
     """Indices of "Dynamic gmin stepping failed" warnings that ngspice
     followed by a completed true gmin or source stepping (the operating point
-    was then found by the fallback) before any other stepping note."""
+    was then found by the fallback) before any other stepping note, and of
+    the "singular matrix" warnings printed inside that abandoned attempt
+    (after its "Starting dynamic gmin stepping" note): the operating point
+    comes from the fallback, not from the attempt.  Seen at the fast corner
+    on cml_bias_sleep's RC extraction (a metal sub-node between 0.5 and 6.7
+    Ohm wire resistors, 2026-12-17).  A singular matrix anywhere else fails."""
     ok = set()
     for i, line in enumerate(lines):
         if "dynamic gmin stepping failed" not in line.lower():
@@ -192,6 +197,14 @@ def fallback_lines(lines: list[str]) -> set[int]:
             if "stepping" in low:
                 if re.search(r"(true gmin|source) stepping completed", low):
                     ok.add(i)
+                    for j in range(i - 1, -1, -1):
+                        low_j = lines[j].lower()
+                        if "starting dynamic gmin stepping" in low_j:
+                            break
+                        if "stepping" in low_j:
+                            break                      # not inside one attempt: keep every line
+                        if "singular matrix" in low_j:
+                            ok.add(j)
                 if "starting" not in low:
                     break
     return ok

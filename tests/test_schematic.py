@@ -49,7 +49,7 @@ EXPECT = {
         "counts": {"sg13_hv_pmos": 2, "sg13_hv_nmos": 3, "rppd": 2, "ptap1": 1, "ntap1": 1},
         "sizes": {"MPU": (0.5e-6, 2e-6, 1), "MLS": (2e-6, 0.6e-6, 1), "MSW": (12e-6, 0.5e-6, 2),
                   "MREF": (6e-6, 0.6e-6, 2), "MPD": (1e-6, 0.6e-6, 1),
-                  "RREF1": (0.5e-6, 9.5e-6), "RREF2": (0.5e-6, 9.5e-6)}},
+                  "RREF1": (0.5e-6, 9.75e-6), "RREF2": (0.5e-6, 9.75e-6)}},
     "cml2cmos_x1": {
         "ports": ["A", "AN", "Y", "VBN", "VCC", "VSS", "VDD", "SLEEP"],
         "pass": ["VCC"], "internal": ["TAIL", "OUT", "DIO"], "ntap": "VDD",

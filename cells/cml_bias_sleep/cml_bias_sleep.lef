@@ -12,14 +12,14 @@ MACRO cml_bias_sleep
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_bias_sleep 0 0 ;
-  SIZE 15.36 BY 7.56 ;
+  SIZE 15.84 BY 7.56 ;
   SYMMETRY X ;
   PIN VBN
     DIRECTION OUTPUT ;
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.16 15.36 1.36 ;
+        RECT 0 1.16 15.84 1.36 ;
     END
   END VBN
   PIN SLEEP
@@ -27,7 +27,7 @@ MACRO cml_bias_sleep
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0 6.2 15.36 6.4 ;
+        RECT 0 6.2 15.84 6.4 ;
     END
   END SLEEP
   PIN VCC
@@ -36,7 +36,7 @@ MACRO cml_bias_sleep
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 7.34 15.36 7.78 ;
+        RECT 0 7.34 15.84 7.78 ;
     END
   END VCC
   PIN VSS
@@ -45,7 +45,7 @@ MACRO cml_bias_sleep
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 15.36 0.22 ;
+        RECT 0 -0.22 15.84 0.22 ;
     END
   END VSS
   PIN VDD
@@ -54,7 +54,7 @@ MACRO cml_bias_sleep
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.56 15.36 4 ;
+        RECT 0 3.56 15.84 4 ;
     END
   END VDD
   OBS
@@ -92,8 +92,8 @@ MACRO cml_bias_sleep
       RECT 11.33 5.97 11.62 5.995 ;
       RECT 11.895 5.295 12.205 5.605 ;
       RECT 12.86 4.71 13.36 7.34 ;
-      RECT 13.48 0.44 13.78 2.23 ;
-      RECT 14.44 0.22 14.94 0.885 ;
+      RECT 13.73 0.44 14.03 2.23 ;
+      RECT 14.69 0.22 15.19 0.885 ;
     LAYER Metal2 ;
       RECT 1.235 6.155 1.445 6.445 ;
       RECT 1.24 6.445 1.44 6.975 ;

@@ -80,7 +80,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 320 -100 0 0 {name=RREF1
 w=0.5e-6
-l=9.5e-6
+l=9.75e-6
 model=rppd
 body=SUB
 spiceprefix=X
@@ -90,7 +90,7 @@ value=0
 }
 C {sg13g2_pr/rppd.sym} 320 -10 0 0 {name=RREF2
 w=0.5e-6
-l=9.5e-6
+l=9.75e-6
 model=rppd
 body=SUB
 spiceprefix=X

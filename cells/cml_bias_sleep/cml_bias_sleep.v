@@ -10,6 +10,6 @@ module cml_bias_sleep (VBN, SLEEP, VCC, VSS, VDD);
   inout VCC, VSS, VDD;
   assign VBN = SLEEP;
   specify
-    (SLEEP => VBN) = (2006.62, 6809.80);
+    (SLEEP => VBN) = (2023.94, 6811.50);
   endspecify
 endmodule

@@ -76,20 +76,20 @@ list with everything else not yet built (`checklist.toml`, `make unmet`).
 |---|---|
 | `cml_buf_x1` | npn13G2 pair (Nx=1), rppd loads (0.5 x 1.2 um), sg13_hv_nmos tail (24/0.6 um, 6 fingers) on `VBN` |
 | `ecl_buf_x1` | the same pair and tail plus an npn13G2 emitter follower on each output, sg13_hv_nmos follower sources (6/0.6 um, 1/4 of the tail) on `VBN` |
-| `cml_bias_sleep` | the slice's tail reference: rppd resistor (2 x 9.5 um) from VCC through a thick-oxide pmos switch into a thick-oxide diode (1/4 of a tail) whose node is `VBN`; `SLEEP` low turns the switch off (a weak pull-up and a level-shifting nmos on VCC, no static current asleep) and a pull-down holds VBN at VSS |
+| `cml_bias_sleep` | the slice's tail reference: rppd resistor (2 x 9.75 um; 19 um left the fast corner's tail at 544 uA once the cell was extracted with its wire resistance) from VCC through a thick-oxide pmos switch into a thick-oxide diode (1/4 of a tail) whose node is `VBN`; `SLEEP` low turns the switch off (a weak pull-up and a level-shifting nmos on VCC, no static current asleep) and a pull-down holds VBN at VSS |
 | `cml2cmos_x1` | CML/ECL-to-CMOS converter: a thick-oxide nmos pair (sg13_hv_nmos 10/0.6 um) taking ecl_buf_x1's outputs, a thick-oxide tail (36/0.6 um) on `VBN`, a thin-oxide pmos mirror on VDD, a thin-oxide inverter to `Y`; `SLEEP` low turns the tail off and a thin-oxide pmos pulls the mirror output up, so `Y` is LOW in standby; its own NWell tied to VDD |
 | `slice_tap` | slice-end tap cell (ntap1 to VCC, ptap1 to VSS), every rail and track passing through; its LEF and Verilog come from the slice stage |
 
-Figures from `python -m nodebridge.build` (`make cells`) on 2026-12-17,
+Figures from `python -m nodebridge.build` (`make cells`) on 2026-12-18,
 post-layout, typical / slow corner (each cell's `datasheet.md` lists every
 figure with its run, schematic-level columns beside them):
 
 | figure | cml_buf_x1 | ecl_buf_x1 | cml_bias_sleep |
 |---|---|---|---|
-| size (um) | 20.16 x 7.56 | 36.00 x 7.56 | 15.36 x 7.56 |
-| least swing (limit 157.7 mV) | 305.4 / 321.9 mV | 304.5 / 321.2 mV | 297.4 / 226.4 mV (a cml_buf_x1 on its own bias) |
-| tail current | 408.6 / 400.4 uA (ideal 400 uA reference) | 408.6 / 400.4 uA | 398.0 / 281.5 uA |
-| delay, output rising / falling | 5.29 / 5.26 ps, 6.78 / 6.75 ps | 10.85 / 11.23 ps, 13.72 / 14.14 ps | wake-up 2.01 / 3.08 ns, turn-off 6.81 / 11.22 ns |
+| size (um) | 20.16 x 7.56 | 36.00 x 7.56 | 15.84 x 7.56 |
+| least swing (limit 157.7 mV) | 305.4 / 321.9 mV | 304.5 / 321.2 mV | 291.6 / 222.3 mV (a cml_buf_x1 on its own bias) |
+| tail current | 408.6 / 400.4 uA (ideal 400 uA reference) | 408.6 / 400.4 uA | 390.2 / 276.4 uA |
+| delay, output rising / falling | 5.29 / 5.26 ps, 6.78 / 6.75 ps | 10.85 / 11.23 ps, 13.72 / 14.14 ps | wake-up 2.02 / 3.11 ns, turn-off 6.81 / 11.22 ns |
 | max rate (alternating bits, swing above 157.7 mV) | 89.1 / 70.9 Gb/s | 47.3 / 40.6 Gb/s | - |
 | standby current, VCC / VDD | 0.23 pA / 0, 0.22 nA / 0 | 0.36 pA / 0, 0.42 nA / 0 | 0.98 pA / 0, 0.61 nA / 0 (with one cml_buf_x1 and its load) |
 
@@ -119,10 +119,10 @@ Liberty and from the same ngspice bench on the kit's schematic netlists, is
 in the datasheet.
 
 The slice `slice_tap | cml_bias_sleep | cml_buf_x1 | ecl_buf_x1 | cml2cmos_x1 | slice_tap`
-is 97.44 x 7.56 um; in a column of three (every other slice mirrored), kit
+is 97.92 x 7.56 um; in a column of three (every other slice mirrored), kit
 DRC is clean and kit LVS matches a positional reference.  With its own bias,
-its least swing is 296.6 / 225.2 mV, its CMOS output Y follows A (1.194 V /
-1.0 mV at typical) and it draws 1.10 mA from VCC and 0.25 mA from VDD awake
+its least swing is 290.8 / 221.1 mV, its CMOS output Y follows A (1.194 V /
+1.0 mV at typical) and it draws 1.08 mA from VCC and 0.25 mA from VDD awake
 (typical); asleep it draws 0.12 nA / 1.65 nA from all supplies (limit 1.0 uA,
 at both corners), with Y LOW.
 

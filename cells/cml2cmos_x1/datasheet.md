@@ -1,6 +1,6 @@
 # cml2cmos_x1 datasheet
 
-Written by `python -m nodebridge.build` on 2026-12-17 (nodebridge.views); every figure below comes from that run.
+Written by `python -m nodebridge.build` on 2026-12-18 (nodebridge.views); every figure below comes from that run.
 Post-layout columns: the klayout-pex netlist (2.5D, wire resistance and coupling capacitance (RC mode)); schematic columns: the xschem netlist of the same cell, the same benches.
 
 Area: 19.20 um x 7.56 um = 145.15 um2.
@@ -61,7 +61,7 @@ OpenSTA (nodebridge.sta, spec/timing.toml [sta]): the converter drives a kit sg1
 
 Runs:
 
-- typical: `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2.1 V), 2026-12-17
-- slow: `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.89 V), 2026-12-17
-- typical (schematic): `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2.1 V), 2026-12-17
-- slow (schematic): `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.89 V), 2026-12-17
+- typical: `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2.1 V), 2026-12-18
+- slow: `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.89 V), 2026-12-18
+- typical (schematic): `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2.1 V), 2026-12-18
+- slow (schematic): `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.89 V), 2026-12-18

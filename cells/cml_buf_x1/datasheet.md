@@ -1,6 +1,6 @@
 # cml_buf_x1 datasheet
 
-Written by `python -m nodebridge.build` on 2026-12-17 (nodebridge.views); every figure below comes from that run.
+Written by `python -m nodebridge.build` on 2026-12-18 (nodebridge.views); every figure below comes from that run.
 Post-layout columns: the klayout-pex netlist (2.5D, coupling capacitance only: klayout-pex's RC mode cannot model the npn13G2 layer); schematic columns: the xschem netlist of the same cell, the same benches.
 
 Area: 20.16 um x 7.56 um = 152.41 um2.
@@ -27,7 +27,7 @@ Design (from the cell's description, cells/cml_buf_x1/cell.toml): cml_buf_x1: np
 
 Runs:
 
-- typical: `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2.1 V), 2026-12-17
-- slow: `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.89 V), 2026-12-17
-- typical (schematic): `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2.1 V), 2026-12-17
-- slow (schematic): `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.89 V), 2026-12-17
+- typical: `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2.1 V), 2026-12-18
+- slow: `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.89 V), 2026-12-18
+- typical (schematic): `python -m nodebridge.build`, corner typical (mos_tt, hbt_typ, res_typ, 27 C, CML supply 2.1 V), 2026-12-18
+- slow (schematic): `python -m nodebridge.build`, corner slow (mos_ss, hbt_wcs, res_wcs, 125 C, CML supply 1.89 V), 2026-12-18
