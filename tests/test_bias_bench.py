@@ -54,7 +54,13 @@ for _c in CORNERS:
 NETLIST_FAULTS = {
     "bias_nl_msw_gate_open.patch": "XMSW: msw_g",
     "bias_nl_mpd_gate_open.patch": "XMPD: mpd_g",
-    "bias_nl_msw_gate_vss.patch": {"vbn_sleep", "tail_off", "standby", "timing"},
+    # the switch always on: asleep, MPD holds VBN at 0.59 V against the
+    # reference current and the tail leaks 2.84 uA, 0.74 % of its awake
+    # 383 uA (typical, schematic level, 2 x 9.75 um reference, 2026-12-18),
+    # so the turn-off time (tail below 1 % of awake) is measured and the
+    # timing term passes; with the 19 um reference the leak stayed above 1 %
+    # and the timing term failed too
+    "bias_nl_msw_gate_vss.patch": {"vbn_sleep", "tail_off", "standby"},
     "bias_nl_msw_gate_vcc.patch": {"itail", "swing", "timing"},
     "bias_nl_mpd_gate_vss.patch": {"vbn_sleep"},
     "bias_nl_mpd_gate_vcc.patch": {"itail", "swing"},
