@@ -122,13 +122,18 @@ def compare_point(spec: dict | None = None) -> tuple[float, float]:
     return float(c["input_transition"]), float(c["output_load"])
 
 
-def arc(lib: dict, cell: str) -> dict:
-    """The single input -> output arc of a one-input kit cell:
+def arc(lib: dict, cell: str, input_pin: str | None = None) -> dict:
+    """The single input -> output arc of a one-input kit cell, or of the
+    input `input_pin` of a cell with several inputs:
     {"input", "output", "timing", "power", "sense"}."""
     if cell not in lib["cells"]:
         raise SimError(f"no cell {cell} in {lib['name']}")
     pins = lib["cells"][cell]["pins"]
     ins = [p for p, d in pins.items() if d["direction"] == "input"]
+    if input_pin is not None:
+        if input_pin not in ins:
+            raise SimError(f"{cell}: no input pin {input_pin} (inputs {ins})")
+        ins = [input_pin]
     outs = [p for p, d in pins.items() if d["direction"] == "output"]
     if len(ins) != 1 or len(outs) != 1:
         raise SimError(f"{cell}: needs one input and one output pin, has {ins} / {outs}")
@@ -147,9 +152,14 @@ def arc(lib: dict, cell: str) -> dict:
 def from_liberty(cell: str, corner: str, spec: dict | None = None) -> dict:
     """The figures of a kit cell from the kit Liberty of `corner` at the compare point."""
     lib = kit_library(corner)
-    si = libparse.to_si(lib)
     tin, cl = compare_point(spec)
-    a = arc(lib, cell)
+    return figures_at(lib, cell, arc(lib, cell), tin, cl)
+
+
+def figures_at(lib: dict, cell: str, a: dict, tin: float, cl: float) -> dict:
+    """The figures of `cell`'s arc `a` (arc()) in the parsed library `lib`
+    at input transition tin (s) and load cl (F)."""
+    si = libparse.to_si(lib)
     x1, x2 = tin / si["time_s"], cl / si["cap_F"]
     need_t = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     need_p = ("rise_power", "fall_power")

@@ -256,22 +256,18 @@ def _pin(g, templates, what):
         p[k] = _opt_num(g, k, what)
     p["timing"], p["internal_power"] = [], []
     for sub in g.groups:
-        if sub.kind == "timing":
+        if sub.kind in ("timing", "internal_power"):
             tables = {}
             for tg in sub.groups:
                 if tg.kind in tables:
-                    raise LibertyError(f"{what}: line {tg.line}: {tg.kind} twice in one timing group")
-                tables[tg.kind] = _table(tg, templates, f"{what}.timing.{tg.kind}")
+                    raise LibertyError(f"{what}: line {tg.line}: {tg.kind} twice in one {sub.kind} group")
+                tables[tg.kind] = _table(tg, templates, f"{what}.{sub.kind}.{tg.kind}")
+        if sub.kind == "timing":
             p["timing"].append({"related_pin": sub.attr("related_pin"),
                                 "timing_sense": sub.attr("timing_sense"),
                                 "timing_type": sub.attr("timing_type") or "combinational",
                                 "when": sub.attr("when"), "tables": tables})
         elif sub.kind == "internal_power":
-            tables = {}
-            for tg in sub.groups:
-                if tg.kind in tables:
-                    raise LibertyError(f"{what}: line {tg.line}: {tg.kind} twice in one internal_power")
-                tables[tg.kind] = _table(tg, templates, f"{what}.internal_power.{tg.kind}")
             p["internal_power"].append({"related_pin": sub.attr("related_pin"),
                                         "when": sub.attr("when"), "tables": tables})
     return p

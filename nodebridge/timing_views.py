@@ -135,25 +135,16 @@ def kit_stage(cell, spec, shared, corners, out, results):
 
 def own_liberty(path, name, tin, load):
     """The converter's figures at the comparison point from its own Liberty
-    file, the keys of kitcells.from_liberty (leakage_W: mean of the awake
-    states, the static power of the current-mode front end)."""
+    file (kitcells.figures_at on its A arc); leakage_W is the mean of the
+    awake states, the static power of the current-mode front end, not
+    the file's cell_leakage_power (which averages in the standby state)."""
     lib = libparse.parse(path)
-    si = libparse.to_si(lib)
-    cellg = lib["cells"][name]
-    y = cellg["pins"]["Y"]
-    arc = next(t for t in y["timing"] if t["related_pin"] == "A")
-    x1, x2 = tin / si["time_s"], load / si["cap_F"]
-    v = {k: libparse.interp(arc["tables"][k], x1, x2) * si["time_s"]
-         for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    pw = next(p for p in y["internal_power"] if p["related_pin"] == "A")
-    e = {k: libparse.interp(pw["tables"][k], x1, x2) * si["energy_J"] for k in ("rise_power", "fall_power")}
-    awake = [l["value"] * si["leakage_W"] for l in cellg["leakage"] if l["when"] and "SLEEP" in l["when"]
-             and not l["when"].startswith("!SLEEP")]
-    return {"area_um2": cellg["area"], "tpd_rise_s": v["cell_rise"], "tpd_fall_s": v["cell_fall"],
-            "trise_s": v["rise_transition"], "tfall_s": v["fall_transition"],
-            "energy_rise_J": e["rise_power"], "energy_fall_J": e["fall_power"],
-            "energy_cycle_J": e["rise_power"] + e["fall_power"],
-            "leakage_W": sum(awake) / len(awake) if awake else None}
+    f = kitcells.figures_at(lib, name, kitcells.arc(lib, name, "A"), tin, load)
+    awake = {w: v for w, v in f["leakage_states_W"].items() if w and not w.startswith("!SLEEP")}
+    if not awake:
+        raise kitcells.SimError(f"{path}: no awake leakage states")
+    f["leakage_W"], f["leakage_source"] = sum(awake.values()) / len(awake), "mean_of_awake_states"
+    return f
 
 
 def run(cell, spec, shared, out, results):

@@ -130,6 +130,18 @@ def _mos_limits(s: dict) -> dict:
             "hv": ("mos_hv_max", s["limits"]["mos_hv_max"])}
 
 
+def _mos_asleep(corner, fig, mos_lim):
+    """MOS limit failures of one corner asleep (standby) and with one supply
+    off (vdd_off, vcc_off); raises on a missing or extra supply-off case."""
+    out = _mos_oxide_dict(corner, "standby", fig["mos_standby_V"], mos_lim)
+    off = fig["mos_supply_off_V"]
+    if set(off) != {"vdd_off", "vcc_off"}:
+        raise ValueError(f"corner {corner}: supply-off cases {sorted(off)}")
+    for case in ("vdd_off", "vcc_off"):
+        out += _mos_oxide_dict(corner, case, off[case], mos_lim)
+    return out
+
+
 def _mos_oxide_dict(corner: str, what: str, volts: dict, limits: dict) -> list[str]:
     """Failures of one {oxide: V} dict against the oxide limits."""
     if not volts:
@@ -205,12 +217,7 @@ def judge(figures_by_corner: dict, spec: dict, cell: dict) -> list[str]:
             failures.append(f"MOS: corner {corner} {dev}: {v:.4f} V > {name} {lim:.4f} V (awake)")
 
     for corner, fig in figures_by_corner.items():
-        failures += _mos_oxide_dict(corner, "standby", fig["mos_standby_V"], mos_lim)
-        off = fig["mos_supply_off_V"]
-        if set(off) != {"vdd_off", "vcc_off"}:
-            raise ValueError(f"corner {corner}: supply-off cases {sorted(off)}")
-        for case in ("vdd_off", "vcc_off"):
-            failures += _mos_oxide_dict(corner, case, off[case], mos_lim)
+        failures += _mos_asleep(corner, fig, mos_lim)
 
         region, expected = fig["hbt_region"], fig["hbt_expected"]
         if not region or set(region) != set(expected):
@@ -388,12 +395,7 @@ def judge_c2c(figures_by_corner: dict, spec: dict, cell: dict) -> list[str]:
             name, lim = mos_lim[ox]
             if not v <= lim:
                 failures.append(f"MOS: corner {corner} {dev}: {v:.4f} V > {name} {lim:.4f} V (awake)")
-        failures += _mos_oxide_dict(corner, "standby", fig["mos_standby_V"], mos_lim)
-        off = fig["mos_supply_off_V"]
-        if set(off) != {"vdd_off", "vcc_off"}:
-            raise ValueError(f"corner {corner}: supply-off cases {sorted(off)}")
-        for case in ("vdd_off", "vcc_off"):
-            failures += _mos_oxide_dict(corner, case, off[case], mos_lim)
+        failures += _mos_asleep(corner, fig, mos_lim)
 
         parts = _finite({k: fig[k] for k in ("istandby_vcc_A", "istandby_vdd_A")})
         total = abs(parts["istandby_vcc_A"]) + abs(parts["istandby_vdd_A"])
