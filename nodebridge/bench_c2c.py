@@ -84,9 +84,8 @@ Figures of one corner (SI units), DUT only unless said:
   max_rate_bps  highest bit rate of an alternating 1010... pattern (from the
                 ideal source, through DRV when given) at which V(Y) still
                 goes above FUNC_HIGH x VDD and below FUNC_LOW x VDD in every
-                measured period: bench_cml.max_rate_search (fixed count: two
-                bound runs, bench_cml.RATE_STEPS bisections between
-                bench_cml.RATE_LO_BPS and RATE_HI_BPS) on the margin
+                measured period: bench_cml.max_rate_search (fixed count:
+                RATE_STEPS halvings between RATE_LO_BPS and RATE_HI_BPS) on the margin
                 min over periods of min(max V(Y) - FUNC_HIGH VDD,
                 FUNC_LOW VDD - min V(Y)), passing when > 0; max_rate_steps
                 the (rate, margin) runs in order
@@ -98,7 +97,7 @@ import math
 import re
 from pathlib import Path
 
-from nodebridge import bench_cml, sim, verdict
+from nodebridge import bench_cml, graph, sim, verdict
 from nodebridge.sim import (MOS_MODELS, SimError, corner_settings, first_edge, lib_lines,
                             oxide, parse_measurements, plateau, pwl, read_subckt, runs)
 from nodebridge.spec import load_cell
@@ -122,6 +121,13 @@ FUNC_LOW = verdict.C2C_FUNC_LOW
 OP_GMIN = bench_cml.OP_GMIN
 OP_VBN_TOL_V = bench_cml.OP_VBN_TOL_V
 OP_CASES = ("standby", "vdd_off", "vcc_off")
+# The search's bounds and halvings: 4 to 16 Gb/s in 8 halvings of log(rate),
+# the grid of bench_cml's 1 to 256 Gb/s in 10 (steps of 1/128 octave): the
+# same points and the same last bracket, so the same rate, where it lies
+# between 4 and 16 Gb/s (this cell's max rate was 4.6 to 7.3 Gb/s over
+# corners and levels, 2026-12-18; a rate outside raises).  Its run at the
+# 256 Gb/s bound took 7.5 min post-layout at the slow corner, 2026-12-18.
+RATE_LO_BPS, RATE_HI_BPS, RATE_STEPS = 4e9, 16e9, 8
 # max-rate decks: settling, measured periods, edges and steps (fractions of a bit)
 RATE_SETTLE_BITS = 16
 RATE_SETTLE_S = 2e-9
@@ -407,20 +413,37 @@ def run_corner(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
     stem = f"{cell}_{corner}"
     cs = corner_settings(spec, corner)
 
-    plan = tran_plan(stages, spec, corner)
-    text = deck(stages, cell, corner, spec, "tran", plan["lines"], BITS, BIT_PERIOD, EDGE,
-                TSTEP, TMAXSTEP)
-    out = tran_figures(parse_measurements(sim.run_deck(ngspice, run_dir, stem, text),
-                                          plan["names"]), plan)
-    out["driver"] = f"{DRIVER_CELL} netlist" if driver is not None else "ideal ECL sources"
+    def tran():
+        plan = tran_plan(stages, spec, corner)
+        text = deck(stages, cell, corner, spec, "tran", plan["lines"], BITS, BIT_PERIOD, EDGE,
+                    TSTEP, TMAXSTEP)
+        return tran_figures(parse_measurements(sim.run_deck(ngspice, run_dir, stem, text),
+                                               plan["names"]), plan)
 
     op = op_plan(stages)
-    vals = {}
-    for case in OP_CASES:
+
+    def op_case(case):
         log = sim.run_deck(ngspice, run_dir, f"{stem}_{case}",
                            deck(stages, cell, corner, spec, case, op["lines"]))
-        vals[case] = parse_measurements(log, op["names"])
-        op_check(vals[case], case)
+        v = parse_measurements(log, op["names"])
+        op_check(v, case)
+        return v
+
+    def rate():
+        def margin_at(r):
+            p = rate_plan(stages, spec, corner, r)
+            text = deck(stages, cell, corner, spec, "rate", p["lines"], p["bits"], p["bit"],
+                        RATE_EDGE * p["bit"], RATE_STEP * p["bit"], RATE_STEP * p["bit"])
+            log = sim.run_deck(ngspice, run_dir, bench_cml.rate_stem(stem, r), text)
+            return rate_margin(parse_measurements(log, p["names"]), cs["vdd"])
+        return bench_cml.max_rate_search(margin_at, 0.0, RATE_LO_BPS, RATE_HI_BPS, RATE_STEPS)
+
+    # the transient, the operating points and the max-rate search side by side
+    parts = graph.points(lambda f: f(), [tran, lambda: graph.points(op_case, OP_CASES)]
+                         + ([rate] if max_rate else []))
+    out = parts[0]
+    out["driver"] = f"{DRIVER_CELL} netlist" if driver is not None else "ideal ECL sources"
+    vals = dict(zip(OP_CASES, parts[1]))
     sb = vals["standby"]
     if not sb["op_icc"] >= 0:
         raise SimError(f"standby VCC pin current {sb['op_icc']:.4g} A is negative")
@@ -437,15 +460,5 @@ def run_corner(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         out["mos_supply_off_V"][case], out["mos_supply_off_at"][case] = op_mos(vals[case], op)
 
     if max_rate:
-        count = [0]
-
-        def margin_at(rate):
-            p = rate_plan(stages, spec, corner, rate)
-            text = deck(stages, cell, corner, spec, "rate", p["lines"], p["bits"], p["bit"],
-                        RATE_EDGE * p["bit"], RATE_STEP * p["bit"], RATE_STEP * p["bit"])
-            log = sim.run_deck(ngspice, run_dir, f"{stem}_rate{count[0]:02d}", text)
-            count[0] += 1
-            return rate_margin(parse_measurements(log, p["names"]), cs["vdd"])
-
-        out["max_rate_bps"], out["max_rate_steps"] = bench_cml.max_rate_search(margin_at, 0.0)
+        out["max_rate_bps"], out["max_rate_steps"] = parts[2]
     return out

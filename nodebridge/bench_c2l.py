@@ -115,7 +115,7 @@ import math
 import re
 from pathlib import Path
 
-from nodebridge import bench_cml, sim
+from nodebridge import bench_cml, graph, sim
 from nodebridge.bench_cml import _greatest, _least
 from nodebridge.sim import (HBT_MODELS, MOS_MODELS, SimError, corner_settings, first_edge,
                             lib_lines, mos_opvar, number, oxide, parse_measurements, plateau, pwl,
@@ -142,9 +142,9 @@ RATE_EDGE = bench_cml.RATE_EDGE
 RATE_STEP = bench_cml.RATE_STEP
 # The search's bounds and bisections: 4 to 64 Gb/s (this cell's max rate was
 # 11.9 to 40.8 Gb/s over corners and levels, 2026-12-18; a rate outside
-# raises), 8 bisections of log(rate): within 16^(1/256) - 1 = 1.1 % below
-# the true value, in ten runs where bench_cml's 1 to 256 Gb/s and 10 took
-# twelve (a post-layout run takes about 25 s; CI must end within 60 minutes).
+# raises), 8 halvings of log(rate): within 16^(1/256) - 1 = 1.1 % below
+# the true value, in 9 runs in seven rounds (bench_cml.max_rate_search; a
+# post-layout run takes about 25 s).
 RATE_LO_BPS, RATE_HI_BPS, RATE_STEPS = 4e9, 64e9, 8
 
 # case -> (VCC on, VDD on, A, SLEEP, bias on); A and SLEEP are logic levels of VDD
@@ -676,31 +676,36 @@ def run_corner(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path, loa
     steer = steering_limit(spec["supply"]["cml"]["steer_temp"])
     edge = input_edge(spec)
 
-    plan = tran_plan(sts, spec, corner)
-    text = deck(sts, cell, corner, spec, "tran", plan["control"], BITS, BIT_PERIOD, edge,
-                TSTEP, TMAXSTEP, saves=plan["saves"])
-    out = tran_figures(parse_measurements(sim.run_deck(ngspice, run_dir, f"{stem}_tran", text),
-                                          plan["names"]), plan, steer)
+    def tran():
+        plan = tran_plan(sts, spec, corner)
+        text = deck(sts, cell, corner, spec, "tran", plan["control"], BITS, BIT_PERIOD, edge,
+                    TSTEP, TMAXSTEP, saves=plan["saves"])
+        return tran_figures(parse_measurements(sim.run_deck(ngspice, run_dir, f"{stem}_tran", text),
+                                               plan["names"]), plan, steer)
     op = op_plan(sts, spec, corner)
-    by_case = {}
-    for case in CASES:
+
+    def op_case(case):
         log = sim.run_deck(ngspice, run_dir, f"{stem}_{_tag(case)}",
                            deck(sts, cell, corner, spec, case, op["control"]))
-        by_case[case] = parse_measurements(log, op["names"])
-    case_figures(out, by_case, op)
-    out["load"] = f"{LOAD_CELL} netlist"
-    out["input_slew_s"] = edge * SLEW_FRACTION
+        return parse_measurements(log, op["names"])
 
-    if max_rate:
-        count = [0]
-
-        def swing_at(rate):
-            p = rate_plan(spec, corner, rate)
+    def rate():
+        def swing_at(r):
+            p = rate_plan(spec, corner, r)
             text = deck(sts, cell, corner, spec, "rate", p["control"], p["bits"], p["bit"],
                         RATE_EDGE * p["bit"], RATE_STEP * p["bit"], RATE_STEP * p["bit"])
-            log = sim.run_deck(ngspice, run_dir, f"{stem}_rate{count[0]:02d}", text)
-            count[0] += 1
+            log = sim.run_deck(ngspice, run_dir, bench_cml.rate_stem(stem, r), text)
             return bench_cml.rate_swing(parse_measurements(log, p["names"]))
-        out["max_rate_bps"], out["max_rate_steps"] = bench_cml.max_rate_search(
-            swing_at, steer, RATE_LO_BPS, RATE_HI_BPS, RATE_STEPS)
+        return bench_cml.max_rate_search(swing_at, steer, RATE_LO_BPS, RATE_HI_BPS, RATE_STEPS)
+
+    # the transient, the operating points and the max-rate search side by side
+    cases = list(CASES)
+    parts = graph.points(lambda f: f(), [tran, lambda: graph.points(op_case, cases)]
+                         + ([rate] if max_rate else []))
+    out = parts[0]
+    case_figures(out, dict(zip(cases, parts[1])), op)
+    out["load"] = f"{LOAD_CELL} netlist"
+    out["input_slew_s"] = edge * SLEW_FRACTION
+    if max_rate:
+        out["max_rate_bps"], out["max_rate_steps"] = parts[2]
     return out

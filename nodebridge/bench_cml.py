@@ -44,12 +44,15 @@ starting with 1, with linear edges (0-100 %) of RATE_EDGE of a bit; after
 settling bits (at least RATE_SETTLE_BITS and at least RATE_SETTLE_S long)
 RATE_MEAS_PERIODS periods are measured; the least swing is the least, over
 those periods, of the period's greatest V(Y)-V(YN) and of minus its least
-(rate_swing).  Search (max_rate_search): one run at RATE_LO_BPS (must
-exceed the limit), one at RATE_HI_BPS (must not), then RATE_STEPS bisections
-of log(rate) between them; the figure is the highest rate that passed (below
-the true value by at most a factor (RATE_HI_BPS/RATE_LO_BPS)^(2^-RATE_STEPS),
-0.54 %), max_rate_steps every (rate, least swing) run.  A fixed count of
-runs, no time limit.
+(rate_swing).  Search (max_rate_search), in rounds: a grid of three
+points between RATE_LO_BPS and RATE_HI_BPS side by side, then one point a
+round in the bracket, RATE_STEPS halvings of log(rate) in all (the rates a
+bisection of as many steps reaches); a bound is run only when the last
+bracket ends on it (RATE_LO_BPS must exceed the limit, RATE_HI_BPS must
+not); the figure is the highest rate that passed (below the true value by
+at most a factor (RATE_HI_BPS/RATE_LO_BPS)^(2^-RATE_STEPS), 0.54 %),
+max_rate_steps every (rate, least swing) run.  A fixed count of runs (11,
+and a bound where the bracket ends on it), no time limit.
 
 Figures of one corner (SI units):
   states        {"A=1": {Y, YN, <internal nets>, "itail"}, "A=0": {...}}: DUT
@@ -120,7 +123,7 @@ import math
 import re
 from pathlib import Path
 
-from nodebridge import sim, verdict
+from nodebridge import graph, sim, verdict
 from nodebridge.sim import (HBT_MODELS, MOS_MODELS, MOS_PAIRS, SimError, corner_settings,
                             fill_template, first_edge, lib_lines, mos_opvar, number, oxide,
                             parse_measurements, plateau, pwl, read_subckt, runs)
@@ -152,7 +155,11 @@ OP_CASES = {             # deck -> (CML supply on, CMOS supply on)
 # Max-rate search (max_rate_search): fixed bounds, fixed number of steps.
 RATE_LO_BPS = 1e9
 RATE_HI_BPS = 256e9
-RATE_STEPS = 10          # bisections of log(rate) after the two bound runs
+RATE_STEPS = 10          # halvings of log(rate) between the two bounds
+RATE_GRID_HALVINGS = 2   # the first round: three points side by side
+RATE_ROUND_HALVINGS = 1  # each further round: one point (the build's slots are
+                         # full while the searches run: a point more per round
+                         # lengthens the build; see README, "The build as one graph")
 RATE_SETTLE_BITS = 16    # alternating 1010..., starting with 1: settling bits,
 RATE_SETTLE_S = 200e-12  # at least this long, then
 RATE_MEAS_PERIODS = 4    # 4 periods (8 bits) measured
@@ -760,37 +767,51 @@ def rate_swing(values: dict) -> float:
     return min(sw)
 
 
+def rate_stem(stem: str, rate: float) -> str:
+    """The deck name of one point of the max-rate search, by its rate."""
+    return f"{stem}_rate_{rate / 1e9:.6f}G"
+
+
 def max_rate_search(swing_at, limit: float, lo_bps: float = RATE_LO_BPS, hi_bps: float = RATE_HI_BPS,
-                    steps: int = RATE_STEPS) -> tuple[float, list]:
+                    steps: int = RATE_STEPS, grid: int = RATE_GRID_HALVINGS,
+                    per_round: int = RATE_ROUND_HALVINGS) -> tuple[float, list]:
     """Highest rate of the alternating pattern whose least swing exceeds limit.
 
-    swing_at(rate) -> least swing (V).  Fixed count: one run at lo_bps (must
-    pass), one at hi_bps (must fail), then `steps` bisections of log(rate)
-    between the highest passing and the lowest failing rate (defaults
-    RATE_LO_BPS, RATE_HI_BPS, RATE_STEPS).
-    Returns (the highest rate that passed, [(rate, swing), ...] in run order);
-    SimError when a bound gives the wrong answer (the rate lies outside the
-    bounds).  Assumes the least swing falls as the rate rises."""
-    runs = []
-
-    def passes(rate):
-        s = swing_at(rate)
-        runs.append((rate, s))
-        return s > limit
-
-    if not passes(lo_bps):
-        raise SimError(f"least swing {runs[-1][1]:.4g} V at {lo_bps:g} bit/s is not above "
-                       f"{limit:.4g} V: the max rate is below the search's lower bound")
-    if passes(hi_bps):
-        raise SimError(f"least swing {runs[-1][1]:.4g} V at {hi_bps:g} bit/s is above "
-                       f"{limit:.4g} V: the max rate is above the search's upper bound")
-    lo, hi = lo_bps, hi_bps
-    for _ in range(steps):
-        mid = math.sqrt(lo * hi)
-        if passes(mid):
-            lo = mid
-        else:
-            hi = mid
+    swing_at(rate) -> least swing (V); the points of a round run side by
+    side (nodebridge.graph.points), so it must name its run folders or
+    decks by the rate.  Fixed count, in rounds: the first round (the grid)
+    runs the 2^grid - 1 points that split log(rate) between lo_bps and
+    hi_bps into 2^grid equal parts; each further round splits the bracket
+    (the highest passing point below the lowest failing one, and that
+    failing point; a bound stands for a pass below and a fail above) into
+    2^per_round parts, until `steps` halvings of log(hi_bps / lo_bps) are
+    done (a last round may split in fewer parts).  The points are those a
+    bisection of `steps` halvings could visit, and the bracket after the
+    last round is the one it reaches when the swing falls as the rate
+    rises: the same rate.  A bound is run only when the last bracket ends
+    on it (lo_bps must pass, hi_bps must fail): a bracket between two run
+    points has a pass below it and a fail above it already.
+    Returns (the lower end of the last bracket, [(rate, swing), ...] round
+    by round, rates rising, then the bound runs); SimError when a bound
+    gives the wrong answer (the rate lies outside the bounds)."""
+    runs, lo, hi, done, first = [], lo_bps, hi_bps, 0, True
+    while done < steps:
+        b = min(grid if first else per_round, steps - done)
+        inner = [lo * (hi / lo) ** (k / 2 ** b) for k in range(1, 2 ** b)]
+        swings = graph.points(swing_at, inner)
+        runs += list(zip(inner, swings))
+        pts = [(lo, True)] + [(r, s > limit) for r, s in zip(inner, swings)] + [(hi, False)]
+        i = next(k for k, (_, ok) in enumerate(pts) if not ok)
+        lo, hi, done, first = pts[i - 1][0], pts[i][0], done + b, False
+    ends = [r for r in (lo_bps, hi_bps) if r in (lo, hi)]
+    for r, s in zip(ends, graph.points(swing_at, ends)):
+        runs.append((r, s))
+        if r == lo_bps and not s > limit:
+            raise SimError(f"least swing {s:.4g} V at {lo_bps:g} bit/s is not above "
+                           f"{limit:.4g} V: the max rate is below the search's lower bound")
+        if r == hi_bps and s > limit:
+            raise SimError(f"least swing {s:.4g} V at {hi_bps:g} bit/s is above "
+                           f"{limit:.4g} V: the max rate is above the search's upper bound")
     return lo, runs
 
 
@@ -804,29 +825,34 @@ def run_corner(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
     run_dir = sim.prepare_run_dir(Path(run_dir))
     stem = f"{cell}_{corner}"
 
-    plan = tran_plan(stages, spec, corner)
-    log = sim.run_deck(ngspice, run_dir, stem, make_deck(stages, cell, corner, plan))
-    out = figures(parse_measurements(log, plan["names"]), plan)
+    def tran():
+        plan = tran_plan(stages, spec, corner)
+        log = sim.run_deck(ngspice, run_dir, stem, make_deck(stages, cell, corner, plan))
+        return figures(parse_measurements(log, plan["names"]), plan)
 
-    op_values, op_plans = {}, {}
-    for case in OP_CASES:
+    def op(case):
         p = op_plan(stages, spec, corner, case)
         log = sim.run_deck(ngspice, run_dir, f"{stem}_{case}", make_deck(stages, cell, corner, p))
-        op_values[case], op_plans[case] = parse_measurements(log, p["names"]), p
-    out.update(standby_figures(op_values["standby"], op_plans["standby"]))
-    out.update(supply_off_figures(op_values, op_plans))
+        return parse_measurements(log, p["names"]), p
 
-    if max_rate:
-        count = [0]
+    def rate():
         rate_stages = bench_stages(desc, spec, Path(dut), driver, rate=True)
 
-        def swing_at(rate):
-            p = rate_plan(rate_stages, spec, corner, rate)
-            log = sim.run_deck(ngspice, run_dir, f"{stem}_rate{count[0]:02d}",
-                               make_deck(rate_stages, cell, corner, p))
-            count[0] += 1
+        def swing_at(r):
+            p = rate_plan(rate_stages, spec, corner, r)
+            log = sim.run_deck(ngspice, run_dir, rate_stem(stem, r), make_deck(rate_stages, cell, corner, p))
             return rate_swing(parse_measurements(log, p["names"]))
 
         limit = steering_limit(spec["supply"]["cml"]["steer_temp"])
-        out["max_rate_bps"], out["max_rate_steps"] = max_rate_search(swing_at, limit)
+        return max_rate_search(swing_at, limit)
+
+    # the transient, the operating points and the max-rate search side by side
+    parts = graph.points(lambda f: f(), [tran, lambda: graph.points(op, OP_CASES)] + ([rate] if max_rate else []))
+    out = parts[0]
+    ops = dict(zip(OP_CASES, parts[1]))
+    op_values, op_plans = {c: v for c, (v, _) in ops.items()}, {c: p for c, (_, p) in ops.items()}
+    out.update(standby_figures(op_values["standby"], op_plans["standby"]))
+    out.update(supply_off_figures(op_values, op_plans))
+    if max_rate:
+        out["max_rate_bps"], out["max_rate_steps"] = parts[2]
     return out

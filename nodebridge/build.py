@@ -1,7 +1,9 @@
-"""Build every cell through every sign-off stage, then the slice; each stage
-leaves its reports in a numbered folder of build/<cell>/ (build/slice/):
+"""Build every cell through every sign-off stage, then the slice and the
+routed block, as one graph of jobs over all cores (nodebridge.graph).  Each
+stage leaves its reports in a numbered folder of build/<cell>/
+(build/slice/, build/block/):
 
-  <cell>.gds, <cell>_array.gds   01 drawing (and the tap cell's GDS)
+  <cell>.gds, <cell>_array.gds   01 drawing (the tap cell: build/slice_tap/)
   01_netlist/                    xschem netlists (LVS reference, simulation)
   02_drc/<top>/                  kit DRC of the cell, the tap cell, the array
   03_lvs/<top>/                  kit LVS of the cell, the tap cell, the array
@@ -9,288 +11,242 @@ leaves its reports in a numbered folder of build/<cell>/ (build/slice/):
   05_sim/<corner>[_schematic]/   bench per corner, post-layout and schematic level
   06_xcheck/<corner>[_schematic]/  independent second bench, the same runs
   07_views/                      LEF, Verilog, datasheet, results.json (and the
-                                 converter's Liberty files, 07_views/liberty/)
+                                 Liberty files, 07_views/liberty/)
   08_kitxor/                     XOR against every cell of the kit's standard cells
 
-The cells are built in the order of CELLS: a bench that needs another cell's
-netlist (ecl_buf_x1 is driven by cml_buf_x1; cml_bias_sleep biases a
-cml_buf_x1 tail; cmos2cml_x1 is loaded by one) comes after it.  Then the
-slice (build/slice/): the slice row SLICE in a column of three slices, its
-kit DRC and LVS, the slice bench on the cells' netlists joined, and the
-standby gate.  Last the routed block (build/block/, nodebridge.block_flow):
-OpenROAD-flow-scripts on block/nb_block.v with the cells' LEF, Liberty and
-GDS, the merged GDS in the kit's DRC and LVS, OpenSTA at the CI corners.
+The graph (function `graph`, the one place it is written): per cell
 
-Usage: python -m nodebridge.build [CELL ...] [--corners ci|all] [--out build] [--no-slice] [--no-block]
+  draw <- slice_tap draw          netlist
+  picture, kitxor, drc:<top> x3 <- draw
+  lvs:<top> x3 <- draw, netlist   pex <- draw, tools kpex (klayout-pex's venv, installed once)
+  sim|xcheck:<corner>[_schematic] <- pex (post-layout) or netlist (schematic),
+                                     and the same job of the driver or load cell (kinds.DRIVER)
+  verdict <- every sim and xcheck job of the cell
+  liberty:<corner> <- pex, ecl_buf_x1 pex   (cml2cmos_x1; then libxcheck, sta, kit per corner)
+  pincap:<corner> <- pex                    (the cells without arcs; then
+                                             pincapx, its second bench, where it has measured pins)
+  views <- verdict, every liberty/libxcheck/sta/kit/pincap/pincapx job, draw
+  function <- views                         (the two converters)
+
+the slice: draw; picture x3, drc, tap views <- draw; lvs <- draw and every
+cell's netlist; sim:<corner>[_schematic] <- the slice cells' pex or netlist
+jobs; verdict <- the slice's sims; report <- every slice job.  The block:
+flow <- every slice cell's draw and netlist (it reads their GDS and
+hand-drawn netlists, and the committed LEF and Liberty files, whose
+equality with the regenerated ones the views jobs gate); picture <- flow.
+
+Each cell's results.json (07_views/) is written when the graph has run,
+whatever failed: a job that raised without writing a gate, or that was not
+run because a job it needs failed, stands in it as a failed gate named
+after the job.  Progress: one line per finished job; at the end the timing
+table, also written to build/timing.md.
+
+Usage: python -m nodebridge.build [CELL ...] [--corners ci|all] [--out build]
+       [--no-slice] [--no-block] [-j N]
 The spec files are read and checked before anything is written.  Exit code
-0 when every gate passed, 1 when a gate failed, 2 on bad spec input, 3 when
-a stage could not run.
+0 when every job passed, 1 when a gate failed (or a job was not run for
+it), 2 on bad spec input or a wrong graph, 3 when a job could not run.
 """
 import argparse
 import datetime
 import json
+import os
 import shlex
 import shutil
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
 from pathlib import Path
 
-import klayout.db as db
-
-from . import array, bench_slice, drc, edges, kitxor, lvs, pex, schematic, standby, views
-from . import funcheck, kinds, pictures, timing_views
-from .cells import DRAW
-from .draw import write_gds
+from . import cell_jobs as cj
+from . import graph as gr
+from . import kinds, pinlib, slice_jobs as sj
+from .cell_jobs import GateBook, Group
+from .graph import Job
 from .spec import ROOT, SpecError, load_cell, load_spec
 
 CELLS = ["cml_buf_x1", "cmos2cml_x1", "cml_bias_sleep", "ecl_buf_x1", "cml2cmos_x1"]
-SLICE = ["slice_tap", "cml_bias_sleep", "cmos2cml_x1", "cml_buf_x1", "ecl_buf_x1", "cml2cmos_x1", "slice_tap"]
-SLICE_ROWS = 3
+SLICE = sj.SLICE
+SLICE_ROWS = cj.SLICE_ROWS
 
 
-def gate(results, name, ok, detail):
-    results["gates"][name] = {"pass": bool(ok), "detail": detail}
+def install_kpex(run_dir):
+    """klayout-pex's venv (tools/install_kpex.sh, which does nothing when it
+    works already): a job of the graph, so that the drawings, netlists and
+    schematic-level benches run while a clean clone installs it."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    log = run_dir / "install_kpex.log"
+    with open(log, "w") as f:
+        p = subprocess.run(["bash", str(ROOT / "tools" / "install_kpex.sh")], stdout=f, stderr=subprocess.STDOUT)
+    if p.returncode != 0:
+        raise RuntimeError(f"tools/install_kpex.sh exit {p.returncode}; see {log}")
 
 
-def drawn(ly, spec, name):
-    desc = load_cell(name, spec)
-    return DRAW[name](ly, spec, desc), desc
+def new_results(name, kind, argv):
+    return {"cell": name, "kind": kind, "command": argv, "date": datetime.date.today().isoformat(),
+            "gates": GateBook(), "figures": {}, "xcheck": {}}
 
 
-def picture(results, gds, top, png):
-    """A PNG of the layout (not committed; README says where it is)."""
-    try:
-        pictures.png(gds, top, png)
-        gate(results, f"picture:{top}", True, str(png))
-    except Exception as e:  # a picture that cannot be made fails its gate
-        gate(results, f"picture:{top}", False, f"could not run: {type(e).__name__}: {e}")
+def gated(g, body, *args):
+    """A job function: body(g, *args), then the failed gates it wrote."""
+    def fn():
+        body(g, *args)
+        return g.results["gates"].failed_of(GateBook.local.job)
+    return fn
 
 
-def draw_all(spec, cell, tap, out):
-    """01: the cell, the tap cell and the cell's abutment array, written as GDS."""
-    ly = db.Layout()
-    ly.dbu = 0.001
-    d = DRAW[cell["name"]](ly, spec, cell)
-    t = DRAW[tap["name"]](ly, spec, tap)
-    row = [(t, tap["ports"]), (d, cell["ports"]), (d, cell["ports"]), (t, tap["ports"])]
-    top, ref, _ = array.build(ly, spec, row, rows=SLICE_ROWS, name=f"{cell['name']}_array")
-    gds = {
-        cell["name"]: out / f"{cell['name']}.gds",
-        tap["name"]: out.parent / tap["name"] / f"{tap['name']}.gds",
-        top.name: out / f"{top.name}.gds",
-    }
-    write_gds(ly, d.cell, gds[cell["name"]])
-    write_gds(ly, t.cell, gds[tap["name"]])
-    write_gds(ly, top, gds[top.name])
-    rails = array.rail_faults(ly, top, spec, row, SLICE_ROWS)
-    return d, t, top.name, ref, gds, rails
-
-
-def signoff(jobs_in, results):
-    """Run DRC/LVS/pex jobs side by side (one thread each) and record the gates."""
-    with ThreadPoolExecutor(max_workers=4) as ex:
-        futures = {k: ex.submit(*v) for k, v in jobs_in.items()}
-        done = {k: f.result() for k, f in futures.items()}
-    for k, v in done.items():
-        if k.startswith("drc:"):
-            gate(results, k, not v, v or "clean")
-        elif k.startswith("lvs:"):
-            gate(results, k, v, "match" if v else "netlists do not match")
-    return done
-
-
-def build_cell(name, spec, out_root, corners, argv, shared):
-    """One cell through every stage; its netlists go into shared[name] for
-    the cells and the slice built after it."""
-    cell = load_cell(name, spec)
-    tap = load_cell(spec["slice"]["taps"]["cell"], spec)
-    out = Path(out_root) / name
-    if out.exists():
-        shutil.rmtree(out)          # every stage starts from an empty run folder
-    out.mkdir(parents=True)
-    results = {"cell": name, "kind": cell["kind"], "command": argv,
-               "date": datetime.date.today().isoformat(), "gates": {}, "figures": {}, "xcheck": {}}
-
-    d, t, array_top, array_text, gds, rails = draw_all(spec, cell, tap, out)
-    picture(results, gds[name], name, out / f"{name}.png")
-    # No cell is a copy of a kit cell: XOR of Activ, GatPoly and Metal1
-    # against every cell of the kit's standard-cell GDS, eight orientations.
-    try:
-        kx = kitxor.run({name: (gds[name], name), tap["name"]: (gds[tap["name"]], tap["name"])},
-                        out / "08_kitxor")
-        gate(results, "kitxor", kx["pass"], kx["detail"] if kx["pass"] else kx["matches"])
-    except Exception as e:  # a check that cannot run fails
-        gate(results, "kitxor", False, f"could not run: {type(e).__name__}: {e}")
-    # The kit LVS deck purges nets that reach no device, so a pass-through
-    # rail or track cut in one cell is invisible to it: this gate extracts
-    # the drawn metal and wants one net per rail and track in each slice.
-    gate(results, f"rails:{array_top}", not rails, rails or "one net per rail and track in each slice")
-    for dd in (d, t):
-        bad = edges.check(dd.layout, dd.cell, dd.width, dd.height, spec)
-        gate(results, f"edges:{dd.name}", not bad, bad or "every keep-out held")
-    results["area_um2"] = round(d.width * d.height, 4)
-    results["width_um"], results["height_um"] = d.width, d.height
-
-    nl = out / "01_netlist"
-    cdl = schematic.netlist(ROOT / "cells" / name / f"{name}.sch", nl, "lvs")
-    tap_cdl = schematic.netlist(ROOT / "cells" / tap["name"] / f"{tap['name']}.sch", nl, "lvs")
-    sim_net = schematic.netlist(ROOT / "cells" / name / f"{name}.sch", nl, "sim")
-    arr_ref = array.reference({name: cdl, tap["name"]: tap_cdl}, array_text, nl / f"{array_top}.cdl")
-
-    jobs = {f"drc:{top}": (drc.check, gds[top], top, out / "02_drc" / top)
-            for top in (name, tap["name"], array_top)}
-    jobs[f"lvs:{name}"] = (lvs.check, gds[name], name, cdl, out / "03_lvs" / name)
-    jobs[f"lvs:{tap['name']}"] = (lvs.check, gds[tap["name"]], tap["name"], tap_cdl,
-                                  out / "03_lvs" / tap["name"])
-    jobs[f"lvs:{array_top}"] = (lvs.check, gds[array_top], array_top, arr_ref,
-                                out / "03_lvs" / array_top, True)
-    jobs["pex"] = (pex.run_pex, gds[name], name, out / "04_pex", pex.mode_for(cell))
-    done = signoff(jobs, results)
-    dut = pex.to_ngspice(done["pex"], out / "04_pex" / f"{name}_pex.spice", name, cell["ports"],
-                         cell["passthrough"])
-    shared[name] = {"pex": dut, "sch": sim_net, "cdl": cdl, "tap_cdl": tap_cdl}
-
-    # 05 simulation and 06 the independent bench, post-layout and schematic level
-    kinds.simulate(cell, spec, corners, shared, out, results)
-
-    # 07 views (a CMOS-output cell first gets its Liberty, OpenSTA and the
-    # kit's cells beside it: nodebridge.timing_views)
-    vdir = out / "07_views"
-    vdir.mkdir(parents=True, exist_ok=True)
-    if cell["kind"] == "cml2cmos":
-        timing_views.run(cell, spec, shared, out, results)
-    else:   # no timing arcs: a pin-only Liberty (nodebridge.pinlib)
-        timing_views.pins_stage(cell, spec, shared[name]["pex"], out, results, results["area_um2"])
-    results["views"] = views.write_all(d, cell, spec, results, vdir)
-    if cell["kind"] in ("cml2cmos", "cmos2cml"):
-        # the function against the Verilog view, in every input state and in standby
-        try:
-            function_gates(cell, spec, vdir / f"{name}.v", out / "07_function", results)
-        except Exception as e:
-            gate(results, "function", False, f"could not run: {type(e).__name__}: {e}")
-    lef_text = (vdir / f"{name}.lef").read_text()
-    bad = views.check_lef_pins(lef_text, gds[name], name, cell["ports"])
-    gate(results, "lef:pins", not bad, bad or "every pin on its labelled shape")
-    for view in (f"{name}.lef", f"{name}.v"):
-        diff = views.against_committed(ROOT / "cells" / name / view, (vdir / view).read_text())
-        gate(results, f"view:{view}", not diff, diff[:12] or "equal to the committed view")
-    (vdir / "results.json").write_text(json.dumps(results, indent=1, default=str))
-    return results
-
-
-def function_gates(cell, spec, vfile, run_dir, results):
-    """function:<corner>: the post-layout levels of every input state and of
-    standby give the logic values of the Verilog view under Icarus Verilog
-    (nodebridge.funcheck): CMOS levels for the CML-to-CMOS converter, CML
-    levels (against the corner's CML supply and the spec's swing) for the
-    CMOS-to-CML one."""
-    c2l = cell["kind"] == "cmos2cml"
-    model = (funcheck.verilog_states_cml if c2l else funcheck.verilog_states)(vfile, cell, run_dir)
-    for corner, f in results["figures"].items():
-        k = spec["supply"]["corners"][corner]
-        if c2l:
-            bench = {st: f["states"][st] for st in ("A=1", "A=0")}
-            bench.update({f"standby {st}": f["standby"][st] for st in ("A=0", "A=1")})
-            bad = funcheck.compare_cml(model, bench, k["cml_supply"], spec["supply"]["cml"]["swing"])
-        else:
-            bench = {st: f["states"][st]["Y"] for st in ("A=1", "A=0")}
-            bench["standby"] = f["standby"]["Y"]
-            bad = funcheck.compare(model, bench, k["cmos_supply"])
-        gate(results, f"function:{corner}", not bad, bad or f"post-layout levels equal the Verilog model {model}")
-
-
-def build_slice(spec, out_root, corners, argv, shared):
-    """The slice row SLICE abutted, in a column of SLICE_ROWS slices oriented
-    as slice.toml says: kit DRC, kit LVS against a reference that
-    instantiates the cells' hand-drawn netlists by position, the slice bench
-    on the cells' netlists joined (post-layout and schematic level), and the
-    standby gate at the typical and slow corners."""
-    out = Path(out_root) / "slice"
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
-    results = {"cell": "slice", "kind": "slice", "command": argv, "row": SLICE,
-               "date": datetime.date.today().isoformat(), "gates": {}, "figures": {}}
-    ly = db.Layout()
-    ly.dbu = 0.001
-    made = {}
-    for name in dict.fromkeys(SLICE):
-        made[name] = drawn(ly, spec, name)
-    row = [(made[n][0], made[n][1]["ports"]) for n in SLICE]
-    top, ref_text, _ = array.build(ly, spec, row, rows=SLICE_ROWS, name="slice_column")
-    gds = out / "slice_column.gds"
-    write_gds(ly, top, gds)
-    one, _, _ = array.build(ly, spec, row, rows=1, name="slice_row")
-    write_gds(ly, one, out / "slice_row.gds")
-    picture(results, out / "slice_row.gds", "slice_row", out / "slice_row.png")
-    picture(results, gds, "slice_column", out / "slice_column.png")
-    rails = array.rail_faults(ly, top, spec, row, SLICE_ROWS)
-    gate(results, "rails:slice_column", not rails, rails or "one net per rail and track in each slice")
-    results["width_um"] = round(sum(made[n][0].width for n in SLICE), 4)
-    results["height_um"] = SLICE_ROWS * spec["slice"]["slice"]["height"]
-    cdl = {n: shared[n]["cdl"] if n in shared else None for n in dict.fromkeys(SLICE)}
-    tap = spec["slice"]["taps"]["cell"]
-    cdl[tap] = next(v["tap_cdl"] for v in shared.values())
-    missing = [n for n, p in cdl.items() if p is None]
-    if missing:
-        raise RuntimeError(f"slice: cells {missing} were not built before the slice")
-    ref = array.reference(cdl, ref_text, out / "01_netlist" / "slice_column.cdl")
-    signoff({"drc:slice_column": (drc.check, gds, "slice_column", out / "02_drc"),
-             "lvs:slice_column": (lvs.check, gds, "slice_column", ref, out / "03_lvs", True)}, results)
-
-    level = {"post-layout": "pex", "schematic": "sch"}
-    figs = {lv: {} for lv in level}
-    for lv, key in level.items():
-        nets = {k: shared[c][key] for k, c in bench_slice.CELLS.items()}
+def cell_jobs(g, spec, corners, shared, tap):
+    """The jobs of one cell (see the module doc)."""
+    n, kind = g.name, g.desc["kind"]
+    J = lambda step, body, *args, needs=(), stage="": Job(n, step, gated(g, body, *args),
+                                                          tuple(needs), stage=stage)
+    arr = f"{n}_array"
+    jobs = [J("draw", cj.draw, spec, cj_tap_desc(spec), tap["gds"], needs=[f"{tap['name']} draw"]),
+            J("netlist", cj.netlists, tap["name"], shared),
+            J("picture", lambda g_: cj.picture(g_.results, g_.made["gds"][n], n, g_.out / f"{n}.png"),
+              needs=[f"{n} draw"]),
+            J("kitxor", cj.kit_xor, tap["name"], needs=[f"{n} draw"]),
+            J("pex", cj.pex_job, shared, needs=[f"{n} draw", "tools kpex"])]
+    for top in (n, tap["name"], arr):
+        jobs.append(J(f"drc:{top}", cj.drc_job, top, needs=[f"{n} draw"]))
+        jobs.append(J(f"lvs:{top}", cj.lvs_job, top, shared, needs=[f"{n} draw", f"{n} netlist"]))
+    other = kinds.DRIVER.get(kind)
+    benches = []
+    for key, suffix in kinds.LEVELS:
+        src = "pex" if key == "pex" else "netlist"
         for corner in corners:
-            tag = corner if lv == "post-layout" else f"{corner}_schematic"
-            figs[lv][corner] = bench_slice.run_corner(nets, corner, spec, out / "05_sim" / tag)
-        fails = bench_slice.judge(figs[lv], spec)
-        gate(results, "sim" if lv == "post-layout" else "sim:schematic", not fails, fails or "all limits met")
-        fails = standby.judge(figs[lv], spec)
-        gate(results, "standby" if lv == "post-layout" else "standby:schematic", not fails,
-             fails or f"below {spec['supply']['standby']['slice_max'] * 1e9:.0f} nA at "
-                       f"{', '.join(standby.REQUIRED)}")
-    results["figures"] = figs["post-layout"]
-    results["schematic"] = {"figures": figs["schematic"]}
-    vdir = out / "07_views"
-    vdir.mkdir(parents=True, exist_ok=True)
-    # The tap cell's views (it has no bench): LEF and Verilog, gated like a cell's.
-    t, tdesc = made[tap]
-    tap_gds = out / f"{tap}.gds"
-    write_gds(ly, t.cell, tap_gds)
-    picture(results, tap_gds, tap, out / f"{tap}.png")
-    for view, text in ((f"{tap}.lef", views.lef(t, tdesc, spec)), (f"{tap}.v", views.verilog(tdesc, {}))):
-        (vdir / view).write_text(text)
-        diff = views.against_committed(ROOT / "cells" / tap / view, text)
-        gate(results, f"view:{view}", not diff, diff[:12] or "equal to the committed view")
-    timing_views.pins_stage(tdesc, spec, None, out, results, round(t.width * t.height, 4))
-    bad = views.check_lef_pins((vdir / f"{tap}.lef").read_text(), tap_gds, tap, tdesc["ports"])
-    gate(results, f"lef:pins:{tap}", not bad, bad or "every pin on its labelled shape")
-    (vdir / "slice.md").write_text(views.slice_report(spec, results))
-    (vdir / "results.json").write_text(json.dumps(results, indent=1, default=str))
-    return results
+            for second, step in ((False, "sim"), (True, "xcheck")):
+                needs = [f"{n} {src}"] + ([f"{other} {src}"] if other else [])
+                benches.append(J(f"{step}:{corner}{suffix}", cj.bench_job, spec, shared, key, corner, second,
+                                 needs=needs, stage=f"{step}{suffix and ':schematic'}"))
+    jobs += benches
+    jobs.append(J("verdict", cj.verdict_job, spec, corners, needs=[b.name for b in benches]))
+    timing = []
+    if kind == "cml2cmos":
+        for c in corners_ci(spec):
+            timing.append(J(f"liberty:{c}", cj.liberty_job, spec, shared, c,
+                            needs=[f"{n} pex", f"{kinds.DRIVER[kind]} pex"]))
+            timing.append(J(f"libxcheck:{c}", cj.libxcheck_job, spec, shared, c, needs=[f"{n} liberty:{c}"]))
+            timing.append(J(f"sta:{c}", cj.sta_job, c, needs=[f"{n} liberty:{c}"]))
+            timing.append(J(f"kit:{c}", cj.kit_job, spec, shared, c, needs=[f"{n} liberty:{c}"]))
+    else:
+        pins = pinlib.measured_pins(g.desc, spec)
+        for c in corners_ci(spec):
+            timing.append(J(f"pincap:{c}", cj.pincap_job, spec, shared, c,
+                            needs=[f"{n} draw"] + ([f"{n} pex"] if pins else [])))
+            if pins:
+                timing.append(J(f"pincapx:{c}", cj.pincapx_job, spec, shared, c, needs=[f"{n} pincap:{c}"]))
+    jobs += timing
+    jobs.append(J("views", cj.views_job, spec, needs=[f"{n} verdict", f"{n} draw"] + [t.name for t in timing]))
+    if kind in ("cml2cmos", "cmos2cml"):
+        jobs.append(J("function", cj.function_job, spec, needs=[f"{n} views"]))
+    return jobs
 
 
-def build_block(spec, out_root, corners, argv, shared):
-    """The routed block (nodebridge.block_flow): a column of slices beside a
-    driver column of the kit's standard cells, OpenROAD-flow-scripts, kit DRC
-    and LVS of the merged GDS, OpenSTA at the CI corners; then its picture.
-    Reports in build/block/ (results.json there)."""
-    from . import block_flow
-    out = Path(out_root) / "block"
-    r = block_flow.run(spec, out_root, out)
-    r.update(cell="block", command=argv, date=datetime.date.today().isoformat())
-    gds = out / "01_signoff" / f"{block_flow.block_spec(spec)['design']}.gds"
-    picture(r, gds, block_flow.block_spec(spec)["design"], out / "block.png")
-    (out / "results.json").write_text(json.dumps(r, indent=1, default=str))
-    # the unmet list reads every build/<name>/07_views/results.json: the
-    # block's gates, and its timing figures per corner that it timed
-    summary = dict(r, figures={c: r["figures"][f"sta:{c}"] for c in corners if f"sta:{c}" in r["figures"]},
-                   block=r["figures"])
-    (out / "07_views").mkdir(exist_ok=True)
-    (out / "07_views" / "results.json").write_text(json.dumps(summary, indent=1, default=str))
-    return r
+def cj_tap_desc(spec):
+    return load_cell(spec["slice"]["taps"]["cell"], spec)
+
+
+def corners_ci(spec):
+    return [c for c, v in spec["supply"]["corners"].items() if v.get("ci") is True]
+
+
+def slice_jobs(g, spec, corners, shared):
+    J = lambda step, body, *args, needs=(), stage="": Job("slice", step, gated(g, body, *args),
+                                                          tuple(needs), stage=stage)
+    cells = list(dict.fromkeys(c for c in SLICE if c != spec["slice"]["taps"]["cell"]))
+    pics = [J(f"picture:{top}", lambda g_, top=top: cj.picture(g_.results, g_.out / f"{top}.gds", top,
+                                                               g_.out / f"{top}.png"), needs=["slice draw"])
+            for top in ("slice_row", "slice_column", spec["slice"]["taps"]["cell"])]
+    jobs = [J("draw", sj.draw, spec), *pics,
+            J("drc:slice_column", sj.drc_job, needs=["slice draw"]),
+            J("lvs:slice_column", sj.lvs_job, spec, shared, needs=["slice draw"] + [f"{c} netlist" for c in cells]),
+            J("tap views", sj.tap_views, spec, needs=["slice draw"], stage="views")]
+    sims = []
+    for level, key in sj.LEVEL.items():
+        src = "pex" if key == "pex" else "netlist"
+        for corner in corners:
+            suffix = "" if key == "pex" else "_schematic"
+            sims.append(J(f"sim:{corner}{suffix}", sj.bench_job, spec, shared, level, corner,
+                          needs=[f"{c} {src}" for c in sj.bench_slice.CELLS.values()],
+                          stage=f"sim{suffix and ':schematic'}"))
+    jobs += sims
+    jobs.append(J("verdict", sj.verdict_job, spec, corners, needs=[s.name for s in sims]))
+    jobs.append(J("report", sj.report, spec, needs=[j.name for j in jobs]))
+    return jobs
+
+
+def block_jobs(g, spec, corners, out_root):
+    cells = list(dict.fromkeys(SLICE))
+    J = lambda step, body, *args, needs=(): Job("block", step, gated(g, body, *args), tuple(needs))
+    tap = spec["slice"]["taps"]["cell"]
+    needs = [f"{c} draw" for c in cells if c != tap] + [f"{c} netlist" for c in cells if c != tap]
+    return [J("flow", sj.block_flow_job, spec, out_root, needs=needs + [f"{tap} draw"]),
+            J("picture", sj.block_picture, spec, needs=["block flow"])]
+
+
+def graph(spec, names, corners, out_root, argv, with_slice=True, with_block=True):
+    """(jobs, groups): the whole build as jobs; groups {name: Group} hold the
+    cells' (the slice's, the block's) results."""
+    out_root = Path(out_root)
+    tap = cj_tap_desc(spec)
+    tap_out = out_root / tap["name"]
+    tapinfo = {"name": tap["name"], "gds": tap_out / f"{tap['name']}.gds"}
+    groups, shared = {}, {}
+    jobs = [Job(tap["name"], "draw", lambda: (cj.draw_tap(spec, tap, tap_out), [])[1]),
+            Job("tools", "kpex", lambda: (install_kpex(out_root / "tools"), [])[1], stage="install")]
+    for n in sorted(names, key=lambda c: CELLS.index(c) if c in CELLS else 99):
+        desc = load_cell(n, spec)
+        groups[n] = Group(n, desc, out_root / n, new_results(n, desc["kind"], argv))
+        shared[n] = {}
+        jobs += cell_jobs(groups[n], spec, corners, shared, tapinfo)
+    if with_slice and set(CELLS) <= set(names):
+        sres = {k: v for k, v in new_results("slice", "slice", argv).items() if k != "xcheck"}
+        groups["slice"] = Group("slice", {}, out_root / "slice", dict(sres, row=SLICE))
+        jobs += slice_jobs(groups["slice"], spec, corners, shared)
+        if with_block:
+            groups["block"] = Group("block", {}, out_root / "block",
+                                    {"cell": "block", "command": argv, "date": datetime.date.today().isoformat(),
+                                     "gates": GateBook()})
+            jobs += block_jobs(groups["block"], spec, corners, out_root)
+    return jobs, groups
+
+
+# Estimated wall time of one job (s) by group and stage, for the order in
+# which ready jobs take free slots (graph.ranks: the longest chain of work
+# first).  From the timing table of a build on this machine kind
+# (build/timing.md, 2026-12-18); an estimate orders jobs, it limits nothing.
+COST = {"draw": 1, "netlist": 1, "picture": 1, "kitxor": 1, "drc": 25, "lvs": 8, "pex": 30,
+        "sim": 150, "xcheck": 100, "sim:schematic": 45, "xcheck:schematic": 30, "verdict": 0,
+        "liberty": 120, "libxcheck": 60, "sta": 5, "kit": 60, "pincap": 60, "pincapx": 60, "views": 2, "function": 5,
+        "report": 0, "flow": 330, "install": 60}
+COST_GROUP = {"cml2cmos_x1": 3.0, "cmos2cml_x1": 2.0}      # the converters' benches run longest
+
+
+def cost(job):
+    return COST.get(job.stage_name(), 10) * (COST_GROUP.get(job.group, 1.0)
+                                            if job.stage_name().startswith(("sim", "xcheck")) else 1.0)
+
+
+def finish(jobs, outcome, groups, corners):
+    """Every group's results.json, with a failed gate for each of its jobs
+    that raised without writing one or was not run."""
+    for j in jobs:
+        o = outcome[j.name]
+        g = groups.get(j.group)
+        if g is None or o.status == "PASS":
+            continue
+        wrote = g.results["gates"].by_job.get(j.name)
+        if o.status == "NOT RUN" or (o.raised and not wrote):
+            g.results["gates"][f"job:{j.step}"] = {"pass": False, "detail": "; ".join(o.detail)}
+    for name, g in groups.items():
+        if name == "block":
+            if g.out.is_dir():
+                sj.block_results(g, corners)
+            continue
+        r = dict(g.results, gates=dict(sorted(g.results["gates"].items())))
+        (g.out / "07_views").mkdir(parents=True, exist_ok=True)
+        (g.out / "07_views" / "results.json").write_text(json.dumps(r, indent=1, default=str))
 
 
 def main(argv=None):
@@ -301,6 +257,8 @@ def main(argv=None):
     ap.add_argument("--out", default=str(ROOT / "build"))
     ap.add_argument("--no-slice", action="store_true", help="build the cells only")
     ap.add_argument("--no-block", action="store_true", help="leave out the routed block")
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+                    help="jobs at once (default: the machine's cores)")
     a = ap.parse_args(argv)
     try:
         spec = load_spec()
@@ -309,26 +267,36 @@ def main(argv=None):
     except SpecError as e:
         print(f"spec error: {e}", file=sys.stderr)
         return 2
+    if a.jobs < 1:
+        print(f"-j {a.jobs}: at least one job at a time", file=sys.stderr)
+        return 2
     corners = [k for k, c in spec["supply"]["corners"].items() if a.corners == "all" or c["ci"]]
     command = " ".join(["python -m nodebridge.build"] + ([shlex.join(argv)] if argv else []))
-    bad = False
-    shared = {}
-    steps = [(c, build_cell) for c in sorted(a.cells, key=lambda c: CELLS.index(c) if c in CELLS else 99)]
-    if not a.no_slice and set(CELLS) <= set(a.cells):
-        steps.append(("slice", build_slice))
-        if not a.no_block:
-            steps.append(("block", build_block))
-    for c, fn in steps:
-        try:
-            r = fn(spec, a.out, corners, command, shared) if c in ("slice", "block") else \
-                fn(c, spec, a.out, corners, command, shared)
-        except Exception as e:  # a stage that cannot run is a failure, never a pass
-            print(f"{c}: a stage could not run: {type(e).__name__}: {e}", file=sys.stderr)
-            return 3
-        for g, v in r["gates"].items():
-            print(f"{c}: {g}: {'PASS' if v['pass'] else 'FAIL'} ({v['detail']})")
-            bad |= not v["pass"]
-    return 1 if bad else 0
+    try:
+        jobs, groups = graph(spec, a.cells, corners, a.out, command, not a.no_slice, not a.no_block)
+        gr.check(jobs)
+    except (SpecError, gr.GraphError) as e:
+        print(f"build graph: {e}", file=sys.stderr)
+        return 2
+    out_root = Path(a.out)
+    for name in list(groups) + [cj_tap_desc(spec)["name"], "tools"]:
+        d = out_root / name
+        if d.exists():
+            shutil.rmtree(d)          # every job starts from an empty run folder
+        d.mkdir(parents=True)
+    t0 = time.monotonic()
+    outcome = gr.run(jobs, a.jobs, log=lambda s: print(s, flush=True), local=GateBook.local, cost=cost)
+    wall = time.monotonic() - t0
+    finish(jobs, outcome, groups, corners)
+    table = gr.timing_table(jobs, outcome, wall, a.jobs)
+    (out_root / "timing.md").write_text(table)
+    print(table)
+    failed = {n: o for n, o in outcome.items() if o.status != "PASS"}
+    for n, o in failed.items():
+        print(f"FAILED {n}: {'; '.join(str(x) for x in o.detail)[:2000]}", file=sys.stderr)
+    if any(o.raised for o in failed.values()):
+        return 3
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

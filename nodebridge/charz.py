@@ -1,6 +1,6 @@
 """Liberty characterisation benches of cml2cmos_x1 (ngspice, one thread per run).
 
-characterise(dut, corner, spec, run_dir, driver=..., threads=4) returns the
+characterise(dut, corner, spec, run_dir, driver=...) returns the
 figures of one corner that nodebridge.liberty writes.  Every run has its own
 folder under run_dir/<corner>/ with the kit's .spiceinit (nodebridge.sim); a
 run that fails or prints a garbled measurement raises SimError.
@@ -65,10 +65,9 @@ source in series with the pin.
 """
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nodebridge import sim
+from nodebridge import graph, sim
 from nodebridge.sim import SimError, corner_settings, lib_lines, parse_measurements, read_subckt
 from nodebridge.spec import load_cell
 
@@ -312,7 +311,7 @@ def run_ac_cap(dut, corner, spec, lv, pin, run_dir) -> float:
 
 # ------------------------------------------------------------------ corner
 def characterise(dut: Path, corner: str, spec: dict, run_dir: Path,
-                 driver: Path = DRIVER_NETLIST, threads: int = 4) -> dict:
+                 driver: Path = DRIVER_NETLIST) -> dict:
     """All figures of one corner (see the module doc), SI units:
     corner, temp, vdd, vcc, levels, index_1 (s), index_2 (F), cell_rise,
     cell_fall, rise_transition, fall_transition (s), rise_power, fall_power
@@ -328,19 +327,15 @@ def characterise(dut: Path, corner: str, spec: dict, run_dir: Path,
     run_dir = Path(run_dir) / corner
     run_dir.mkdir(parents=True, exist_ok=True)
     lv = levels(Path(driver), corner, spec, run_dir / "levels")
-    jobs = {}
-    with ThreadPoolExecutor(max_workers=threads) as pool:
-        for i, s in enumerate(slews):
-            for j, c in enumerate(loads):
-                jobs[("pt", i, j)] = pool.submit(run_point, dut, corner, spec, lv, s, c,
-                                                 run_dir / f"pt_s{i}_l{j}")
-        for k, st in enumerate(LEAK_STATES):
-            jobs[("lk", st)] = pool.submit(run_leak, dut, corner, spec, lv, st,
-                                           run_dir / f"leak{k}")
-        for pin in ("VBN", "SLEEP"):
-            jobs[("ac", pin)] = pool.submit(run_ac_cap, dut, corner, spec, lv, pin,
-                                            run_dir / f"ac_{pin}")
-        res = {k: f.result() for k, f in jobs.items()}
+    work = {}                # every point side by side (nodebridge.graph.points)
+    for i, s in enumerate(slews):
+        for j, c in enumerate(loads):
+            work[("pt", i, j)] = (run_point, dut, corner, spec, lv, s, c, run_dir / f"pt_s{i}_l{j}")
+    for k, st in enumerate(LEAK_STATES):
+        work[("lk", st)] = (run_leak, dut, corner, spec, lv, st, run_dir / f"leak{k}")
+    for pin in ("VBN", "SLEEP"):
+        work[("ac", pin)] = (run_ac_cap, dut, corner, spec, lv, pin, run_dir / f"ac_{pin}")
+    res = dict(zip(work, graph.points(lambda w: w[0](*w[1:]), work.values())))
     out = {"cell": CELL, "corner": corner, "temp": cs["temp"], "vdd": cs["vdd"],
            "vcc": cs["vcc"], "levels": lv, "index_1": slews, "index_2": loads}
     for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -368,13 +363,13 @@ def ci_corners(spec: dict) -> list[str]:
 
 
 def liberty_files(dut: Path, spec: dict, out_dir: Path, run_dir: Path,
-                  driver: Path = DRIVER_NETLIST, threads: int = 4,
+                  driver: Path = DRIVER_NETLIST,
                   corners: list[str] | None = None, area_um2: float | None = None) -> dict:
     """Characterise the netlist `dut` at every ci corner (or `corners`) and
     write one Liberty file per corner into out_dir (nodebridge.liberty.write),
     with the cell's area when area_um2 is given; returns {corner: path}."""
     from nodebridge import liberty
-    figs = {c: characterise(Path(dut), c, spec, Path(run_dir), Path(driver), threads)
+    figs = {c: characterise(Path(dut), c, spec, Path(run_dir), Path(driver))
             for c in (corners or ci_corners(spec))}
     for f in figs.values():
         f["area_um2"] = area_um2          # the drawn cell's width x height (None: not written)
@@ -390,11 +385,10 @@ def main(argv=None) -> int:
     ap.add_argument("--run-dir", required=True, help="folder of the ngspice runs")
     ap.add_argument("--driver", default=str(DRIVER_NETLIST),
                     help=f"the {DRIVER_CELL} netlist whose output levels drive the inputs")
-    ap.add_argument("--threads", type=int, default=4)
     ap.add_argument("--corner", action="append", help="a corner (default: every ci corner)")
     a = ap.parse_args(argv)
     paths = liberty_files(Path(a.netlist), load_spec(), Path(a.out_dir), Path(a.run_dir),
-                          Path(a.driver), a.threads, a.corner)
+                          Path(a.driver), a.corner)
     for c, p in paths.items():
         print(f"{c}: {p}")
     return 0

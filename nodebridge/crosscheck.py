@@ -66,7 +66,8 @@ Figures (SI units) and how each is measured here:
 * max_rate_bps: the ideal input is an alternating pattern 0101... (PULSE
   sources, linear edges of RATE_EDGE of the bit starting at each bit
   boundary, the first bit 0 held from the op) at each bit rate of the fixed
-  list RATES_BPS, in one deck (`alter` between transients): RATE_JUDGED_BITS
+  list RATES_BPS, in RATE_DECKS decks run side by side, consecutive rates
+  in each (`alter` between transients): RATE_JUDGED_BITS
   judged bits after RATE_SETTLE_BITS, and at least RATE_SETTLE_S, of
   settling.  As in the main bench the DUT is driven by a stage of the chain
   (a cml DUT by a copy of itself, an ecl DUT by the driver), not by the
@@ -102,6 +103,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import graph
 from .spec import kit_file, load_cell, steering_limit
 from .spice import statements
 
@@ -140,6 +142,7 @@ VSS_LEAD_TOL = 1e-3
 # main bench's pattern.
 RATES_BPS = tuple(r * 1e9 for r in (1, 2, 4, 7, 10, 11, 12, 13, 14, 16, 18, 20, 22, 25, 28, 32, 36,
                                      40, 45, 50, 56, 63, 71, 80, 90, 100, 112, 125, 140, 160, 180, 200))
+RATE_DECKS = 8            # the rates in this many decks, run side by side
 RATE_EDGE = 0.2
 RATE_SETTLE_BITS = 16     # bits before the judged ones, the first held from the op,
 RATE_SETTLE_S = 400e-12   # and at least this long (the swing still creeps after
@@ -1005,30 +1008,39 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
     if load_pair:
         figures["load_vce_max_V"] = stress_figures(cols, [h for h in hbts if h[0] in load_pair], moss)["vce_max_V"]
 
-    # Maximum rate: every rate of the list in one deck, input edges RATE_EDGE
-    # of the bit, the DUT driven by a stage of its own kind.
+    # Maximum rate: the rates of the list in RATE_DECKS decks run side by
+    # side (nodebridge.graph.points), consecutive rates in each (`alter`
+    # between transients), input edges RATE_EDGE of the bit, the DUT driven
+    # by a stage of its own kind.
     rates = sorted(rates)
     rsrc_p, rsrc_n = src(rate_stages)
-    rate_cmds = ["save v(y) v(yn)"]
-    for k, r in enumerate(rates):
-        tbit = 1.0 / r
-        re_ = RATE_EDGE * tbit
-        for name, (v0, v1) in (("va", (vlo, vhi)), ("van", (vhi, vlo))):
-            rate_cmds.append(f"alter @{name}[pulse] = [ {v0:.15g} {v1:.15g} {tbit:.15g} {re_:.15g} "
-                             f"{re_:.15g} {tbit - re_:.15g} {2 * tbit:.15g} ]")
-        rate_cmds += [f"tran {tbit / (2 * RATE_POINTS_PER_BIT):.15g} {rate_bits(r) * tbit:.15g} 0 "
-                      f"{tbit / RATE_POINTS_PER_BIT:.15g}",
-                      f"wrdata rate_{k:02d}.txt v(y) v(yn)", "destroy all"]
     for k in range(len(rates)):
         (run_dir / f"rate_{k:02d}.txt").unlink(missing_ok=True)
-    first, fe = 1.0 / rates[0], RATE_EDGE / rates[0]
-    pulse = lambda v0, v1: f"PULSE({v0:.15g} {v1:.15g} {first:.15g} {fe:.15g} {fe:.15g} {first - fe:.15g} {2 * first:.15g})"
-    deck = run_dir / "rate.sp"
-    deck.write_text(_render(template, analysis="rate", **{
-        **common, "src_p": rsrc_p, "src_n": rsrc_n, "stages": instance_lines(rate_stages, spec, True),
-        "driver_include": common["driver_include"], "va": pulse(vlo, vhi), "van": pulse(vhi, vlo),
-        "nodeset": chain_nodeset(rate_stages, spec, vhi, swing, False), "command": "\n".join(rate_cmds)}))
-    run_ngspice(deck, cond["temp_c"])
+
+    def rate_deck(ks):
+        cmds = ["save v(y) v(yn)"]
+        for k in ks:
+            tbit = 1.0 / rates[k]
+            re_ = RATE_EDGE * tbit
+            for name, (v0, v1) in (("va", (vlo, vhi)), ("van", (vhi, vlo))):
+                cmds.append(f"alter @{name}[pulse] = [ {v0:.15g} {v1:.15g} {tbit:.15g} {re_:.15g} "
+                            f"{re_:.15g} {tbit - re_:.15g} {2 * tbit:.15g} ]")
+            cmds += [f"tran {tbit / (2 * RATE_POINTS_PER_BIT):.15g} {rate_bits(rates[k]) * tbit:.15g} 0 "
+                     f"{tbit / RATE_POINTS_PER_BIT:.15g}",
+                     f"wrdata rate_{k:02d}.txt v(y) v(yn)", "destroy all"]
+        first, fe = 1.0 / rates[ks[0]], RATE_EDGE / rates[ks[0]]
+        pulse = lambda v0, v1: (f"PULSE({v0:.15g} {v1:.15g} {first:.15g} {fe:.15g} {fe:.15g} "
+                                f"{first - fe:.15g} {2 * first:.15g})")
+        deck = run_dir / f"rate_deck{ks[0]:02d}.sp"
+        deck.write_text(_render(template, analysis="rate", **{
+            **common, "src_p": rsrc_p, "src_n": rsrc_n, "stages": instance_lines(rate_stages, spec, True),
+            "driver_include": common["driver_include"], "va": pulse(vlo, vhi), "van": pulse(vhi, vlo),
+            "nodeset": chain_nodeset(rate_stages, spec, vhi, swing, False), "command": "\n".join(cmds)}))
+        run_ngspice(deck, cond["temp_c"])
+
+    n = len(rates)
+    graph.points(rate_deck, [list(range(n))[i * n // RATE_DECKS:(i + 1) * n // RATE_DECKS]
+                             for i in range(RATE_DECKS) if (i + 1) * n // RATE_DECKS > i * n // RATE_DECKS])
     halves = [rate_halves(read_wrdata(run_dir / f"rate_{k:02d}.txt"), r, rate_bits(r))
               for k, r in enumerate(rates)]
     figures["max_rate_bps"], swings = rate_figure(rates, halves, cond["limit"])

@@ -1,27 +1,26 @@
 """Stages 05 (bench) and 06 (independent second bench) of a cell, by its
 kind (cell.toml `kind`), at every corner asked, post-layout (the extracted
 netlist) and schematic level (the xschem netlist), each judged by the
-shared verdict.
+shared verdict.  `bench` is one (level, corner, bench) job of the build
+graph (nodebridge.build), `record` the cell's verdict job after them.
 
   cml   cml_buf_x1: nodebridge.sim / nodebridge.crosscheck, ideal input and
         bias, one identical stage as its load
   ecl   ecl_buf_x1: the same benches, driven by cml_buf_x1's netlist of the
-        same level (built before it)
+        same level
   cml2cmos  cml2cmos_x1: nodebridge.bench_c2c / nodebridge.xcheck_c2c, driven
-        by ecl_buf_x1's netlist of the same level (built before it), judged
+        by ecl_buf_x1's netlist of the same level, judged
         by verdict.judge_c2c
   bias  cml_bias_sleep: nodebridge.bench_bias / nodebridge.xcheck_bias, the
         cell biasing one cml_buf_x1 tail (cml_buf_x1's netlist of the same level)
   cmos2cml  cmos2cml_x1: nodebridge.bench_c2l / nodebridge.xcheck_c2l, an
         ideal CMOS ramp on A, loaded by cml_buf_x1's netlist of the same level
-        (built before it), judged by verdict.judge_c2l
+        judged by verdict.judge_c2l
 """
-import os
-from concurrent.futures import ThreadPoolExecutor
-
 from . import bench_bias, bench_c2c, crosscheck, sim, verdict, xcheck_bias, xcheck_c2c
 
 LEVELS = (("pex", ""), ("sch", "_schematic"))
+KINDS = ("cml", "ecl", "bias", "cml2cmos", "cmos2cml")
 DRIVER = {"ecl": "cml_buf_x1", "bias": "cml_buf_x1", "cml2cmos": "ecl_buf_x1",
           "cmos2cml": "cml_buf_x1"}      # for cmos2cml the other cell is the load
 
@@ -30,9 +29,13 @@ def _gate(results, name, fails):
     results["gates"][name] = {"pass": not fails, "detail": fails or "all limits met"}
 
 
-def _bench(second, kind, name, key, corner, spec, shared, run):
-    """The figures of one level and corner from the main bench (second
-    False) or the independent second bench (second True)."""
+def bench(second, kind, name, key, corner, spec, shared, run):
+    """The figures of one level (key "pex" or "sch") and corner from the
+    main bench (second False) or the independent second bench (second
+    True): one job of the build graph, which runs after the netlists it
+    reads (the cell's and its driver's or load's, DRIVER)."""
+    if kind not in KINDS:
+        raise ValueError(f"{name}: no bench for kind {kind!r}")
     other = DRIVER.get(kind)
     dut = shared[name][key]
     if kind == "bias":
@@ -50,24 +53,15 @@ def _bench(second, kind, name, key, corner, spec, shared, run):
     return fn(dut, name, corner, spec, run, driver=drv)
 
 
-def simulate(cell, spec, corners, shared, out, results):
-    """Every (level, corner) of the cell side by side, one thread each (each
-    ngspice run is single-threaded), then the verdict per level."""
+def record(cell, spec, corners, done, results):
+    """The figures of every (level, corner) into results (post-layout) and
+    results["schematic"] (schematic level), done[(key, corner, second)]
+    being the figures of `bench`; then the verdict per level (gates sim and
+    sim:schematic) and the unmet figures."""
     name, kind = cell["name"], cell["kind"]
-    if kind not in ("cml", "ecl", "bias", "cml2cmos", "cmos2cml"):
+    if kind not in KINDS:
         raise ValueError(f"{name}: no bench for kind {kind!r}")
-    other = DRIVER.get(kind)
-    if other and other not in shared:
-        raise RuntimeError(f"{name}: its bench needs {other}, which was not built before it")
     sch = results["schematic"] = {"figures": {}, "xcheck": {}}
-    jobs = {}
-    with ThreadPoolExecutor(max_workers=max(1, os.cpu_count() or 1)) as ex:
-        for key, suffix in LEVELS:
-            for corner in corners:
-                for second, folder in ((False, "05_sim"), (True, "06_xcheck")):
-                    jobs[(key, corner, second)] = ex.submit(
-                        _bench, second, kind, name, key, corner, spec, shared, out / folder / (corner + suffix))
-        done = {k: f.result() for k, f in jobs.items()}
     for key, _ in LEVELS:
         res = results if key == "pex" else sch
         for corner in corners:

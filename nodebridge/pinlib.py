@@ -36,7 +36,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from nodebridge import liberty, sim
+from nodebridge import graph, liberty, sim
 from nodebridge.sim import SimError, corner_settings, lib_lines, read_subckt
 from nodebridge.views import pin_use
 
@@ -121,16 +121,16 @@ def deck(dut: Path, cell: dict, spec: dict, corner: str, pin: str) -> tuple[str,
 
 def measure(dut: Path, cell: dict, spec: dict, corner: str, run_dir: Path) -> dict:
     """{pin: {"rise": F, "fall": F}} of the measured pins at one corner."""
-    out = {}
-    for pin in measured_pins(cell, spec):
+    def one(pin):
         text, names = deck(dut, cell, spec, corner, pin)
         rd = sim.prepare_run_dir(Path(run_dir) / corner / pin)
         vals = sim.parse_measurements(sim.run_deck(sim.find_ngspice(), rd, "cap", text), names)
         for k in names:
             if not C_RANGE[0] < vals[k] < C_RANGE[1]:
                 raise SimError(f"{cell['name']} {pin} {k} = {vals[k]:.4g} F outside {C_RANGE}")
-        out[pin] = {"rise": vals["c_rise"], "fall": vals["c_fall"]}
-    return out
+        return {"rise": vals["c_rise"], "fall": vals["c_fall"]}
+    pins = measured_pins(cell, spec)
+    return dict(zip(pins, graph.points(one, pins)))       # the pins side by side
 
 
 def text(cell: dict, spec: dict, corner: str, caps: dict, area_um2: float) -> str:

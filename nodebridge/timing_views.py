@@ -25,61 +25,73 @@ Every stage that cannot run is a failed gate, never a pass.
 """
 from pathlib import Path
 
-from . import charz, kitcells, libparse, liberty, pinlib, sta, xcheck_lib, xcheck_pincap
+from . import charz, graph, kitcells, libparse, liberty, pinlib, sta, xcheck_lib, xcheck_pincap
 from .spec import ROOT
+
+
+DRIVER = "ecl_buf_x1"     # the converter's Liberty is characterised at its output levels
 
 
 def _gate(results, name, ok, detail):
     results["gates"][name] = {"pass": bool(ok), "detail": detail}
 
 
-def liberty_stage(cell, spec, shared, out, results):
-    """Characterise, write, compare and re-simulate; returns {corner: path}."""
+def liberty_corner(cell, spec, shared, corner, out, results):
+    """The converter's Liberty at one corner from its extracted netlist,
+    driven at the levels of ecl_buf_x1's (nodebridge.charz), into
+    07_views/liberty/; gate liberty:<corner>:committed (the committed file
+    equals it); the typical file's delays at the comparison point go to
+    results["lib_delays"] (the Verilog view's specify block)."""
     name = cell["name"]
-    dut, driver = shared[name]["pex"], shared["ecl_buf_x1"]["pex"]
-    corners = charz.ci_corners(spec)
-    libdir = out / "07_views" / "liberty"
+    dut, drv = shared[name]["pex"], shared[DRIVER]["pex"]
     try:
-        paths = charz.liberty_files(dut, spec, libdir, out / "07_liberty", driver=driver,
-                                    area_um2=results["area_um2"])
+        figs = charz.characterise(dut, corner, spec, out / "07_liberty", drv)
+        figs["area_um2"] = results["area_um2"]     # the drawn cell's width x height
+        path = liberty.write(charz.CELL, {corner: figs}, out / "07_views" / "liberty")[corner]
     except Exception as e:
-        for c in corners:
-            _gate(results, f"liberty:{c}:committed", False, f"could not run: {type(e).__name__}: {e}")
-        return {}
-    for c, p in paths.items():
-        try:
-            diff = liberty.compare_committed(ROOT / "cells" / name / Path(p).name, p)
-        except Exception as e:
-            diff = [f"could not compare: {type(e).__name__}: {e}"]
-        _gate(results, f"liberty:{c}:committed", not diff, diff[:12] or "equal to the committed Liberty")
-        try:
-            meas = xcheck_lib.measure(dut, c, spec, out / "07_libxcheck", driver)
-            fails = xcheck_lib.judge(p, meas)
-        except Exception as e:
-            fails = [f"could not run: {type(e).__name__}: {e}"]
-        _gate(results, f"liberty:{c}:xcheck", not fails, fails[:12] or "tables agree with the second bench")
-    results["liberty"] = {c: str(p) for c, p in paths.items()}
-    tin, load = spec["timing"]["compare"]["input_transition"], spec["timing"]["compare"]["output_load"]
-    if "typical" in paths:
-        d = liberty.specify_delays(paths["typical"], name, tin, load)
-        results["lib_delays"] = dict(d, at=(tin, load), file=Path(paths["typical"]).name)
-    return paths
+        _gate(results, f"liberty:{corner}:committed", False, f"could not run: {type(e).__name__}: {e}")
+        return
+    try:
+        diff = liberty.compare_committed(ROOT / "cells" / name / path.name, path)
+    except Exception as e:
+        diff = [f"could not compare: {type(e).__name__}: {e}"]
+    _gate(results, f"liberty:{corner}:committed", not diff, diff[:12] or "equal to the committed Liberty")
+    results.setdefault("liberty", {})[corner] = str(path)
+    if corner == "typical":
+        tin, load = spec["timing"]["compare"]["input_transition"], spec["timing"]["compare"]["output_load"]
+        d = liberty.specify_delays(path, name, tin, load)
+        results["lib_delays"] = dict(d, at=(tin, load), file=path.name)
 
 
-def sta_stage(paths, out, results):
-    """OpenSTA at each corner with the regenerated Liberty."""
-    res = {}
-    for c, p in paths.items():
-        try:
-            r = sta.run(c, p, out / "07_sta" / c)
-            res[c] = r
-            ok = sta.corner_met(r)
-            _gate(results, f"sta:{c}", ok, f"slack {r['slack_s'] * 1e12:.1f} ps, delay through the cell "
-                                           f"{r['delay_through_cell_s'] * 1e12:.1f} ps")
-        except Exception as e:
-            _gate(results, f"sta:{c}", False, f"could not run: {type(e).__name__}: {e}")
-    results["sta"] = {c: {k: r[k] for k in ("slack_s", "arrival_s", "required_s", "delay_through_cell_s")
-                          if k in r} for c, r in res.items()}
+def _lib_of(results, corner):
+    path = results.get("liberty", {}).get(corner)
+    if path is None:
+        raise RuntimeError(f"no Liberty file of corner {corner}")
+    return Path(path)
+
+
+def libxcheck_corner(cell, spec, shared, corner, out, results):
+    """Gate liberty:<corner>:xcheck: the independent re-simulation
+    (nodebridge.xcheck_lib) agrees with the corner's tables."""
+    try:
+        meas = xcheck_lib.measure(shared[cell["name"]]["pex"], corner, spec, out / "07_libxcheck",
+                                  shared[DRIVER]["pex"])
+        fails = xcheck_lib.judge(_lib_of(results, corner), meas)
+    except Exception as e:
+        fails = [f"could not run: {type(e).__name__}: {e}"]
+    _gate(results, f"liberty:{corner}:xcheck", not fails, fails[:12] or "tables agree with the second bench")
+
+
+def sta_corner(corner, out, results):
+    """Gate sta:<corner>: OpenSTA with the regenerated Liberty beside the kit's library."""
+    try:
+        r = sta.run(corner, _lib_of(results, corner), out / "07_sta" / corner)
+        results.setdefault("sta", {})[corner] = {k: r[k] for k in ("slack_s", "arrival_s", "required_s",
+                                                                    "delay_through_cell_s") if k in r}
+        _gate(results, f"sta:{corner}", sta.corner_met(r), f"slack {r['slack_s'] * 1e12:.1f} ps, delay through "
+                                                           f"the cell {r['delay_through_cell_s'] * 1e12:.1f} ps")
+    except Exception as e:
+        _gate(results, f"sta:{corner}", False, f"could not run: {type(e).__name__}: {e}")
 
 
 def c2c_dut(name, dut, corner, spec, lv):
@@ -112,25 +124,24 @@ def c2c_dut(name, dut, corner, spec, lv):
     return write
 
 
-def kit_stage(cell, spec, shared, corners, out, results):
-    """The kit's cells and the converter at the comparison point, from their
-    Liberty files and from the same ngspice bench (nodebridge.kitcells)."""
-    side = {}
+def kit_corner(cell, spec, shared, c, out, results):
+    """The kit's cells and the converter at the comparison point, one corner,
+    from their Liberty files and from the same ngspice bench
+    (nodebridge.kitcells); gate kit:<corner>."""
     name = cell["name"]
     tin, load = spec["timing"]["compare"]["input_transition"], spec["timing"]["compare"]["output_load"]
-    for c in corners:
-        try:
-            side[c] = {k: {"liberty": kitcells.from_liberty(k, c, spec),
-                           "bench": kitcells.bench(k, c, out / "07_kit" / f"{k}_{c}", spec=spec)}
-                       for k in spec["timing"]["compare"]["cells"]}
-            lv = charz.levels(shared["ecl_buf_x1"]["pex"], c, spec, out / "07_kit" / f"levels_{c}")
-            own = kitcells.bench(name, c, out / "07_kit" / f"{name}_{c}", spec=spec,
-                                 dut=c2c_dut(name, shared[name]["pex"], c, spec, lv))
-            side[c][name] = {"bench": own, "liberty": own_liberty(results["liberty"][c], name, tin, load)}
-            _gate(results, f"kit:{c}", True, "kit cells measured from both sources")
-        except Exception as e:
-            _gate(results, f"kit:{c}", False, f"could not run: {type(e).__name__}: {e}")
-    results["kit"] = side
+    try:
+        kit = list(spec["timing"]["compare"]["cells"])
+        lv = charz.levels(shared[DRIVER]["pex"], c, spec, out / "07_kit" / f"levels_{c}")
+        dut = c2c_dut(name, shared[name]["pex"], c, spec, lv)
+        benches = graph.points(lambda k: kitcells.bench(k, c, out / "07_kit" / f"{k}_{c}", spec=spec,
+                                                        dut=dut if k == name else None), kit + [name])
+        side = {k: {"liberty": kitcells.from_liberty(k, c, spec), "bench": b} for k, b in zip(kit, benches)}
+        side[name] = {"bench": benches[-1], "liberty": own_liberty(_lib_of(results, c), name, tin, load)}
+        results.setdefault("kit", {})[c] = side
+        _gate(results, f"kit:{c}", True, "kit cells measured from both sources")
+    except Exception as e:
+        _gate(results, f"kit:{c}", False, f"could not run: {type(e).__name__}: {e}")
 
 
 def own_liberty(path, name, tin, load):
@@ -147,38 +158,43 @@ def own_liberty(path, name, tin, load):
     return f
 
 
-def run(cell, spec, shared, out, results):
-    paths = liberty_stage(cell, spec, shared, out, results)
-    sta_stage(paths, out, results)
-    kit_stage(cell, spec, shared, charz.ci_corners(spec), out, results)
-
-
 def pins_stage(cell, spec, dut, out, results, area_um2):
-    """Stage 07 of a cell without timing arcs: its pin-only Liberty per CI
-    corner (nodebridge.pinlib) into 07_views/liberty/, compared with the
-    committed file (gate liberty:<corner>:committed) and, where it carries
-    pin capacitances, checked by the second bench (nodebridge.xcheck_pincap,
-    gate liberty:<corner>:pincap).  `dut` is the extracted netlist (None for
-    a cell with no measured pin)."""
+    """pins_corner and pincapx_corner at every CI corner (the tap cell's
+    views in the slice stage)."""
+    for c in charz.ci_corners(spec):
+        pins_corner(cell, spec, dut, out, results, area_um2, c)
+        if pinlib.measured_pins(cell, spec):
+            pincapx_corner(cell, spec, dut, out, results, c)
+
+
+def pins_corner(cell, spec, dut, out, results, area_um2, c):
+    """Stage 07 of a cell without timing arcs, one CI corner: its pin-only
+    Liberty (nodebridge.pinlib) into 07_views/liberty/, compared with the
+    committed file (gate liberty:<corner>:committed).  `dut` is the
+    extracted netlist (None for a cell with no measured pin)."""
     name = cell["name"]
     pins = pinlib.measured_pins(cell, spec)
     libdir = out / "07_views" / "liberty"
-    for c in charz.ci_corners(spec):
-        try:
-            caps = pinlib.measure(dut, cell, spec, c, out / "07_pincap") if pins else {}
-            path = pinlib.write(cell, spec, {c: caps}, area_um2, libdir)[c]
-            diff = liberty.compare_committed(ROOT / "cells" / name / path.name, path)
-        except Exception as e:
-            _gate(results, f"liberty:{c}:committed", False, f"could not run: {type(e).__name__}: {e}")
-            continue
-        _gate(results, f"liberty:{c}:committed", not diff, diff[:12] or "equal to the committed Liberty")
-        results.setdefault("liberty", {})[c] = str(path)
-        if not pins:
-            continue
-        try:
-            fails = xcheck_pincap.judge(path, name, xcheck_pincap.measure(dut, cell, spec, c, pins,
-                                                                          out / "07_pincapx"))
-        except Exception as e:
-            fails = [f"could not run: {type(e).__name__}: {e}"]
-        _gate(results, f"liberty:{c}:pincap", not fails,
-              fails[:12] or f"capacitance of {', '.join(pins)} agrees with the second bench")
+    try:
+        caps = pinlib.measure(dut, cell, spec, c, out / "07_pincap") if pins else {}
+        path = pinlib.write(cell, spec, {c: caps}, area_um2, libdir)[c]
+        diff = liberty.compare_committed(ROOT / "cells" / name / path.name, path)
+    except Exception as e:
+        _gate(results, f"liberty:{c}:committed", False, f"could not run: {type(e).__name__}: {e}")
+        return
+    _gate(results, f"liberty:{c}:committed", not diff, diff[:12] or "equal to the committed Liberty")
+    results.setdefault("liberty", {})[c] = str(path)
+
+
+def pincapx_corner(cell, spec, dut, out, results, c):
+    """Gate liberty:<corner>:pincap: the second bench
+    (nodebridge.xcheck_pincap) agrees with the pin capacitances of the
+    corner's pin-only Liberty (pins_corner's file)."""
+    name, pins = cell["name"], pinlib.measured_pins(cell, spec)
+    try:
+        fails = xcheck_pincap.judge(_lib_of(results, c), name,
+                                    xcheck_pincap.measure(dut, cell, spec, c, pins, out / "07_pincapx"))
+    except Exception as e:
+        fails = [f"could not run: {type(e).__name__}: {e}"]
+    _gate(results, f"liberty:{c}:pincap", not fails,
+          fails[:12] or f"capacitance of {', '.join(pins)} agrees with the second bench")

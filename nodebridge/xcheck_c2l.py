@@ -63,6 +63,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import graph
 from .sim import corner_settings, lib_lines, spiceinit
 from .spec import load_cell, steering_limit
 from .spice import statements
@@ -93,9 +94,8 @@ CASES = {
 # The grid: 4 to 64 Gb/s in octaves (cmos2cml_x1's max rate was 11.9 to
 # 40.8 Gb/s over corners and levels, 2026-12-18; a rate outside the grid
 # raises), then FINE_STEPS - 1 rates inside the bracketing octave.  Eight
-# runs, where 1 to 256 Gb/s with eight fine steps took sixteen: a
-# post-layout run takes about 40 s on this machine, and CI must end within
-# 60 minutes.
+# runs in two rounds, the rates of a round side by side (a post-layout run
+# takes about 40 s on this machine).
 RATES_COARSE = tuple(1e9 * 2 ** k for k in range(2, 7))  # 4 ... 64 Gb/s
 FINE_STEPS = 4
 RATE_SETTLE_BITS = 16
@@ -403,34 +403,32 @@ def measure(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path, load: 
         fig[f"mos_{o}_max_V"] = max(x[o] for x in awake_ox if o in x)
 
     if max_rate:
-        steps = []
-
         def swing_at(rate):
             bit = 1.0 / rate
             settle = 2 * math.ceil(max(RATE_SETTLE_BITS, RATE_SETTLE_S / bit) / 2)
             n = settle + 2 * RATE_PERIODS
             e = RATE_EDGE * bit
             src = lambda v: f"PULSE({v:.9g} 0 {bit:.9g} {e:.9g} {e:.9g} {bit - e:.9g} {2 * bit:.9g})"
-            c = time_ordered(run(f"rate{len(steps):02d}", a_src=src,
+            c = time_ordered(run(f"rate_{rate / 1e9:.6f}G", a_src=src,
                                  command=f"tran {RATE_STEP * bit:.6g} {n * bit:.9g} 0 "
                                          f"{RATE_STEP * bit:.6g}",
                                  vectors="v(outp) v(outn)"))
             tt = vector(c, "time")
             if not tt[-1] >= n * bit * (1 - 1e-6):
                 raise XcheckError(f"rate {rate:g}: time axis incomplete")
-            s = least_period_swing(tt, vector(c, "v(outp)") - vector(c, "v(outn)"),
-                                   settle * bit, 2 * bit, RATE_PERIODS)
-            steps.append((rate, s))
-            return s
+            return least_period_swing(tt, vector(c, "v(outp)") - vector(c, "v(outn)"),
+                                      settle * bit, 2 * bit, RATE_PERIODS)
 
-        coarse = [(r, swing_at(r)) for r in RATES_COARSE]
+        # two rounds, each one's rates side by side (nodebridge.graph.points)
+        coarse = list(zip(RATES_COARSE, graph.points(swing_at, RATES_COARSE)))
         interpolate_rate(coarse, steer)            # raises unless bracketed
         k = [s > steer for _, s in coarse].index(False)
         r0, r1 = coarse[k - 1][0], coarse[k][0]
-        fine = [coarse[k - 1]] + [(r, swing_at(r)) for r in
-                                  (r0 * (r1 / r0) ** (j / FINE_STEPS) for j in range(1, FINE_STEPS))]
-        fine.append(coarse[k])
+        inner = [r0 * (r1 / r0) ** (j / FINE_STEPS) for j in range(1, FINE_STEPS)]
+        mid = list(zip(inner, graph.points(swing_at, inner)))
+        fine = [coarse[k - 1]] + mid + [coarse[k]]
         fig["max_rate_bps"] = interpolate_rate(fine, steer)
+        steps = coarse + mid
         fig["max_rate_steps"] = steps
     fig["load"] = f"{LOAD_CELL} netlist"
 

@@ -53,7 +53,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nodebridge import libparse, liberty, sim
+from nodebridge import graph, libparse, liberty, sim
 from nodebridge.sim import SimError, corner_settings, lib_lines, read_subckt
 from nodebridge.spec import load_cell
 
@@ -243,11 +243,15 @@ def measure(dut: Path, corner: str, spec: dict, run_dir: Path, driver: Path) -> 
     pts = {"offgrid": offgrid_point()}
     for k, g in enumerate(GRID_POINTS):
         pts[f"grid{k}"] = g
+    states = ("A&!AN&SLEEP", "!A&AN&SLEEP", "!SLEEP")
+    work = [("tran", name, lambda name=name, s=s, c=c: transient(Path(dut), cs, spec, lv, s, c, run_dir / name))
+            for name, (s, c) in pts.items()]
+    work += [("leakage", st, lambda k=k, st=st: leakage(Path(dut), cs, spec, lv, st, run_dir / f"leak{k}"))
+             for k, st in enumerate(states)]
+    res = graph.points(lambda w: w[2](), work)          # every run side by side
     out = {"corner": corner, "levels": lv, "points": pts, "tran": {}, "leakage": {}}
-    for name, (s, c) in pts.items():
-        out["tran"][name] = transient(Path(dut), cs, spec, lv, s, c, run_dir / name)
-    for k, st in enumerate(("A&!AN&SLEEP", "!A&AN&SLEEP", "!SLEEP")):
-        out["leakage"][st] = leakage(Path(dut), cs, spec, lv, st, run_dir / f"leak{k}")
+    for (kind, name, _), v in zip(work, res):
+        out[kind][name] = v
     return out
 
 

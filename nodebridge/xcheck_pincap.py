@@ -28,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nodebridge import libparse, sim
+from nodebridge import graph, libparse, sim
 from nodebridge.crosscheck import read_wrdata
 from nodebridge.sim import SimError, corner_settings, lib_lines, read_subckt
 
@@ -100,8 +100,8 @@ def measure(dut: Path, cell: dict, spec: dict, corner: str, pins: list[str], run
     """{pin: {"rise": F, "fall": F}} at one corner."""
     cs = corner_settings(spec, corner)
     edge = spec["timing"]["compare"]["input_transition"] / SLEW_FRACTION
-    out = {}
-    for pin in pins:
+
+    def one(pin):
         rd = sim.prepare_run_dir(Path(run_dir) / corner / pin)
         data = rd / "xcap.dat"
         if data.exists():
@@ -118,8 +118,8 @@ def measure(dut: Path, cell: dict, spec: dict, corner: str, pins: list[str], run
         c = charges(t, vs, vp, cs["vdd"], edge)
         if not all(1e-17 < v < 1e-11 for v in c.values()):
             raise SimError(f"{cell['name']}.{pin}: capacitance outside (10 aF, 10 pF): {c}")
-        out[pin] = c
-    return out
+        return c
+    return dict(zip(pins, graph.points(one, pins)))      # the pins side by side
 
 
 def judge(lib_path: Path, cell: str, figures: dict) -> list[str]:

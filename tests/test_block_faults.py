@@ -128,9 +128,13 @@ def test_verilog_without_a_slice_cell_is_caught(tmp_path):
         any("3 instances of ecl_buf_x1" in f for f in faults), faults
 
 
-def test_garbled_verilog_fails_the_flow(tmp_path):
+def test_garbled_verilog_fails_the_flow(tmp_path, monkeypatch):
     spec, _ = specs()
     roots = results()["roots"]
+    # the flow's yosys writes its command history under $HOME/.local/state:
+    # a home folder of this test's own, not the user's
+    (tmp_path / "home").mkdir()
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
     (tmp_path / "block").mkdir()
     shutil.copy(roots["verilog"], tmp_path / "block" / "nb_block.v")
     apply("block_verilog_garbled.patch", tmp_path)
@@ -139,6 +143,7 @@ def test_garbled_verilog_fails_the_flow(tmp_path):
     assert r["gates"]["block:inputs"]["pass"] is True
     g = r["gates"]["block:flow"]
     assert g["pass"] is False and "flow stage synth failed" in g["detail"], g
+    assert "nb_block.v:" in g["detail"] and "ERROR: syntax error" in g["detail"], g   # the garbled input
     assert "block:drc" not in r["gates"] and "block:lvs" not in r["gates"]
 
 

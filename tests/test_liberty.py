@@ -5,13 +5,17 @@ The netlist is the build's extracted one (build/cml2cmos_x1/04_pex/
 cml2cmos_x1_pex.spice) unless NB_C2C_NETLIST names another (development
 against a prototype before the layout exists); a missing netlist fails.
 The session characterises it at every ci corner once (the "committed"
-files of the fault tests) and runs the independent measurement once; the
-fault tests edit copies of the text and judge them."""
+files of the fault tests), a second time for the regeneration compare, and
+runs the independent measurement once; the three start together, so that
+their ngspice runs fill the cores side by side rather than one after the
+other (make test runs this file in one pytest-xdist worker).  The fault
+tests edit copies of the text and judge them."""
 import math
 import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -40,16 +44,45 @@ def netlist():
 
 
 @pytest.fixture(scope="session")
-def libs(netlist, spec, tmp_path_factory):
-    d = tmp_path_factory.mktemp("c2c_lib")
-    (d / "runs").mkdir()
-    return charz.liberty_files(netlist, spec, d / "lib", d / "runs")
+def started(netlist, spec, tmp_path_factory, request):
+    """The long runs of the session, each started once, in a thread of its
+    own, when a selected test uses its fixture: "libs" (the characterisation
+    at every ci corner), "again" (a second one, into other folders) and
+    ("meas", corner) (the independent measurement).  Their ngspice runs share
+    nodebridge.graph's slots (one per core in this process), as the build's
+    do.  {name: future}; a run that raises fails the tests that use it."""
+    used = {n for item in request.session.items for n in item.fixturenames}
+    # the folders are made here, not in the threads
+    dirs = {n: tmp_path_factory.mktemp(n) for n in ("c2c_lib", "c2c_lib_again", "c2c_xcheck")}
+    work = {}
+    for name, d in (("libs", dirs["c2c_lib"]), ("again", dirs["c2c_lib_again"])):
+        if name in used:
+            (d / "runs").mkdir()
+            work[name] = (charz.liberty_files, netlist, spec, d / "lib", d / "runs")
+    if "meas" in used:
+        for c in charz.ci_corners(spec):
+            work["meas", c] = (xcheck_lib.measure, netlist, c, spec, dirs["c2c_xcheck"], charz.DRIVER_NETLIST)
+    ex = ThreadPoolExecutor(max_workers=max(1, len(work)))
+    try:
+        yield {k: ex.submit(*w) for k, w in work.items()}
+    finally:
+        ex.shutdown(wait=True, cancel_futures=True)
 
 
 @pytest.fixture(scope="session")
-def meas(netlist, spec, libs, tmp_path_factory):
-    d = tmp_path_factory.mktemp("c2c_xcheck")
-    return {c: xcheck_lib.measure(netlist, c, spec, d, charz.DRIVER_NETLIST) for c in libs}
+def libs(started):
+    return started["libs"].result()
+
+
+@pytest.fixture(scope="session")
+def again(started):
+    """The characterisation run a second time (test_regenerated_equals_committed)."""
+    return started["again"].result()
+
+
+@pytest.fixture(scope="session")
+def meas(started, libs):
+    return {c: started["meas", c].result() for c in libs}
 
 
 # ------------------------------------------------------------ text editing
@@ -194,9 +227,7 @@ def test_opensta_reads_without_warning(libs, tmp_path):
         assert float(m.group(1)) == pytest.approx(max(max(d["A"]), max(d["AN"])) / 1e-9, abs=2e-5)
 
 
-def test_regenerated_equals_committed(libs, netlist, spec, tmp_path):
-    (tmp_path / "runs").mkdir()
-    again = charz.liberty_files(netlist, spec, tmp_path / "lib", tmp_path / "runs")
+def test_regenerated_equals_committed(libs, again):
     for corner in libs:
         assert liberty.compare_committed(libs[corner], again[corner]) == []
 

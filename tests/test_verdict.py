@@ -586,18 +586,77 @@ def test_max_rate_search_fixed_count_and_result():
         calls.append(rate)
         return limit * (1 + 0.5 * math.log(f_max / rate))         # falls with the rate
     rate, steps = bench_cml.max_rate_search(swing, limit)
-    assert len(calls) == len(steps) == 2 + bench_cml.RATE_STEPS
-    assert calls[:2] == [bench_cml.RATE_LO_BPS, bench_cml.RATE_HI_BPS]
+    # a grid of three points, then one point a round: 3 + 8 runs; no bound
+    # run, the last bracket lying between two run points
+    assert bench_cml.RATE_GRID_HALVINGS == 2 and bench_cml.RATE_ROUND_HALVINGS == 1
+    assert len(calls) == len(steps) == 3 + bench_cml.RATE_STEPS - 2 == 11
+    assert sorted(calls) == sorted(r for r, _ in steps)
+    assert bench_cml.RATE_LO_BPS not in calls and bench_cml.RATE_HI_BPS not in calls
+    assert all(s == limit * (1 + 0.5 * math.log(f_max / r)) for r, s in steps)
     ratio = (bench_cml.RATE_HI_BPS / bench_cml.RATE_LO_BPS) ** (1 / 2 ** bench_cml.RATE_STEPS)
     assert f_max / ratio <= rate <= f_max
     assert swing(rate) > limit
 
 
+def bisection(swing, limit, lo, hi, steps):
+    """A sequential bisection of log(rate), both bounds taken as run."""
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if swing(mid) > limit else (lo, mid)
+    return lo
+
+
+@pytest.mark.parametrize("f_max", [1.001e9, 1.7e9, 9.9e9, 73.4e9, 128.1e9, 255.9e9])
+@pytest.mark.parametrize("steps, grid, per_round", [(8, 2, 1), (10, 2, 1), (10, 2, 2), (9, 3, 2), (8, 1, 1)])
+def test_max_rate_search_rounds_reach_the_bisection_rate(f_max, steps, grid, per_round):
+    """The rounds end on the rate a bisection of as many halvings reaches,
+    for a swing that falls with the rate (within rounding of the powers),
+    whatever the grid and the points per round; the runs are the rounds'
+    points and a bound only where the last bracket ends on it."""
+    def swing(rate):
+        return STEER * (1 + 0.5 * math.log(f_max / rate))
+    lo, hi = bench_cml.RATE_LO_BPS, bench_cml.RATE_HI_BPS
+    rate, runs = bench_cml.max_rate_search(swing, STEER, lo, hi, steps, grid, per_round)
+    assert rate == pytest.approx(bisection(swing, STEER, lo, hi, steps), rel=1e-12)
+    count, left, h = 0, steps, grid
+    while left > 0:
+        count, left, h = count + 2 ** min(h, left) - 1, left - min(h, left), per_round
+    last = (hi / lo) ** (2.0 ** -steps)                # the ratio of the last bracket
+    ends = [r for r, _ in runs if r in (lo, hi)]
+    assert len(runs) == count + len(ends)
+    assert ends == ([lo] if rate == lo else []) + ([hi] if rate * last > hi * (1 - 1e-9) else [])
+
+
+@pytest.mark.parametrize("f_max, bound", [(1.003e9, "lo"), (255.5e9, "hi")])
+def test_max_rate_search_runs_a_bound_only_where_the_bracket_ends(f_max, bound):
+    """A max rate in the first or last step of the grid: the bracket ends
+    on that bound, which is run (and passes, or fails); the other is not."""
+    calls = []
+
+    def swing(rate):
+        calls.append(rate)
+        return STEER * (1 + 0.5 * math.log(f_max / rate))
+    rate, runs = bench_cml.max_rate_search(swing, STEER)
+    lo, hi = bench_cml.RATE_LO_BPS, bench_cml.RATE_HI_BPS
+    if bound == "lo":
+        assert rate == lo and calls.count(lo) == 1 and hi not in calls
+        assert runs[-1] == (lo, swing(lo))
+    else:
+        assert hi in calls and lo not in calls and runs[-1][0] == hi
+        assert rate == pytest.approx(hi / (hi / lo) ** (1 / 2 ** bench_cml.RATE_STEPS))
+
+
 def test_max_rate_search_refuses_bounds():
-    with pytest.raises(sim.SimError):
+    with pytest.raises(sim.SimError, match="below the search's lower bound"):
         bench_cml.max_rate_search(lambda r: 0.1, STEER)            # fails at the low bound
-    with pytest.raises(sim.SimError):
+    with pytest.raises(sim.SimError, match="above the search's upper bound"):
         bench_cml.max_rate_search(lambda r: 0.3, STEER)            # passes at the high bound
+    # just outside each bound: every inner point fails (passes), and so does the bound
+    lo, hi = bench_cml.RATE_LO_BPS, bench_cml.RATE_HI_BPS
+    with pytest.raises(sim.SimError, match="below the search's lower bound"):
+        bench_cml.max_rate_search(lambda r: STEER * (1 + 0.5 * math.log(0.999 * lo / r)), STEER)
+    with pytest.raises(sim.SimError, match="above the search's upper bound"):
+        bench_cml.max_rate_search(lambda r: STEER * (1 + 0.5 * math.log(1.001 * hi / r)), STEER)
 
 
 def test_rate_plan_settles_then_measures():

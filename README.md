@@ -18,11 +18,11 @@ is XORed against the kit's standard cells.  Every step is a gate.
 
 ## Two commands (on a fresh machine of the project's `chip` kind)
 
-    make cells     # build every cell, the slice and the routed block through all sign-off gates (installs klayout-pex's venv first)
+    make cells     # build every cell, the slice and the routed block through all sign-off gates (a job of it installs klayout-pex's venv)
     make test      # build, then the test suite, then the unmet list
 
 CI runs `bash .ci/run`, which installs what the project uses (Debian packages
-after `apt-get update`, pytest, the klayout-pex venv) and then runs `make test`.
+after `apt-get update`, pytest and pytest-xdist, the klayout-pex venv) and then runs `make test`.
 It needs the chip image's tools on PATH (ngspice, xschem, klayout, openroad,
 yosys, sta) and OpenROAD-flow-scripts with the platform ihp-sg13g2 at
 `$FLOW_HOME`; a missing one stops CI.
@@ -31,10 +31,65 @@ the unmet list: each entry of the mission's checklist (`checklist.toml`) not
 built yet, each built entry whose gate did not run or pass, each failed gate
 and unmet figure of the build, and the listed misses.
 
-## Pipeline (`python -m nodebridge.build`, run folders under `build/<cell>/` and `build/slice/`)
+## The build as one graph of jobs
+
+`make cells` runs `python -m nodebridge.build -j $(nproc)`: the whole build
+is one graph of jobs (`nodebridge/build.py`, function `graph`, written out in
+its module doc), run by a Python executor (`nodebridge/graph.py`) over a fixed
+number of slots, the machine's cores by default (`-j N` sets it).  A job is
+one unit of work with the jobs whose outputs it reads: a cell's drawing, its
+netlists, DRC and LVS of each top, its extraction, each (level, corner,
+bench) simulation, its verdict, the Liberty characterisation, re-simulation,
+OpenSTA and kit side-by-side per corner, the pin-capacitance benches and
+their second bench per corner, the views, the function check, the XOR, the
+picture; then the slice's jobs (drawing, DRC, LVS, one bench job per level
+and corner, verdict, the tap cell's views, report) and the routed block's
+(flow, picture).  Jobs of different cells run at the same time whenever
+their inputs exist; each job writes only into its own run folder, each
+ngspice run keeps one thread.  A free slot goes to the ready job that starts
+the longest chain of estimated work (`build.COST`, from a timing table of this
+machine kind; an estimate orders jobs, it limits nothing).
+
+Why a Python executor and not a Makefile with `make -j`: the jobs hand each
+other Python objects (a drawn cell, a bench's figures, a driver cell's netlist
+paths) and are calls of the project's stage functions; as make targets each
+would be a process that loads the spec, the kit's PCell library and the
+earlier jobs' results again.  One slot pool in one process also lets a search
+run its points side by side (`graph.points`) on the same slots as every other
+job: a job that waits for its points gives its own slot back.
+
+Searches run their points in rounds of a fixed count, the points of a
+round side by side.  The max-rate searches of the main benches
+(`bench_cml.max_rate_search`) run a grid of three points between the bounds,
+then one point a round in the bracket: the rates a bisection of as many
+halvings visits, so the same rate where the swing falls with the rate (11 runs
+for 1 to 256 Gb/s in ten halvings, 9 for cmos2cml_x1's 4 to 64 Gb/s in eight
+and cml2cmos_x1's 4 to 16 Gb/s in eight, the grid of 1 to 256 Gb/s in ten).  A
+bound is run only where the last bracket ends on it; a bracket between two run
+points has a pass below it and a fail above it already.  Each bench runs its
+transient, its operating points and its search side by side.  cmos2cml_x1's
+second bench runs its octave grid, then its three fine rates; the CML second
+bench its rate list in eight decks side by side; the Liberty table points, the
+pin-capacitance pins and the kit cells' benches run side by side.  One point a
+round after the grid, not three: the build's slots are full from its start to
+its last minutes, and eight ngspice runs at once each took 1.55 times as long
+as one alone on this machine kind (a Liberty point of cml2cmos_x1: 5.5 s alone,
+6.5 to 9.5 s with eight, 5.8 s with four; 2026-12-18), so every extra point
+lengthens the build.
+
+A job that fails (a gate it wrote failed) or cannot run (it raised, or an
+input file is missing or empty) fails every job that needs it: each is
+reported `not run: <job> failed` and stands in its cell's results.json as a
+failed gate `job:<step>`; the build exits 1 (3 when a job could not run).
+Progress: one line per finished job, `[k/N] <cell> <job> <seconds> PASS|FAIL`;
+at the end the table of wall time per stage and per cell, also written to
+`build/timing.md` (CI prints it).
+
+## Pipeline (run folders under `build/<cell>/`, `build/slice/`, `build/block/`)
 
 | stage | module | reports |
 |---|---|---|
+| graph | `nodebridge/build.py` (the graph, `main`), `graph.py` (the executor), `cell_jobs.py` and `slice_jobs.py` (the job bodies) | progress lines, `build/timing.md` |
 | spec check | `nodebridge/spec.py` | bad input: error naming file and key, exit 2, nothing written |
 | 01 drawing | `nodebridge/cells/*.py`, `draw.py`, `array.py` | `<cell>.gds`, `<cell>_array.gds` (3 slices x 2 cells, tap cells at the ends); the array's rail gate |
 | 01 netlists | `nodebridge/schematic.py` (xschem, hand-drawn `cells/<cell>/<cell>.sch`) | `01_netlist/` |
@@ -46,14 +101,17 @@ and unmet figure of the build, and the listed misses.
 | 07 timing views (CMOS output) | `nodebridge/timing_views.py`: `charz.py` + `liberty.py` (Liberty per CI corner from the extracted netlist), `xcheck_lib.py` (independent re-simulation of the tables), `sta.py` (OpenSTA with the kit's library, SDC from `spec/timing.toml`), `kitcells.py` + `libparse.py` (the kit's cells from their Liberty and from the same bench) | `07_liberty/`, `07_libxcheck/`, `07_sta/<corner>/`, `07_kit/`, `07_views/liberty/` |
 | 07 views | `nodebridge/views.py`; `funcheck.py` (the converter's levels against its Verilog model under Icarus Verilog) | `07_views/` (LEF, Verilog, datasheet, `results.json`), `07_function/` |
 | 08 kit XOR | `nodebridge/kitxor.py` (Activ, GatPoly, Metal1 against every cell of the kit's standard-cell GDS, eight orientations) | `08_kitxor/` |
-| 07 pin-only Liberty (no arcs) | `nodebridge/timing_views.pins_stage`: `pinlib.py` (pins, directions, the capacitance of the pins the CMOS side drives, from the extracted netlist), `xcheck_pincap.py` (second bench) | `07_pincap/`, `07_pincapx/`, `07_views/liberty/` |
+| 07 pin-only Liberty (no arcs) | `nodebridge/timing_views.pins_corner` and `pincapx_corner`: `pinlib.py` (pins, directions, the capacitance of the pins the CMOS side drives, from the extracted netlist), `xcheck_pincap.py` (second bench) | `07_pincap/`, `07_pincapx/`, `07_views/liberty/` |
 | pictures | `nodebridge/pictures.py` (KLayout `LayoutView`, the kit's layer table) | `build/<cell>/<cell>.png`, `build/slice/*.png`, `build/block/block.png` |
-| slice | `build.build_slice`, `bench_slice.py`, `standby.py` | `build/slice/`: drawing, rail gate, DRC, LVS, slice bench, standby gate, `07_views/slice.md` |
-| routed block | `build.build_block`: `block_flow.py` (inputs check, `config.mk`, the column's fixed placement, the grid, OpenROAD-flow-scripts), `block_signoff.py` (kit DRC and LVS of the merged GDS), `block_sta.py` (OpenSTA with the flow's SPEF) | `build/block/`: `01_orfs/`, `01_signoff/`, `02_drc/`, `03_lvs/`, `04_sta/<corner>/`, `results.json`, `block.png` |
+| slice | `slice_jobs.py`, `bench_slice.py`, `standby.py` | `build/slice/`: drawing, rail gate, DRC, LVS, slice bench, standby gate, `07_views/slice.md` |
+| routed block | `slice_jobs.block_flow_job`: `block_flow.py` (inputs check, `config.mk`, the column's fixed placement, the grid, OpenROAD-flow-scripts), `block_signoff.py` (kit DRC and LVS of the merged GDS), `block_sta.py` (OpenSTA with the flow's SPEF) | `build/block/`: `01_orfs/`, `01_signoff/`, `02_drc/`, `03_lvs/`, `04_sta/<corner>/`, `results.json`, `block.png` |
 
-Cells are built in the order of `build.CELLS` (a bench's driver or load first:
-`cml_buf_x1`, `cmos2cml_x1`, `cml_bias_sleep`, `ecl_buf_x1`, `cml2cmos_x1`), each (level, corner, bench)
-simulation in a thread of its own, then the slice, then the routed block.  A cell is a description
+A bench waits for its driver's or load's netlist of the same level
+(`kinds.DRIVER`: ecl_buf_x1 and cml_bias_sleep on cml_buf_x1, cml2cmos_x1 on
+ecl_buf_x1, cmos2cml_x1 loaded by cml_buf_x1), the slice for its cells'
+netlists and extractions, the routed block for the slice cells' drawings and
+netlists (it reads their GDS and hand-drawn netlists and the committed LEF and
+Liberty files, whose equality with the regenerated ones the views jobs gate).  A cell is a description
 (`cells/<cell>/cell.toml`, with its list of `checks`), a hand-drawn
 schematic, a drawing function and its views.
 
@@ -295,4 +353,8 @@ and 74.7 / 308.1 ps at slow; 5.4 min on this machine (route 3.0, DRC 1.2).
 `tests/` holds the suite; `tests/patches/` the planted faults (patches a
 test applies to a copy; each says in its first lines that it is a deliberate
 test bug); `tests/cases/` inputs the project wrote; `tests/known_misses.toml`
-planted cases not caught yet, which the unmet list prints.
+planted cases not caught yet, which the unmet list prints.  `make test` runs
+the suite on all cores with pytest-xdist (`-n $(nproc) --dist loadfile`: the
+tests of one file on one worker, so that a module's fixture, which damages
+copies and runs them through the kit's tools, runs once); each test that
+builds or simulates works in its own temporary folder.
