@@ -87,9 +87,9 @@ at the end the table of wall time per stage and per cell, also written to
 
 Wall time on this machine kind (8 cores), a clean clone of 494f3f9 with an
 empty HOME, `HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-18: 1033 s in
-all; `make cells` 692 s (144 jobs, klayout-pex's venv installed by one of
-them in 33 s; the jobs' ngspice, KLayout and OpenROAD processes kept the 8
-slots busy, 131 CPU-minutes in all), the test suite 330 s (1433 passed).
+all (131 CPU-minutes of user time); `make cells` 692 s (144 jobs,
+klayout-pex's venv installed by one of them in 33 s), the test suite 330 s
+(1433 passed).
 The longest chains were cml2cmos_x1's and cmos2cml_x1's post-layout
 benches (sim jobs to 657 s) and the routed block's flow (354 s).
 
