@@ -48,25 +48,26 @@ from .. import draw
 from .. import pcells
 from ..layers import CONT
 from ..pcells import pcell
+from ..rules import um
 
-NW_D1 = 0.62       # NWell to N+Activ inside ThickGateOx (5.1)
-NW_C = 0.31        # NWell enclosure of P+Activ outside ThickGateOx (5.1)
-NW_D = 0.31        # NWell to N+Activ outside ThickGateOx (5.1)
-NBL_E = 1.00       # nBuLay to unrelated N+Activ (5.3)
-NBL_F = 0.50       # nBuLay to unrelated P+Activ (5.3)
-NBL_C_HALF = 1.60  # half of NBL.c 3.20 um (5.3): to the mirrored neighbour's nBuLay
-NBL_D = 2.20       # PWell between nBuLay and NWell of different nets (5.3)
+NW_D1 = um("NW.d1")  # NWell to N+Activ inside ThickGateOx (5.1)
+NW_C = um("NW.c")  # NWell enclosure of P+Activ outside ThickGateOx (5.1)
+NW_D = um("NW.d")  # NWell to N+Activ outside ThickGateOx (5.1)
+NBL_E = um("NBL.e")  # nBuLay to unrelated N+Activ (5.3)
+NBL_F = um("NBL.f")  # nBuLay to unrelated P+Activ (5.3)
+NBL_C_HALF = um("NBL.c") / 2  # half of NBL.c (5.3): to the mirrored neighbour's nBuLay
+NBL_D = um("NBL.d")  # PWell between nBuLay and NWell of different nets (5.3)
 TAP_NBL_IN = 1.05  # the tap cell's ntap1 nBuLay inside its side edge (slice_tap.py)
-ACT_B = 0.21       # Activ space (5.5)
-TGO_B = 0.27       # ThickGateOx to Activ outside it (5.7)
-GAT_D = 0.07       # GatPoly to Activ (5.8)
-GAT_B1 = 0.25      # unrelated 3.3 V gates (5.8)
-PSD_D = 0.18       # pSD to N+Activ (5.10)
-CNT_E = 0.14       # Cont on GatPoly to Activ (5.14)
-CNT_D = 0.07       # GatPoly enclosure of Cont (5.14)
-M1_B = 0.18        # Metal1 space (5.16)
-MN_B = 0.21        # Metal2 space (5.17)
-MN_D = 0.144       # Metal2 area (5.17)
+ACT_B = um("Act.b")  # Activ space (5.5)
+TGO_B = um("TGO.b")  # ThickGateOx to Activ outside it (5.7)
+GAT_D = um("Gat.d")  # GatPoly to Activ (5.8)
+GAT_B1 = um("Gat.b1")  # unrelated 3.3 V gates (5.8)
+PSD_D = um("pSD.d")  # pSD to N+Activ (5.10)
+CNT_E = um("Cnt.e")  # Cont on GatPoly to Activ (5.14)
+CNT_D = um("Cnt.d")  # GatPoly enclosure of Cont (5.14)
+M1_B = um("M1.b")  # Metal1 space (5.16)
+MN_B = um("Mn.b")  # Metal2 space (5.17)
+MN_D = um("Mn.d")  # Metal2 area (5.17)
 PAD = 0.31         # Metal1 pad over a gate contact (M1.d 0.09 um2, 5.16)
 MARGIN = 0.01
 EPS = 1e-9

@@ -35,20 +35,21 @@ from .. import draw
 from .. import pcells
 from ..layers import CONT
 from ..pcells import pcell
+from ..rules import um
 
-TGO_B = 0.27       # ThickGateOx to Activ outside it (5.7)
-NW_D1 = 0.62       # NWell to N+Activ inside ThickGateOx (5.1)
-NW_E = 0.24        # NWell enclosure of an NWell tie outside ThickGateOx (5.1)
-ACT_B = 0.21       # Activ space (5.5)
-GAT_D = 0.07       # GatPoly to Activ (5.8)
-GAT_B1 = 0.25      # unrelated 3.3 V gates (5.8)
-PSD_D = 0.18       # pSD to N+Activ in PWell (5.10)
-PSD_J1 = 0.40      # pSD to an NFET gate inside ThickGateOx (5.10)
-EXTB_C = 0.31      # EXTBlock to pSD (5.12)
-SAL_B = 0.42       # SalBlock space (5.13)
-CNT_E = 0.14       # Cont on GatPoly to Activ (5.14)
-CNT_D = 0.07       # GatPoly enclosure of Cont (5.14)
-M1_B = 0.18        # Metal1 space (5.16)
+TGO_B = um("TGO.b")  # ThickGateOx to Activ outside it (5.7)
+NW_D1 = um("NW.d1")  # NWell to N+Activ inside ThickGateOx (5.1)
+NW_E = um("NW.e")  # NWell enclosure of an NWell tie outside ThickGateOx (5.1)
+ACT_B = um("Act.b")  # Activ space (5.5)
+GAT_D = um("Gat.d")  # GatPoly to Activ (5.8)
+GAT_B1 = um("Gat.b1")  # unrelated 3.3 V gates (5.8)
+PSD_D = um("pSD.d")  # pSD to N+Activ in PWell (5.10)
+PSD_J1 = um("pSD.j1")  # pSD to an NFET gate inside ThickGateOx (5.10)
+EXTB_C = um("EXTB.c")  # EXTBlock to pSD (5.12)
+SAL_B = um("Sal.b")  # SalBlock space (5.13)
+CNT_E = um("Cnt.e")  # Cont on GatPoly to Activ (5.14)
+CNT_D = um("Cnt.d")  # GatPoly enclosure of Cont (5.14)
+M1_B = um("M1.b")  # Metal1 space (5.16)
 PAD = 0.31         # Metal1 pad over a gate contact: 0.31 x 0.31 um >= M1.d 0.09 um2 (5.16)
 MARGIN = 0.01      # added to a spacing computed at its limit
 

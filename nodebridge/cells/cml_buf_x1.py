@@ -28,6 +28,7 @@ import klayout.db as db
 from .. import draw
 from .. import pcells
 from ..pcells import pcell
+from ..rules import um
 
 # npn13G2 Nx=1 PCell, relative to its origin (the emitter centre), read from
 # the drawn PCell: pSD (-3.35,-3.33;3.35,3.78), TRANS (-2.45,-2.43;2.45,2.88),
@@ -44,13 +45,13 @@ Q_E = (-0.925, -0.785, 0.925, 0.77)
 Q_PITCH = 5.8
 
 # Rules used for spacings (SG13G2 Layout Rules).
-NPNG2_D = 1.21     # TRANS to unrelated N+Activ (6.1.3)
-TGO_B = 0.27       # ThickGateOx to Activ outside it (5.7)
-PSD_J1 = 0.40      # pSD to an NFET gate inside ThickGateOx (5.10)
-EXTB_C = 0.31      # EXTBlock to pSD (5.12)
-M1_B = 0.18        # Metal1 space (5.16)
-MN_B = 0.21        # Metal2 space (5.17)
-CNT_D = 0.07       # GatPoly enclosure of Cont (5.14)
+NPNG2_D = um("npnG2.d")  # TRANS to unrelated N+Activ (6.1.3)
+TGO_B = um("TGO.b")  # ThickGateOx to Activ outside it (5.7)
+PSD_J1 = um("pSD.j1")  # pSD to an NFET gate inside ThickGateOx (5.10)
+EXTB_C = um("EXTB.c")  # EXTBlock to pSD (5.12)
+M1_B = um("M1.b")  # Metal1 space (5.16)
+MN_B = um("Mn.b")  # Metal2 space (5.17)
+CNT_D = um("Cnt.d")  # GatPoly enclosure of Cont (5.14)
 
 # ptap1 PCell, relative to its origin: Activ (0,0;0.78,0.78), pSD
 # (-0.03,-0.03;0.81,0.81), Metal1 (0.14,0.09;0.64,0.69).

@@ -46,22 +46,23 @@ from .. import draw
 from .. import pcells
 from ..layers import CONT
 from ..pcells import pcell
+from ..rules import um
 
-NW_C = 0.31        # NWell enclosure of P+Activ (5.1)
-NW_D = 0.31        # NWell to N+Activ outside ThickGateOx (5.1)
-NW_D1 = 0.62       # NWell to N+Activ inside ThickGateOx (5.1)
-NW_E1 = 0.62       # NWell enclosure of an NWell tie inside ThickGateOx (5.1)
-NBL_E = 1.00       # nBuLay to unrelated N+Activ (5.3)
-NBL_F = 0.50       # nBuLay to unrelated P+Activ (5.3)
-NBL_C = 3.20       # nBuLay to nBuLay of another net (5.3)
+NW_C = um("NW.c")  # NWell enclosure of P+Activ (5.1)
+NW_D = um("NW.d")  # NWell to N+Activ outside ThickGateOx (5.1)
+NW_D1 = um("NW.d1")  # NWell to N+Activ inside ThickGateOx (5.1)
+NW_E1 = um("NW.e1")  # NWell enclosure of an NWell tie inside ThickGateOx (5.1)
+NBL_E = um("NBL.e")  # nBuLay to unrelated N+Activ (5.3)
+NBL_F = um("NBL.f")  # nBuLay to unrelated P+Activ (5.3)
+NBL_C = um("NBL.c")  # nBuLay to nBuLay of another net (5.3)
 TAP_NBL_IN = 1.05  # the tap cell's ntap1 nBuLay inside its side edge (slice_tap.py)
-TGO_B = 0.27       # ThickGateOx to Activ outside it (5.7)
-PSD_D = 0.18       # pSD to N+Activ (5.10)
-PSD_J1 = 0.40      # pSD to an NFET gate inside ThickGateOx (5.10)
-CNT_E = 0.14       # Cont on GatPoly to Activ (5.14)
-CNT_D = 0.07       # GatPoly enclosure of Cont (5.14)
-M1_B = 0.18        # Metal1 space (5.16)
-MN_B = 0.21        # Metal2 space (5.17)
+TGO_B = um("TGO.b")  # ThickGateOx to Activ outside it (5.7)
+PSD_D = um("pSD.d")  # pSD to N+Activ (5.10)
+PSD_J1 = um("pSD.j1")  # pSD to an NFET gate inside ThickGateOx (5.10)
+CNT_E = um("Cnt.e")  # Cont on GatPoly to Activ (5.14)
+CNT_D = um("Cnt.d")  # GatPoly enclosure of Cont (5.14)
+M1_B = um("M1.b")  # Metal1 space (5.16)
+MN_B = um("Mn.b")  # Metal2 space (5.17)
 PAD = 0.31         # Metal1 pad over a gate contact (M1.d 0.09 um2, 5.16)
 M2_PAD = 0.37      # half height of a 0.20 um Metal2 pad of a via stack (Mn.d 0.144 um2, 5.17)
 MARGIN = 0.02

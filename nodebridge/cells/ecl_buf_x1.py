@@ -46,18 +46,19 @@ from .. import draw
 from .. import pcells
 from ..pcells import pcell
 from .cml_buf_x1 import Q_B_Y, Q_C_Y, Q_E, Q_PITCH, Q_PSD, Q_TRANS
+from ..rules import um
 
-NPNG2_D = 1.21     # TRANS to unrelated N+Activ (6.1.3)
-NPNG2_D1 = 0.90    # GatPoly and SalBlock to TRANS (6.1.3, npnG2.d1/d2)
-TGO_B = 0.27       # ThickGateOx to Activ outside it (5.7)
-PSD_J1 = 0.40      # pSD to an NFET gate inside ThickGateOx (5.10)
-PSD_D = 0.18       # pSD to unrelated N+Activ (5.10)
-EXTB_C = 0.31      # EXTBlock to pSD (5.12)
-SAL_D = 0.20       # SalBlock to unrelated Activ or GatPoly (5.13)
-CNT_D = 0.07       # GatPoly enclosure of Cont (5.14)
-CNT_E = 0.14       # Cont on GatPoly to Activ (5.14)
-M1_B = 0.18        # Metal1 space (5.16)
-MN_B = 0.21        # Metal2 space (5.17)
+NPNG2_D = um("npnG2.d")  # TRANS to unrelated N+Activ (6.1.3)
+NPNG2_D1 = um("npnG2.d1")  # GatPoly and SalBlock to TRANS (6.1.3, npnG2.d1/d2)
+TGO_B = um("TGO.b")  # ThickGateOx to Activ outside it (5.7)
+PSD_J1 = um("pSD.j1")  # pSD to an NFET gate inside ThickGateOx (5.10)
+PSD_D = um("pSD.d")  # pSD to unrelated N+Activ (5.10)
+EXTB_C = um("EXTB.c")  # EXTBlock to pSD (5.12)
+SAL_D = um("Sal.d")  # SalBlock to unrelated Activ or GatPoly (5.13)
+CNT_D = um("Cnt.d")  # GatPoly enclosure of Cont (5.14)
+CNT_E = um("Cnt.e")  # Cont on GatPoly to Activ (5.14)
+M1_B = um("M1.b")  # Metal1 space (5.16)
+MN_B = um("Mn.b")  # Metal2 space (5.17)
 EPS = 1e-9
 
 # ptap1 PCell, relative to its origin, read from the drawn PCell: Activ

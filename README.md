@@ -99,7 +99,7 @@ benches (sim jobs to 657 s) and the routed block's flow (354 s).
 |---|---|---|
 | graph | `nodebridge/build.py` (the graph, `main`), `graph.py` (the executor), `cell_jobs.py` and `slice_jobs.py` (the job bodies) | progress lines, `build/timing.md` |
 | spec check | `nodebridge/spec.py` | bad input: error naming file and key, exit 2, nothing written |
-| 01 drawing | `nodebridge/cells/*.py`, `draw.py`, `array.py` | `<cell>.gds`, `<cell>_array.gds` (3 slices x 2 cells, tap cells at the ends); the array's rail gate |
+| 01 drawing | `nodebridge/cells/*.py`, `draw.py`, `array.py`; the layout rule values of every drawer in one table, `rules.py` (rule name, value, section of the SG13G2 Layout Rules; tests/test_rules.py compares it with the kit's DRC deck) | `<cell>.gds`, `<cell>_array.gds` (3 slices x 2 cells, tap cells at the ends); the array's rail gate |
 | 01 netlists | `nodebridge/schematic.py` (xschem, hand-drawn `cells/<cell>/<cell>.sch`) | `01_netlist/` |
 | 02 DRC | `nodebridge/drc.py` (kit `run_drc.py --no_density`, main and extra rules) | `02_drc/<top>/` |
 | 03 LVS | `nodebridge/lvs.py` (kit `run_lvs.py`; verdict read from the log) | `03_lvs/<top>/` |
