@@ -51,7 +51,8 @@ def started(netlist, spec, tmp_path_factory, request):
     ("meas", corner) (the independent measurement).  Their ngspice runs share
     nodebridge.graph's slots (one per core in this process), as the build's
     do.  {name: future}; a run that raises fails the tests that use it."""
-    used = {n for item in request.session.items for n in item.fixturenames}
+    here = Path(__file__).resolve()
+    used = {n for item in request.session.items if item.path.resolve() == here for n in item.fixturenames}
     # the folders are made here, not in the threads
     dirs = {n: tmp_path_factory.mktemp(n) for n in ("c2c_lib", "c2c_lib_again", "c2c_xcheck")}
     work = {}
