@@ -439,8 +439,7 @@ def run_corner(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         return bench_cml.max_rate_search(margin_at, 0.0, RATE_LO_BPS, RATE_HI_BPS, RATE_STEPS)
 
     # the transient, the operating points and the max-rate search side by side
-    parts = graph.points(lambda f: f(), [tran, lambda: graph.points(op_case, OP_CASES)]
-                         + ([rate] if max_rate else []))
+    parts = graph.side_by_side(tran, lambda: graph.points(op_case, OP_CASES), *([rate] if max_rate else []))
     out = parts[0]
     out["driver"] = f"{DRIVER_CELL} netlist" if driver is not None else "ideal ECL sources"
     vals = dict(zip(OP_CASES, parts[1]))

@@ -700,8 +700,7 @@ def run_corner(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path, loa
 
     # the transient, the operating points and the max-rate search side by side
     cases = list(CASES)
-    parts = graph.points(lambda f: f(), [tran, lambda: graph.points(op_case, cases)]
-                         + ([rate] if max_rate else []))
+    parts = graph.side_by_side(tran, lambda: graph.points(op_case, cases), *([rate] if max_rate else []))
     out = parts[0]
     case_figures(out, dict(zip(cases, parts[1])), op)
     out["load"] = f"{LOAD_CELL} netlist"

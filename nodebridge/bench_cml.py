@@ -847,7 +847,7 @@ def run_corner(dut: Path, cell: str, corner: str, spec: dict, run_dir: Path,
         return max_rate_search(swing_at, limit)
 
     # the transient, the operating points and the max-rate search side by side
-    parts = graph.points(lambda f: f(), [tran, lambda: graph.points(op, OP_CASES)] + ([rate] if max_rate else []))
+    parts = graph.side_by_side(tran, lambda: graph.points(op, OP_CASES), *([rate] if max_rate else []))
     out = parts[0]
     ops = dict(zip(OP_CASES, parts[1]))
     op_values, op_plans = {c: v for c, (v, _) in ops.items()}, {c: p for c, (_, p) in ops.items()}

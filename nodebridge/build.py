@@ -60,14 +60,13 @@ from pathlib import Path
 
 from . import cell_jobs as cj
 from . import graph as gr
-from . import kinds, pinlib, slice_jobs as sj
+from . import charz, kinds, pinlib, slice_jobs as sj
 from .cell_jobs import GateBook, Group
 from .graph import Job
 from .spec import ROOT, SpecError, load_cell, load_spec
 
 CELLS = ["cml_buf_x1", "cmos2cml_x1", "cml_bias_sleep", "ecl_buf_x1", "cml2cmos_x1"]
 SLICE = sj.SLICE
-SLICE_ROWS = cj.SLICE_ROWS
 
 
 def install_kpex(run_dir):
@@ -82,9 +81,8 @@ def install_kpex(run_dir):
         raise RuntimeError(f"tools/install_kpex.sh exit {p.returncode}; see {log}")
 
 
-def new_results(name, kind, argv):
-    return {"cell": name, "kind": kind, "command": argv, "date": datetime.date.today().isoformat(),
-            "gates": GateBook(), "figures": {}, "xcheck": {}}
+def new_results(name, argv, **more):
+    return {"cell": name, "command": argv, "date": datetime.date.today().isoformat(), "gates": GateBook(), **more}
 
 
 def gated(g, body, *args):
@@ -96,20 +94,23 @@ def gated(g, body, *args):
 
 
 def cell_jobs(g, spec, corners, shared, tap):
-    """The jobs of one cell (see the module doc)."""
+    """The jobs of one cell (see the module doc).  A job lists the files it
+    reads that the jobs it needs wrote (graph: a missing one fails it)."""
     n, kind = g.name, g.desc["kind"]
-    J = lambda step, body, *args, needs=(), stage="": Job(n, step, gated(g, body, *args),
-                                                          tuple(needs), stage=stage)
+    J = lambda step, body, *args, needs=(), stage="", inputs=(): Job(n, step, gated(g, body, *args),
+                                                                     tuple(needs), inputs, stage=stage)
     arr = f"{n}_array"
-    jobs = [J("draw", cj.draw, spec, cj_tap_desc(spec), tap["gds"], needs=[f"{tap['name']} draw"]),
+    gds = lambda *tops: lambda: [g.made["gds"][t] for t in tops]
+    jobs = [J("draw", cj.draw, spec, tap["desc"], tap["gds"], needs=[f"{tap['name']} draw"], inputs=[tap["gds"]]),
             J("netlist", cj.netlists, tap["name"], shared),
             J("picture", lambda g_: cj.picture(g_.results, g_.made["gds"][n], n, g_.out / f"{n}.png"),
               needs=[f"{n} draw"]),
             J("kitxor", cj.kit_xor, tap["name"], needs=[f"{n} draw"]),
-            J("pex", cj.pex_job, shared, needs=[f"{n} draw", "tools kpex"])]
-    for top in (n, tap["name"], arr):
-        jobs.append(J(f"drc:{top}", cj.drc_job, top, needs=[f"{n} draw"]))
-        jobs.append(J(f"lvs:{top}", cj.lvs_job, top, shared, needs=[f"{n} draw", f"{n} netlist"]))
+            J("pex", cj.pex_job, shared, needs=[f"{n} draw", "tools kpex"], inputs=gds(n))]
+    for top, ref in ((n, "cdl"), (tap["name"], "tap_cdl"), (arr, "cdl")):
+        jobs.append(J(f"drc:{top}", cj.drc_job, top, needs=[f"{n} draw"], inputs=gds(top)))
+        jobs.append(J(f"lvs:{top}", cj.lvs_job, top, shared, needs=[f"{n} draw", f"{n} netlist"],
+                      inputs=lambda top=top, ref=ref: [g.made["gds"][top], shared[n][ref]]))
     other = kinds.DRIVER.get(kind)
     benches = []
     for key, suffix in kinds.LEVELS:
@@ -117,13 +118,14 @@ def cell_jobs(g, spec, corners, shared, tap):
         for corner in corners:
             for second, step in ((False, "sim"), (True, "xcheck")):
                 needs = [f"{n} {src}"] + ([f"{other} {src}"] if other else [])
+                nets = lambda key=key: [shared[c][key] for c in (n, other) if c]
                 benches.append(J(f"{step}:{corner}{suffix}", cj.bench_job, spec, shared, key, corner, second,
-                                 needs=needs, stage=f"{step}{suffix and ':schematic'}"))
+                                 needs=needs, stage=f"{step}{suffix and ':schematic'}", inputs=nets))
     jobs += benches
     jobs.append(J("verdict", cj.verdict_job, spec, corners, needs=[b.name for b in benches]))
     timing = []
     if kind == "cml2cmos":
-        for c in corners_ci(spec):
+        for c in charz.ci_corners(spec):
             timing.append(J(f"liberty:{c}", cj.liberty_job, spec, shared, c,
                             needs=[f"{n} pex", f"{kinds.DRIVER[kind]} pex"]))
             timing.append(J(f"libxcheck:{c}", cj.libxcheck_job, spec, shared, c, needs=[f"{n} liberty:{c}"]))
@@ -131,7 +133,7 @@ def cell_jobs(g, spec, corners, shared, tap):
             timing.append(J(f"kit:{c}", cj.kit_job, spec, shared, c, needs=[f"{n} liberty:{c}"]))
     else:
         pins = pinlib.measured_pins(g.desc, spec)
-        for c in corners_ci(spec):
+        for c in charz.ci_corners(spec):
             timing.append(J(f"pincap:{c}", cj.pincap_job, spec, shared, c,
                             needs=[f"{n} draw"] + ([f"{n} pex"] if pins else [])))
             if pins:
@@ -143,12 +145,8 @@ def cell_jobs(g, spec, corners, shared, tap):
     return jobs
 
 
-def cj_tap_desc(spec):
+def tap_desc(spec):
     return load_cell(spec["slice"]["taps"]["cell"], spec)
-
-
-def corners_ci(spec):
-    return [c for c, v in spec["supply"]["corners"].items() if v.get("ci") is True]
 
 
 def slice_jobs(g, spec, corners, shared):
@@ -189,25 +187,23 @@ def graph(spec, names, corners, out_root, argv, with_slice=True, with_block=True
     """(jobs, groups): the whole build as jobs; groups {name: Group} hold the
     cells' (the slice's, the block's) results."""
     out_root = Path(out_root)
-    tap = cj_tap_desc(spec)
+    tap = tap_desc(spec)
     tap_out = out_root / tap["name"]
-    tapinfo = {"name": tap["name"], "gds": tap_out / f"{tap['name']}.gds"}
+    tapinfo = {"name": tap["name"], "desc": tap, "gds": tap_out / f"{tap['name']}.gds"}
     groups, shared = {}, {}
     jobs = [Job(tap["name"], "draw", lambda: (cj.draw_tap(spec, tap, tap_out), [])[1]),
             Job("tools", "kpex", lambda: (install_kpex(out_root / "tools"), [])[1], stage="install")]
     for n in sorted(names, key=lambda c: CELLS.index(c) if c in CELLS else 99):
         desc = load_cell(n, spec)
-        groups[n] = Group(n, desc, out_root / n, new_results(n, desc["kind"], argv))
+        groups[n] = Group(n, desc, out_root / n, new_results(n, argv, kind=desc["kind"], figures={}, xcheck={}))
         shared[n] = {}
         jobs += cell_jobs(groups[n], spec, corners, shared, tapinfo)
     if with_slice and set(CELLS) <= set(names):
-        sres = {k: v for k, v in new_results("slice", "slice", argv).items() if k != "xcheck"}
-        groups["slice"] = Group("slice", {}, out_root / "slice", dict(sres, row=SLICE))
+        groups["slice"] = Group("slice", {}, out_root / "slice",
+                                new_results("slice", argv, kind="slice", figures={}, row=SLICE))
         jobs += slice_jobs(groups["slice"], spec, corners, shared)
         if with_block:
-            groups["block"] = Group("block", {}, out_root / "block",
-                                    {"cell": "block", "command": argv, "date": datetime.date.today().isoformat(),
-                                     "gates": GateBook()})
+            groups["block"] = Group("block", {}, out_root / "block", new_results("block", argv))
             jobs += block_jobs(groups["block"], spec, corners, out_root)
     return jobs, groups
 
@@ -279,7 +275,7 @@ def main(argv=None):
         print(f"build graph: {e}", file=sys.stderr)
         return 2
     out_root = Path(a.out)
-    for name in list(groups) + [cj_tap_desc(spec)["name"], "tools"]:
+    for name in list(groups) + [tap_desc(spec)["name"], "tools"]:
         d = out_root / name
         if d.exists():
             shutil.rmtree(d)          # every job starts from an empty run folder

@@ -65,6 +65,7 @@ source in series with the pin.
 """
 from __future__ import annotations
 
+from functools import partial
 from pathlib import Path
 
 from nodebridge import graph, sim
@@ -335,7 +336,7 @@ def characterise(dut: Path, corner: str, spec: dict, run_dir: Path,
         work[("lk", st)] = (run_leak, dut, corner, spec, lv, st, run_dir / f"leak{k}")
     for pin in ("VBN", "SLEEP"):
         work[("ac", pin)] = (run_ac_cap, dut, corner, spec, lv, pin, run_dir / f"ac_{pin}")
-    res = dict(zip(work, graph.points(lambda w: w[0](*w[1:]), work.values())))
+    res = dict(zip(work, graph.side_by_side(*(partial(f, *args) for f, *args in work.values()))))
     out = {"cell": CELL, "corner": corner, "temp": cs["temp"], "vdd": cs["vdd"],
            "vcc": cs["vcc"], "levels": lv, "index_1": slews, "index_2": loads}
     for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",

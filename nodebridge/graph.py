@@ -147,6 +147,11 @@ def points(fn: Callable, items) -> list:
             pool.acquire()
 
 
+def side_by_side(*fns: Callable) -> list:
+    """f() for every f given, side by side (points); results in order."""
+    return points(lambda f: f(), fns)
+
+
 # ------------------------------------------------------------------ checks
 def check(jobs: list[Job]) -> dict[str, Job]:
     """{name: job}; GraphError on a duplicate name, a need that names no job,

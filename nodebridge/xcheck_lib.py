@@ -248,7 +248,7 @@ def measure(dut: Path, corner: str, spec: dict, run_dir: Path, driver: Path) -> 
             for name, (s, c) in pts.items()]
     work += [("leakage", st, lambda k=k, st=st: leakage(Path(dut), cs, spec, lv, st, run_dir / f"leak{k}"))
              for k, st in enumerate(states)]
-    res = graph.points(lambda w: w[2](), work)          # every run side by side
+    res = graph.side_by_side(*(w[2] for w in work))     # every run side by side
     out = {"corner": corner, "levels": lv, "points": pts, "tran": {}, "leakage": {}}
     for (kind, name, _), v in zip(work, res):
         out[kind][name] = v
